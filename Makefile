@@ -1,0 +1,29 @@
+PYTHON_BASE ?= $(or $(PYTHON_EXE),python3)
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+
+.PHONY: all cells test signoff signoff-library signoff-bias clean
+
+all: cells
+
+$(VENV)/done: pyproject.toml
+	$(PYTHON_BASE) -m venv --system-site-packages $(VENV)
+	$(PYTHON) -m pip install --quiet -e '.[test]'
+	touch $@
+
+cells: $(VENV)/done
+	$(PYTHON) -m levrik.library --to build
+
+test: $(VENV)/done
+	OMP_NUM_THREADS=1 $(PYTHON) -m pytest -q
+
+signoff: signoff-library signoff-bias
+
+signoff-library: cells
+	signoff run signoff/library.toml
+
+signoff-bias:
+	signoff run signoff/bias.toml
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,203 @@
+"""Multi-finger 5 V transistor with dummies and its own bulk tap, shared by both polarities."""
+
+import math
+
+import klayout.db as db
+
+from .. import tech
+from ..draw import Canvas, Drawn, RequestError, microns, spread, to_count, to_nm
+
+CUT = tech.CONTACT
+SD = tech.SOURCE_DRAIN_LENGTH
+GATE_PAD_MARGIN = 140  # keeps a dummy's gate contact clear of the li on both sides of it
+TAP_HEIGHT = CUT + 2 * tech.LICON_TAP_ENCLOSURE
+DUMMY_PAD_TOP = -(tech.POLY_LICON_TO_DIFF + 20)
+
+
+def name_of(prefix, w, l, nf, dummies):
+    return f"{prefix}_w{microns(w).replace('.', 'p')}_l{microns(l).replace('.', 'p')}_nf{nf}_d{dummies}"
+
+
+def check(w, l, nf, dummies, gate):
+    w_nm = to_nm(w, "w")
+    l_nm = to_nm(l, "l")
+    if w_nm < tech.MV_WIDTH_MIN:
+        raise RequestError(f"w = {w} um is under the minimum width of {microns(tech.MV_WIDTH_MIN)} um")
+    if l_nm < tech.MV_GATE_LENGTH_MIN:
+        raise RequestError(f"l = {l} um is under the minimum length of {microns(tech.MV_GATE_LENGTH_MIN)} um")
+    to_count(nf, "nf", 1)
+    to_count(dummies, "dummies", 0, 2)
+    if gate not in ("top", "bottom"):
+        raise RequestError(f"gate = {gate!r} must be 'top' or 'bottom'")
+    return w_nm, l_nm
+
+
+def widen_to_area(left, right, height, area=tech.MET1_AREA):
+    """Grow [left, right] about its middle until a strip of height has the minimum area."""
+    need = math.ceil(area / height / (2 * tech.GRID)) * 2 * tech.GRID
+    if right - left >= need:
+        return left, right
+    extra = (need - (right - left)) // 2
+    return left - extra, right + extra
+
+
+def islands(w_nm, l_nm, nf, dummies):
+    """Diffusion islands along x: [(left edge, [gate left edges], dummy)], with the active one in the middle."""
+    found, x = [], 0
+    for count, dummy in ((dummies, True), (nf, False), (dummies, True)):
+        if not count:
+            continue
+        gates = [x + SD + index * (l_nm + SD) for index in range(count)]
+        found.append((x, gates, dummy))
+        x += count * l_nm + (count + 1) * SD + tech.MV_DIFF_SPACE
+    return found
+
+
+def draw(polarity, w, l, nf=1, dummies=0, gate="top", tap=True, name=None):
+    w_nm, l_nm = check(w, l, nf, dummies, gate)
+    model = tech.NFET_MODEL if polarity == "n" else tech.PFET_MODEL
+    base = model.split("__")[1]
+    name = name or name_of(base, w_nm, l_nm, nf, dummies)
+    canvas = Canvas(name)
+    box = canvas.box
+    placed = islands(w_nm, l_nm, nf, dummies)
+
+    # Diffusion and gates
+    for left, gates, _dummy in placed:
+        box("diff", left, 0, gates[-1] + l_nm + SD, w_nm)
+    diff_left, diff_right = placed[0][0], placed[-1][1][-1] + l_nm + SD
+
+    # Source and drain columns: licon, li, mcon
+    licon_ys = spread(tech.LICON_DIFF_ENCLOSURE, w_nm - tech.LICON_DIFF_ENCLOSURE, CUT, tech.LICON_SPACE)
+    li_bottom = licon_ys[0] - tech.LI_ENCLOSURE_END
+    li_top = licon_ys[-1] + CUT + tech.LI_ENCLOSURE_END
+    mcon_ys = spread(li_bottom, li_top, CUT, tech.MCON_SPACE)
+    strip_bottom = mcon_ys[0] - tech.MET1_ENCLOSURE_END
+    strip_top = mcon_ys[-1] + CUT + tech.MET1_ENCLOSURE_END
+    source_bus = (strip_bottom - tech.MET1_SPACE - tech.BUS_WIDTH, strip_bottom - tech.MET1_SPACE)
+    drain_bus = (strip_top + tech.MET1_SPACE, strip_top + tech.MET1_SPACE + tech.BUS_WIDTH)
+
+    # Bulk strip below everything, clear of the source bus and the dummies' gate pads
+    pad_licon = (DUMMY_PAD_TOP - CUT, DUMMY_PAD_TOP)
+    pad_poly_bottom = pad_licon[0] - tech.LICON_POLY_ENCLOSURE_END
+    tap_top = min(-tech.MV_DIFF_TO_TAP, source_bus[0] - tech.MET1_SPACE - tech.MET1_ENCLOSURE + tech.LICON_TAP_ENCLOSURE)
+    if dummies:
+        tap_top = min(tap_top, pad_poly_bottom - 2 * tech.NPC_ENCLOSURE)
+    tap_top -= tap_top % tech.GRID
+    tap_bottom = tap_top - TAP_HEIGHT
+    tap_cut = (tap_bottom + tech.LICON_TAP_ENCLOSURE, tap_top - tech.LICON_TAP_ENCLOSURE)
+
+    columns = {"S": [], "D": []}
+    dummy_columns = []
+    for left, gates, dummy in placed:
+        edges = [left] + [gate + l_nm for gate in gates]
+        for index, edge in enumerate(edges):
+            column = edge + tech.LICON_DIFF_ENCLOSURE if index == 0 else edge + tech.LICON_TO_GATE + (SD - 2 * tech.LICON_TO_GATE - CUT) // 2
+            for y in licon_ys:
+                box("licon", column, y, column + CUT, y + CUT)
+            if dummy:
+                box("li", column, tap_cut[0], column + CUT, li_top)
+                dummy_columns.append(column)
+                continue
+            box("li", column, li_bottom, column + CUT, li_top)
+            for y in mcon_ys:
+                box("mcon", column, y, column + CUT, y + CUT)
+            columns["S" if index % 2 == 0 else "D"].append(column)
+        for gate_left in gates:
+            if dummy:
+                box("poly", gate_left, pad_poly_bottom, gate_left + l_nm, w_nm + tech.GATE_EXTENSION)
+                xs = spread(gate_left + GATE_PAD_MARGIN, gate_left + l_nm - GATE_PAD_MARGIN, CUT, tech.LICON_SPACE)
+                for x in xs:
+                    box("licon", x, pad_licon[0], x + CUT, pad_licon[1])
+                box("li", xs[0], tap_cut[0], xs[-1] + CUT, pad_licon[1] + tech.LI_ENCLOSURE_END)
+                box("npc", xs[0] - tech.NPC_ENCLOSURE, pad_licon[0] - tech.NPC_ENCLOSURE,
+                    xs[-1] + CUT + tech.NPC_ENCLOSURE, pad_licon[1] + tech.NPC_ENCLOSURE)
+
+    # Metal1 strips and buses
+    half = tech.MET1_ENCLOSURE
+    for column in columns["S"]:
+        box("met1", column - half, source_bus[0], column + CUT + half, strip_top)
+    for column in columns["D"]:
+        box("met1", column - half, strip_bottom, column + CUT + half, drain_bus[1])
+    source_span = (min(columns["S"]) - half, max(columns["S"]) + CUT + half)
+    drain_span = (min(columns["D"]) - half, max(columns["D"]) + CUT + half)
+    source_box = box("met1", source_span[0], source_bus[0], source_span[1], source_bus[1])
+    drain_box = box("met1", drain_span[0], drain_bus[0], drain_span[1], drain_bus[1])
+
+    # Gate strap: poly, licon, li, mcon and metal1 above the drain bus
+    active = next(gates for _left, gates, dummy in placed if not dummy)
+    strap_left, strap_right = active[0], active[-1] + l_nm
+    gate_metal = (drain_bus[1] + tech.MET1_SPACE, drain_bus[1] + tech.MET1_SPACE + CUT + 2 * half)
+    strap_licon = (gate_metal[0] + half, gate_metal[0] + half + CUT)
+    strap_poly = (strap_licon[0] - tech.LICON_POLY_ENCLOSURE_END, strap_licon[1] + tech.LICON_POLY_ENCLOSURE_END)
+    for gate_left in active:
+        box("poly", gate_left, -tech.GATE_EXTENSION, gate_left + l_nm, strap_poly[1])
+    box("poly", strap_left, strap_poly[0], strap_right, strap_poly[1])
+    xs = spread(strap_left + tech.LICON_POLY_ENCLOSURE_END, strap_right - tech.LICON_POLY_ENCLOSURE_END, CUT, tech.LICON_SPACE)
+    for x in xs:
+        box("licon", x, strap_licon[0], x + CUT, strap_licon[1])
+    li_span = widen_to_area(xs[0] - tech.LI_ENCLOSURE_END, xs[-1] + CUT + tech.LI_ENCLOSURE_END, CUT, 57000)
+    box("li", li_span[0], strap_licon[0], li_span[1], strap_licon[1])
+    box("npc", xs[0] - tech.NPC_ENCLOSURE, strap_licon[0] - tech.NPC_ENCLOSURE,
+        xs[-1] + CUT + tech.NPC_ENCLOSURE, strap_licon[1] + tech.NPC_ENCLOSURE)
+    mxs = spread(li_span[0], li_span[1], CUT, tech.MCON_SPACE)
+    for x in mxs:
+        box("mcon", x, strap_licon[0], x + CUT, strap_licon[1])
+    gate_span = widen_to_area(mxs[0] - tech.MET1_ENCLOSURE_END, mxs[-1] + CUT + tech.MET1_ENCLOSURE_END, gate_metal[1] - gate_metal[0])
+    gate_box = box("met1", gate_span[0], gate_metal[0], gate_span[1], gate_metal[1])
+
+    # Bulk strip: tap, licon, li, mcon, metal1
+    left_end = min(diff_left, gate_span[0], li_span[0]) - tech.GRID * 10
+    right_end = max(diff_right, gate_span[1], li_span[1]) + tech.GRID * 10
+    bulk_box = None
+    if tap or dummies:
+        box("li", left_end, tap_cut[0], right_end, tap_cut[1])
+        mxs = spread(left_end, right_end, CUT, tech.MCON_SPACE)
+        for x in mxs:
+            box("mcon", x, tap_cut[0], x + CUT, tap_cut[1])
+        bulk_box = box("met1", mxs[0] - tech.MET1_ENCLOSURE_END, tap_cut[0] - half, mxs[-1] + CUT + tech.MET1_ENCLOSURE_END, tap_cut[1] + half)
+    if tap:
+        box("tap", left_end, tap_bottom, right_end, tap_top)
+        for x in spread(left_end + tech.LICON_TAP_ENCLOSURE, right_end - tech.LICON_TAP_ENCLOSURE, CUT, tech.LICON_SPACE):
+            box("licon", x, tap_cut[0], x + CUT, tap_cut[1])
+
+    # Implants, wells and the 5 V markers
+    enclose = tech.IMPLANT_ENCLOSURE
+    split = (tap_top // 2) - (tap_top // 2) % tech.GRID
+    device_implant, tap_implant = ("nsdm", "psdm") if polarity == "n" else ("psdm", "nsdm")
+    box(device_implant, diff_left - enclose, split if tap else -enclose, diff_right + enclose, w_nm + enclose)
+    if tap:
+        box(tap_implant, left_end - enclose, tap_bottom - enclose, right_end + enclose, split)
+    lowest = tap_bottom if tap else 0
+    if polarity == "n":
+        box("hvntm", diff_left - tech.HVNTM_ENCLOSURE, -tech.HVNTM_ENCLOSURE, diff_right + tech.HVNTM_ENCLOSURE, w_nm + tech.HVNTM_ENCLOSURE)
+        marker = (min(left_end, diff_left) - tech.HVI_ENCLOSURE, lowest - tech.HVI_ENCLOSURE,
+                  max(right_end, diff_right) + tech.HVI_ENCLOSURE, w_nm + tech.HVI_ENCLOSURE)
+    else:
+        well = tech.MV_WELL_ENCLOSURE
+        marker = (min(left_end, diff_left) - well, lowest - well, max(right_end, diff_right) + well, w_nm + well)
+        box("nwell", *marker)
+    box("hvi", *marker)
+
+    # Ports
+    canvas.merge()
+    canvas.label("met1", "D", drain_box.center().x, drain_box.center().y)
+    canvas.label("met1", "G", gate_box.center().x, gate_box.center().y)
+    canvas.label("met1", "S", source_box.center().x, source_box.center().y)
+    if bulk_box:
+        canvas.label("met1", "B", bulk_box.center().x, bulk_box.center().y)
+    if gate == "bottom":
+        canvas.cell.transform(db.Trans.M0)
+
+    parameters = {"w": w_nm, "l": l_nm, "nf": nf, "dummies": dummies, "gate": gate, "tap": tap}
+    return Drawn(name, canvas.layout, canvas.cell, ["D", "G", "S", "B"], subcircuit(name, model, w_nm, l_nm, nf, dummies), parameters)
+
+
+def subcircuit(name, model, w_nm, l_nm, nf, dummies):
+    size = f"w={microns(w_nm)} l={microns(l_nm)}"
+    lines = [f"* {model} with {nf} fingers and {dummies} dummies a side, written by levrik from the drawing's parameters",
+             f".subckt {name} D G S B"]
+    lines += [f"XM{index + 1} D G S B {model} {size}" for index in range(nf)]
+    lines += [f"XDUMMY{index + 1} B B B B {model} {size}" for index in range(2 * dummies)]
+    lines += [f".ends {name}", ""]
+    return "\n".join(lines)

@@ -1,0 +1,122 @@
+"""Shared drawing steps for the device generators, in whole nanometres."""
+
+import math
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from . import tech
+
+
+class RequestError(ValueError):
+    """A generator was asked for something that it must not draw."""
+
+
+def to_nm(value, what):
+    """A length in um as whole nanometres on the grid, or a RequestError naming the limit."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise RequestError(f"{what} must be a number of um, not {value!r}")
+    scaled = value * 1000
+    whole = round(scaled)
+    if abs(scaled - whole) > 1e-6 or whole % tech.GRID:
+        raise RequestError(f"{what} = {value} um is off the {tech.GRID} nm grid")
+    return whole
+
+
+def to_count(value, what, least, most=None):
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise RequestError(f"{what} must be a whole number, not {value!r}")
+    if value < least:
+        raise RequestError(f"{what} = {value} is under the minimum of {least}")
+    if most is not None and value > most:
+        raise RequestError(f"{what} = {value} is over the maximum of {most}")
+    return value
+
+
+def microns(nanometres):
+    """A SPICE-ready size in um, without trailing zeros."""
+    return f"{nanometres / 1000:.3f}".rstrip("0").rstrip(".")
+
+
+def spread(start, end, size, space):
+    """Lower edges of as many cuts of size as fit between start and end at least space apart, centred."""
+    count = (end - start + space) // (size + space)
+    if count < 1:
+        return []
+    used = count * size + (count - 1) * space
+    first = start + (end - start - used) // 2
+    first -= first % tech.GRID
+    return [first + index * (size + space) for index in range(count)]
+
+
+@dataclass
+class Drawn:
+    """One drawn cell with the SPICE subcircuit written from its parameters."""
+
+    name: str
+    layout: db.Layout
+    cell: db.Cell
+    ports: list
+    spice: str
+    parameters: dict = field(default_factory=dict)
+
+    def write_gds(self, path):
+        self.layout.write(str(path))
+
+    def write_spice(self, path):
+        with open(path, "w") as handle:
+            handle.write(self.spice)
+
+
+class Canvas:
+    """A cell that takes boxes by layer name, snapped to nothing: callers keep to the grid."""
+
+    def __init__(self, name, layout=None):
+        self.layout = layout or db.Layout()
+        self.layout.dbu = 0.001
+        self.cell = self.layout.create_cell(name)
+
+    def layer(self, name):
+        return self.layout.layer(*tech.LAYERS[name])
+
+    def box(self, name, left, bottom, right, top):
+        for value in (left, bottom, right, top):
+            if value % tech.GRID:
+                raise AssertionError(f"{name} edge {value} nm is off the grid")
+        if right <= left or top <= bottom:
+            raise AssertionError(f"{name} box ({left}, {bottom}; {right}, {top}) is empty")
+        self.cell.shapes(self.layer(name)).insert(db.Box(left, bottom, right, top))
+        return db.Box(left, bottom, right, top)
+
+    def region(self, name):
+        return db.Region(self.cell.shapes(self.layer(name)))
+
+    def label(self, metal, text, x, y):
+        """A port label on a metal's label and pin purposes, at a point on that metal."""
+        self.cell.shapes(self.layer(f"{metal}_label")).insert(db.Text(text, db.Trans(x, y)))
+
+    def pin(self, metal, text, box):
+        self.cell.shapes(self.layer(f"{metal}_pin")).insert(box)
+        self.label(metal, text, box.center().x, box.center().y)
+
+    def merge(self):
+        for index in self.layout.layer_indexes():
+            shapes = self.cell.shapes(index)
+            texts = [shape.text for shape in shapes.each(db.Shapes.STexts)]
+            merged = db.Region(shapes)
+            merged.merge()
+            shapes.clear()
+            shapes.insert(merged)
+            for text in texts:
+                shapes.insert(text)
+
+
+def contact_column(canvas, cut, left, bottom, right, top, space):
+    """Cuts of one layer in a column or row filling the box; returns their lower-left corners."""
+    size = tech.CONTACT
+    xs = spread(left, right, size, space)
+    ys = spread(bottom, top, size, space)
+    for x in xs:
+        for y in ys:
+            canvas.box(cut, x, y, x + size, y + size)
+    return xs, ys

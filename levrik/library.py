@@ -1,0 +1,41 @@
+"""The cells of the device library that sign-off judges, and the command that builds them."""
+
+import argparse
+from pathlib import Path
+
+from .devices import nfet_g5v0d10v5, pfet_g5v0d10v5
+
+CELLS = {
+    "nfet_min": (nfet_g5v0d10v5, {"w": 0.42, "l": 0.5}),
+    "pfet_min": (pfet_g5v0d10v5, {"w": 0.42, "l": 0.5}),
+    "nfet_w2_l1_nf4": (nfet_g5v0d10v5, {"w": 2, "l": 1, "nf": 4, "dummies": 1}),
+    "pfet_w2_l1_nf4": (pfet_g5v0d10v5, {"w": 2, "l": 1, "nf": 4, "dummies": 1}),
+    "nfet_w2_l8_nf2": (nfet_g5v0d10v5, {"w": 2, "l": 8, "nf": 2, "dummies": 2, "gate": "bottom"}),
+    "pfet_w2_l8_nf2": (pfet_g5v0d10v5, {"w": 2, "l": 8, "nf": 2, "dummies": 2, "gate": "bottom"}),
+}
+
+
+def build(names, folder):
+    gds, spice = Path(folder, "gds"), Path(folder, "spice")
+    gds.mkdir(parents=True, exist_ok=True)
+    spice.mkdir(parents=True, exist_ok=True)
+    for name in names:
+        generator, parameters = CELLS[name]
+        drawn = generator(**parameters, name=name)
+        drawn.write_gds(gds / f"{name}.gds")
+        drawn.write_spice(spice / f"{name}.spice")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m levrik.library")
+    parser.add_argument("cells", nargs="*", help="cells to draw (default: all)")
+    parser.add_argument("--to", default="build", help="folder for gds/ and spice/")
+    args = parser.parse_args(argv)
+    unknown = [name for name in args.cells if name not in CELLS]
+    if unknown:
+        parser.error(f"no such cell: {', '.join(unknown)}")
+    build(args.cells or list(CELLS), args.to)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,102 @@
+"""SKY130 layers, grid and the rule values that the Levrik generators draw to.
+
+Values are in nanometres. They come from the kit's KLayout deck and the DRC
+section of Magic's sky130A technology file, and the rule's name follows each.
+"""
+
+GRID = 5
+
+# GDS layer and datatype
+LAYERS = {
+    "nwell": (64, 20),
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "poly": (66, 20),
+    "polyres": (66, 13),
+    "licon": (66, 44),
+    "li": (67, 20),
+    "li_label": (67, 5),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "met1_label": (68, 5),
+    "met1_pin": (68, 16),
+    "via": (68, 44),
+    "met2": (69, 20),
+    "met2_label": (69, 5),
+    "met2_pin": (69, 16),
+    "hvi": (75, 20),
+    "urpm": (79, 20),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+    "npc": (95, 20),
+    "hvntm": (125, 20),
+    "boundary": (235, 4),
+}
+
+# Kit models of the drawn devices
+NFET_MODEL = "sky130_fd_pr__nfet_g5v0d10v5"
+PFET_MODEL = "sky130_fd_pr__pfet_g5v0d10v5"
+RESISTOR_MODELS = {
+    350: "sky130_fd_pr__res_xhigh_po_0p35",
+    690: "sky130_fd_pr__res_xhigh_po_0p69",
+    1410: "sky130_fd_pr__res_xhigh_po_1p41",
+    2850: "sky130_fd_pr__res_xhigh_po_2p85",
+    5730: "sky130_fd_pr__res_xhigh_po_5p73",
+}
+
+# 5 V transistors
+MV_GATE_LENGTH_MIN = 500        # model lmin of the g5v0d10v5 devices
+MV_WIDTH_MIN = 420              # model wmin
+MV_DIFF_WIDTH = 290             # diff/tap.14
+MV_DIFF_SPACE = 300             # diff/tap.15a
+MV_DIFF_TO_TAP = 370            # diff/tap.17, MV n-diff to p-tap
+MV_WELL_ENCLOSURE = 330         # nwell.5, MV p-diff and n-tap in nwell
+MV_NDIFF_TO_WELL = 340          # diff/tap.10, MV n-diff to nwell
+MV_WELL_SPACE = 2000            # nwell.8
+HVI_ENCLOSURE = 185             # hvi.4, diff and tap in hvi
+HVNTM_ENCLOSURE = 185           # hvntm.3
+HVNTM_WIDTH = 700               # hvntm.1
+GATE_EXTENSION = 130            # poly.8, poly past diff
+SOURCE_DRAIN_LENGTH = 290       # poly.7 with licon.11, diff past gate where contacted
+
+# Poly
+POLY_SPACE = 210                # poly.2
+POLY_TO_TAP = 55                # poly.5
+
+# Contacts
+CONTACT = 170                   # licon.1, ct.1
+LICON_SPACE = 170               # licon.2
+LICON_TO_GATE = 55              # licon.11
+LICON_DIFF_ENCLOSURE = 60       # licon.5c
+LICON_TAP_ENCLOSURE = 120       # licon.7
+LICON_POLY_ENCLOSURE = 50       # licon.8
+LICON_POLY_ENCLOSURE_END = 80   # licon.8a
+POLY_LICON_TO_DIFF = 235        # licon.9 with psdm.5a, the larger of licon.14 and it
+NPC_ENCLOSURE = 100             # npc around a poly contact
+NPC_WIDTH = 270                 # npc.1
+MCON_SPACE = 190                # ct.2
+
+# Implants
+IMPLANT_ENCLOSURE = 125         # nsd.5a, psd.5a
+IMPLANT_WIDTH = 380             # nsdm.2, psdm.2
+
+# Interconnect
+LI_WIDTH = 170                  # li.1
+LI_SPACE = 170                  # li.3
+LI_ENCLOSURE_END = 80           # li.5
+MET1_WIDTH = 140                # m1.1
+MET1_SPACE = 140                # m1.2
+MET1_ENCLOSURE = 30             # m1.4
+MET1_ENCLOSURE_END = 60         # m1.5
+MET1_AREA = 83000               # m1.6, in nm2
+BUS_WIDTH = 300                 # our own width for source, drain and gate buses
+
+# Poly resistor
+RESISTOR_HEAD_CONTACT_LENGTH = 2000   # licon.1c, the slot in each head
+RESISTOR_HEAD_CONTACT_WIDTH = 190     # licon.1b
+RESISTOR_CONTACT_TO_BODY = 80         # head poly between slot and body marker
+URPM_ENCLOSURE_SIDE = 200             # rpm.3
+URPM_ENCLOSURE_END = 200              # rpm.3
+RESISTOR_TO_DIFF = 480                # poly.9
+RESISTOR_TO_MV_NDIFF = 585            # rpm.3 with rpm.9 and hvntm.3
+URPM_WIDTH = 1270                     # urpm.1a
