@@ -1,0 +1,121 @@
+Design review
+=============
+
+The review of the plan before any design work found R1 to R9, and a second
+reading of the plan and the specification found D1 and D2. This table keeps each finding, what was done
+about it and the test or run that covers it. A test that belongs to a later step
+of the plan is named with that step, and the pending list carries it until it
+exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - ngspice drops the card's TC of res_xhigh_po, whose body is an expression.
+       One 0.69 x 150 um resistor passes 4.22676, 4.22672 and 4.22700 uA at -40,
+       27 and 125 C in the combined library, so every sign-off run sees a flat
+       resistor while silicon falls by about 0.25 %/K.
+     - critical
+     - The locked tempco row stays. Our binding row ``tempco_card`` holds the
+       same 15 % with every res_xhigh_po body scaled by the card's TC, and the
+       core is centred between both.
+     - ``tests/test_resistor_tc.py`` compares one resistor with the card's
+       TC at the three temperatures. It fails while ngspice drops the TC and is
+       listed as a miss. ``tempco_card`` comes with the block (steps 4 and 5).
+   * - R2
+     - A core that never starts passed the start-up rows, because t90 was taken
+       against the same run's final value, which was its own leakage.
+     - critical
+     - The locked rows measure against a running-state operating point at the
+       same corner, temperature and VDD, print 50 for a channel that is not up
+       50 us after the ramp, and print nothing below 1 uA. Benches set
+       ``rshunt``.
+     - Step 4: the t90 post script's tests (flat 1 pA fails, a crossing at 25 us
+       reads 25, above at the ramp's end reads 0), a core with no start-up in
+       ``tests/cases`` that fails, and both start-up fault entries in step 5.
+   * - R3
+     - The cascode bias makes a second zero-current state. A start-up that
+       senses the core's gate voltage left the core at 30 pA at fs, -40 C, 3.0 V
+       with the 1 us ramp.
+     - critical
+     - The start-up senses core current and pulls the cascode gates to their
+       running side while it injects, sized at fs, -40 C, 3.0 V, 1 us ramp.
+     - Step 4: ``startup_stuck`` from the stuck state by ``.ic``, and the
+       startup bench at sf and fs, -40 C, 3.0 V, both ramps.
+   * - R4
+     - With the kit's threshold coefficients the mismatch budget did not close.
+       A distribution hung on the core's PMOS gate gave 2.34 % in 40 samples.
+     - major
+     - The distribution has its own PMOS diode at about 0.35 V overdrive, about
+       200 um2 per output and 100 um2 per slice mirror device (0.84 % in all).
+     - Step 4: the mc bench with 40 samples on the schematic, and the hand
+       code's two-device Monte Carlo reproducing 8.2 and 12.0 mV um.
+   * - R5
+     - The device cells could not pass LVS alone. Their bulk was a bare well or
+       substrate that no metal reached.
+     - major
+     - Every primitive draws its own bulk tap strip labelled B on met1, with the
+       dummies strapped to it. Groups leave it out and use their ring.
+     - ``signoff run signoff/library.toml``, LVS clean for every cell.
+   * - R6
+     - The supply budget left out the start-up circuit. A long-L PMOS pull-up
+       drew 7.9 uA at fs, -40 C and 5.5 V.
+     - minor
+     - The start-up draws under 0.5 uA once the core runs, at 5.5 V and any
+       corner.
+     - Step 4: the idd row at 5.5 V over all corners and temperatures, with the
+       start-up branch current printed beside it.
+   * - R7
+     - The 5 V PMOS at L = 2 um changes bin, and at ss its output conductance
+       broke the supply row (+12.2 % from 3.0 to 5.5 V).
+     - minor
+     - PMOS lengths stay at 3 um or more. The hand code computes the supply
+       figure at all five corners, and crossings run at sf and fs.
+     - Step 4: the supply bench at ss, -40 and 125 C on the schematic, and a
+       unit test of the PMOS output conductance at the chosen length.
+   * - R8
+     - The placement checker found devices by drain net only, so a resistor
+       array had none and a swap of its units went unseen.
+     - minor
+     - Resistor bodies are units, units in series are joined, and a group with
+       no device is an error.
+     - Step 2: cases in ``tests/cases`` for an ABBA resistor pair, the same
+       pair with two units swapped, unequal centroids in both orders and an
+       empty group.
+   * - R9
+     - CI time counted a third of the start-up runs, about 25 minutes on two
+       cores before DRC, LVS and fault builds.
+     - minor
+     - Limit the time step only after each ramp, rebuild only what a fault's
+       patch touches, step dcsweep at 0.25 V above 3.0 V, print each bench's
+       time.
+     - Step 5: ``.ci/run`` timed on two cores once the block is first
+       extracted.
+   * - D1
+     - No row looks at the four bias voltages or at the 2 uA value. A slice
+       whose VBPC is 0.4 V high at 3.0 V and -40 C starves the amplifier while
+       every current row passes, and a block sinking 1.2 uA passes too.
+     - major
+     - Rows of our own: ``sink_nominal`` (1.8 to 2.2 uA at tt, 27 C), and
+       ``replica_headroom`` and ``replica_current`` on a stated folded-cascode
+       replica driven by each channel's four pins. The bias block design notes
+       state which amplifier device each pin drives.
+     - Step 4: the sink and replica benches, over corners, -40 to 125 C and
+       3.0 and 5.5 V. Listed as pending until then.
+   * - D2
+     - The planned dcsweep bench had only sweeps and the running state. Each
+       sweep step starts from the last solution, so a second stable state at
+       5.5 V and -40 C would never be visited, and ``startup_stuck`` had no
+       temperature or supply list.
+     - major
+     - dcsweep also solves operating points from the zero-current state at each
+       VDD from 3.0 to 5.5 V and takes them into ``min_ratio``.
+       ``startup_stuck`` runs at -40, 27 and 125 C and 3.0 and 5.5 V.
+     - Step 4: the dcsweep and startup_stuck benches. Listed as pending until
+       then.

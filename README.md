@@ -1,0 +1,64 @@
+# Levrik
+
+Levrik is a Python library that draws matched layout for the SKY130 5 V devices
+(nfet_g5v0d10v5, pfet_g5v0d10v5 and the res_xhigh_po poly resistor) with
+klayout.db, and from those pieces the bias block of a multichannel detector
+front end. Every layout is drawn by our own code, every schematic is plain SPICE,
+and nothing of the kit's PCells or macros is copied.
+
+Today the library has the three device generators. Groups, the router and the
+bias block follow the order of work in the architecture plan, and
+`signoff/pending` lists every part that is not built or not met yet.
+
+## Set-up and use
+
+On a fresh machine with the SKY130 kit in `$PDK_ROOT`, two commands do all the
+set-up. The first runs the main job (build, tests and both sign-off runs) and the
+second runs the tests alone.
+
+```
+bash .ci/run
+make test
+```
+
+While working, `make` draws every library cell into `build/gds` and writes its
+netlist into `build/spice`, and `make signoff` runs both sign-off configurations.
+
+## Device generators
+
+| Generator | Parameters | Ports |
+|---|---|---|
+| `nfet_g5v0d10v5` | w per finger, l, nf, dummies per side (0 to 2), gate side, tap | D G S B |
+| `pfet_g5v0d10v5` | w per finger, l, nf, dummies per side (0 to 2), gate side, tap | D G S B |
+| `res_xhigh_po` | width (0.35, 0.69, 1.41, 2.85 or 5.73 um), body length, tap | P M B |
+
+Each returns the drawn cell and a SPICE subcircuit written from its parameters,
+so that LVS compares two independent descriptions. Each cell draws its own bulk
+tap strip labelled B on met1, and `tap=False` leaves it out for use inside a
+group. A request off the 5 nm grid, under a minimum, with no fingers or with a
+resistor width that has no model is refused with a message naming the limit.
+
+## Sign-off
+
+The project needs the `signoff` command, which is installed on the machine and
+is not part of this repository. It judges what we build: DRC in the kit's
+KLayout deck and Magic's full rules, LVS in netgen, extraction, and the rows of
+the specification over corners. `signoff run signoff/library.toml` judges the
+device library and `signoff run signoff/bias.toml` the bias block. The last line
+of a run gives the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
+means that everything that failed is on the pending list.
+
+The limits are the locked files `signoff/library.limits.toml` and
+`signoff/bias.limits.toml`, which are never edited here.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `levrik/tech.py` | GDS layers, the grid and the rule values we draw to |
+| `levrik/devices/` | one generator a device |
+| `levrik/library.py` | the library cells that sign-off judges, and the command that draws them |
+| `benches/` | ngspice decks for sign-off |
+| `signoff/` | configurations, the locked limits and `pending` |
+| `tests/` | pytest, with our own inputs in `tests/cases` |
+| `doc/` | design notes and the design review |
