@@ -27,7 +27,10 @@ exists.
        core is centred between both.
      - ``tests/test_resistor_tc.py`` compares one resistor with the card's
        TC at the three temperatures. It fails while ngspice drops the TC and is
-       listed as a miss. ``tempco_card`` comes with the block (steps 4 and 5).
+       listed as a miss. Our run of it read 2.11338, 2.11336 and 2.11350 uA at
+       1 V, half the figures of the failing case, which fit 2 V or two
+       resistors. The flatness is the same. ``tempco_card`` comes with the
+       block (steps 4 and 5).
    * - R2
      - A core that never starts passed the start-up rows, because t90 was taken
        against the same run's final value, which was its own leakage.

@@ -3,7 +3,7 @@
 import argparse
 from pathlib import Path
 
-from .devices import nfet_g5v0d10v5, pfet_g5v0d10v5
+from .devices import nfet_g5v0d10v5, pfet_g5v0d10v5, res_xhigh_po
 
 CELLS = {
     "nfet_min": (nfet_g5v0d10v5, {"w": 0.42, "l": 0.5}),
@@ -12,6 +12,12 @@ CELLS = {
     "pfet_w2_l1_nf4": (pfet_g5v0d10v5, {"w": 2, "l": 1, "nf": 4, "dummies": 1}),
     "nfet_w2_l8_nf2": (nfet_g5v0d10v5, {"w": 2, "l": 8, "nf": 2, "dummies": 2, "gate": "bottom"}),
     "pfet_w2_l8_nf2": (pfet_g5v0d10v5, {"w": 2, "l": 8, "nf": 2, "dummies": 2, "gate": "bottom"}),
+    "nfet_w5_l0p5_nf3": (nfet_g5v0d10v5, {"w": 5, "l": 0.5, "nf": 3, "dummies": 1}),
+    "pfet_w5_l4_nf3": (pfet_g5v0d10v5, {"w": 5, "l": 4, "nf": 3, "dummies": 1}),
+    "res_w0p35_l20": (res_xhigh_po, {"w": 0.35, "l": 20}),
+    "res_w0p69_l10": (res_xhigh_po, {"w": 0.69, "l": 10}),
+    "res_w1p41_l20": (res_xhigh_po, {"w": 1.41, "l": 20}),
+    "res_w5p73_l5": (res_xhigh_po, {"w": 5.73, "l": 5}),
 }
 
 

@@ -92,9 +92,13 @@ MET1_AREA = 83000               # m1.6, in nm2
 BUS_WIDTH = 300                 # our own width for source, drain and gate buses
 
 # Poly resistor
+RESISTOR_LENGTH_MIN = 510             # P+ poly.1a in Magic, which reads each head as 80 nm into the marker
 RESISTOR_HEAD_CONTACT_LENGTH = 2000   # licon.1c, the slot in each head
 RESISTOR_HEAD_CONTACT_WIDTH = 190     # licon.1b
-RESISTOR_CONTACT_TO_BODY = 80         # head poly between slot and body marker
+RESISTOR_HEAD_CONTACT_SPACE = 510     # licon.2c, slots side by side
+RESISTOR_HEAD_CONTACTS = {350: 1, 690: 1, 1410: 2, 2850: 4, 5730: 8}   # rpm.1g to rpm.1k, slots in each head
+RESISTOR_PSDM_ENCLOSURE = 110         # rpm.4
+RESISTOR_NPC_ENCLOSURE = 95           # rpm.5
 URPM_ENCLOSURE_SIDE = 200             # rpm.3
 URPM_ENCLOSURE_END = 200              # rpm.3
 RESISTOR_TO_DIFF = 480                # poly.9

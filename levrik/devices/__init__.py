@@ -1,4 +1,5 @@
 from .nfet_g5v0d10v5 import nfet_g5v0d10v5
 from .pfet_g5v0d10v5 import pfet_g5v0d10v5
+from .res_xhigh_po import res_xhigh_po
 
-__all__ = ["nfet_g5v0d10v5", "pfet_g5v0d10v5"]
+__all__ = ["nfet_g5v0d10v5", "pfet_g5v0d10v5", "res_xhigh_po"]

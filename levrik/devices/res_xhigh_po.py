@@ -1,0 +1,114 @@
+"""Straight 2 kohm/sq poly resistor with a slotted contact head at each end and its own bulk tap."""
+
+from .. import tech
+from ..draw import Canvas, Drawn, RequestError, microns, spread, to_nm
+
+CUT = tech.CONTACT
+SLOT = tech.RESISTOR_HEAD_CONTACT_WIDTH
+SLOT_LENGTH = tech.RESISTOR_HEAD_CONTACT_LENGTH
+HEAD = SLOT_LENGTH + tech.LICON_POLY_ENCLOSURE_END
+TAP_HEIGHT = CUT + 2 * tech.LICON_TAP_ENCLOSURE
+
+
+def name_of(w_nm, l_nm):
+    return f"res_xhigh_po_w{microns(w_nm).replace('.', 'p')}_l{microns(l_nm).replace('.', 'p')}"
+
+
+def check(w, l):
+    w_nm = to_nm(w, "w")
+    l_nm = to_nm(l, "l")
+    if w_nm not in tech.RESISTOR_MODELS:
+        widths = ", ".join(microns(width) for width in sorted(tech.RESISTOR_MODELS))
+        raise RequestError(f"w = {w} um has no res_xhigh_po model; the model widths are {widths} um")
+    if l_nm < tech.RESISTOR_LENGTH_MIN:
+        raise RequestError(f"l = {l} um is under the minimum length of {microns(tech.RESISTOR_LENGTH_MIN)} um")
+    return w_nm, l_nm
+
+
+def slot_rows(w_nm):
+    """Lower edges of the head slots across the width, centred."""
+    count = tech.RESISTOR_HEAD_CONTACTS[w_nm]
+    used = count * SLOT + (count - 1) * tech.RESISTOR_HEAD_CONTACT_SPACE
+    first = (w_nm - used) // 2
+    first -= first % tech.GRID
+    return [first + index * (SLOT + tech.RESISTOR_HEAD_CONTACT_SPACE) for index in range(count)]
+
+
+def res_xhigh_po(w, l, tap=True, name=None):
+    """A res_xhigh_po of one model width w and body length l um, along x, with its p-tap strip below."""
+    w_nm, l_nm = check(w, l)
+    model = tech.RESISTOR_MODELS[w_nm]
+    name = name or name_of(w_nm, l_nm)
+    canvas = Canvas(name)
+    box = canvas.box
+
+    # Body and heads
+    # The body marker runs from slot edge to slot edge, so its length is the model's l.
+    # Magic reads each head as reaching 80 nm into the marker and adds the 0.16 um back
+    # when it writes l, so what it extracts is the marker's length.
+    left, right = -HEAD, l_nm + HEAD
+    box("poly", left, 0, right, w_nm)
+    box("polyres", 0, 0, l_nm, w_nm)
+
+    # Head slots, li, mcon and metal1
+    rows = slot_rows(w_nm)
+    heads = {}
+    for port, (slot_left, slot_right) in (("P", (-SLOT_LENGTH, 0)), ("M", (l_nm, l_nm + SLOT_LENGTH))):
+        for y in rows:
+            box("licon", slot_left, y, slot_right, y + SLOT)
+        li = (slot_left - tech.LI_ENCLOSURE_END, rows[0], slot_right + tech.LI_ENCLOSURE_END, rows[-1] + SLOT)
+        box("li", *li)
+        xs = spread(li[0], li[2], CUT, tech.MCON_SPACE)
+        ys = spread(li[1], li[3], CUT, tech.MCON_SPACE)
+        for x in xs:
+            for y in ys:
+                box("mcon", x, y, x + CUT, y + CUT)
+        heads[port] = box("met1", xs[0] - tech.MET1_ENCLOSURE_END, ys[0] - tech.MET1_ENCLOSURE,
+                          xs[-1] + CUT + tech.MET1_ENCLOSURE_END, ys[-1] + CUT + tech.MET1_ENCLOSURE)
+
+    # Resistor markers
+    npc = tech.RESISTOR_NPC_ENCLOSURE
+    box("npc", left - npc, -npc, right + npc, w_nm + npc)
+    urpm_height = max(w_nm + 2 * tech.URPM_ENCLOSURE_SIDE, tech.URPM_WIDTH)
+    urpm_bottom = (w_nm - urpm_height) // 2
+    urpm_bottom -= urpm_bottom % tech.GRID
+    box("urpm", left - tech.URPM_ENCLOSURE_END, urpm_bottom, right + tech.URPM_ENCLOSURE_END, urpm_bottom + urpm_height)
+
+    # Bulk strip: tap, licon, li, mcon, metal1
+    psdm = tech.RESISTOR_PSDM_ENCLOSURE
+    implant = [left - psdm, -psdm, right + psdm, w_nm + psdm]
+    bulk_box = None
+    if tap:
+        tap_top = -tech.RESISTOR_TO_DIFF
+        tap_bottom = tap_top - TAP_HEIGHT
+        cut = (tap_bottom + tech.LICON_TAP_ENCLOSURE, tap_top - tech.LICON_TAP_ENCLOSURE)
+        box("tap", left, tap_bottom, right, tap_top)
+        for x in spread(left + tech.LICON_TAP_ENCLOSURE, right - tech.LICON_TAP_ENCLOSURE, CUT, tech.LICON_SPACE):
+            box("licon", x, cut[0], x + CUT, cut[1])
+        box("li", left, cut[0], right, cut[1])
+        mxs = spread(left, right, CUT, tech.MCON_SPACE)
+        for x in mxs:
+            box("mcon", x, cut[0], x + CUT, cut[1])
+        bulk_box = box("met1", mxs[0] - tech.MET1_ENCLOSURE_END, cut[0] - tech.MET1_ENCLOSURE,
+                       mxs[-1] + CUT + tech.MET1_ENCLOSURE_END, cut[1] + tech.MET1_ENCLOSURE)
+        enclose = tech.IMPLANT_ENCLOSURE
+        implant = [min(implant[0], left - enclose), tap_bottom - enclose, max(implant[2], right + enclose), implant[3]]
+    box("psdm", *implant)
+
+    # Ports
+    canvas.merge()
+    for port, metal in heads.items():
+        canvas.label("met1", port, metal.center().x, metal.center().y)
+    if bulk_box:
+        canvas.label("met1", "B", bulk_box.center().x, bulk_box.center().y)
+
+    parameters = {"w": w_nm, "l": l_nm, "tap": tap}
+    return Drawn(name, canvas.layout, canvas.cell, ["P", "M", "B"], subcircuit(name, model, l_nm), parameters)
+
+
+def subcircuit(name, model, l_nm):
+    lines = [f"* {model} of {microns(l_nm)} um, written by levrik from the drawing's parameters",
+             f".subckt {name} P M B",
+             f"XR1 P M B {model} l={microns(l_nm)}",
+             f".ends {name}", ""]
+    return "\n".join(lines)

@@ -1,0 +1,55 @@
+import pytest
+
+from levrik.kit import KitError, evaluate, read_card, section_parameter, xhigh_po_card_tc
+from conftest import ROOT
+
+CASES = ROOT / "tests" / "cases" / "resistor_tc"
+CARD = ".model resbody r tc1 = {-1.47e-3-5e-7*rs} tc2 = 2.7e-6 tnom = 25\n"
+
+
+def test_card_read():
+    card = read_card((CASES / "cards.spice").read_text(), "resbody")
+    assert evaluate(card["tc1"], {"rs": 2000.0}) == pytest.approx(-2.47e-3)
+    assert (card["tc2"], card["tnom"]) == ("2.7e-6", "25")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", r"expected one '\.model resbody r' line, found 0"),
+    (".model reshead r tc1 = 1 tc2 = 2 tnom = 3\n", r"found 0"),
+    (CARD + CARD, r"found 2"),
+    (".model resbody r tc1 = -1e-3 tnom = 25\n", r"has no tc2"),
+    (".model resbody r tc1 {-1e-3} tc2 = 2.7e-6 tnom = 25\n", r"has no tc1"),
+], ids=["empty", "other model", "twice", "no tc2", "garbled tc1"])
+def test_card_refused(text, message):
+    with pytest.raises(KitError, match=message):
+        read_card(text, "resbody")
+
+
+@pytest.mark.parametrize("expression, message", [
+    ("{-1.47e-3-5e-7*}", r"can't read"),
+    ("{-1.47e-3-5e-7*rs}", r"rs in .* is not defined"),
+    ("{exp(1)}", r"can't evaluate"),
+], ids=["garbled", "undefined", "function"])
+def test_expression_refused(expression, message):
+    with pytest.raises(KitError, match=message):
+        evaluate(expression, {})
+
+
+def test_section_parameter():
+    assert section_parameter(CASES / "all.lib", "tt", "rs") == pytest.approx(2300.0)
+    with pytest.raises(KitError, match="no .param rs in section hh"):
+        section_parameter(CASES / "all.lib", "hh", "rs")
+    with pytest.raises(KitError, match="no section ff"):
+        section_parameter(CASES / "all.lib", "ff", "rs")
+
+
+def test_kit_card_at_typical():
+    # The sheet resistance of 2000 ohm/sq at tt gives TC1 = -1.47e-3 - 5e-7 * 2000 by hand
+    tc1, tc2, tnom = xhigh_po_card_tc("tt")
+    assert (tc1, tc2, tnom) == (pytest.approx(-2.47e-3), pytest.approx(2.7e-6), 25)
+
+
+def test_kit_needs_pdk_root(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(KitError, match="PDK_ROOT is not set"):
+        xhigh_po_card_tc("tt")
