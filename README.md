@@ -18,11 +18,13 @@ second runs the tests alone.
 
 ```
 bash .ci/run
-make test
+bash .ci/test
 ```
 
-While working, `make` draws every library cell into `build/gds` and writes its
-netlist into `build/spice`, and `make signoff` runs both sign-off configurations.
+Both install what they need, the Debian packages and a Python environment in
+`build/venv`. While working, `make` draws every library cell into `build/gds`
+and writes its netlist into `build/spice`, `make test` runs the tests again and
+`make signoff` runs both sign-off configurations.
 
 ## Device generators
 
