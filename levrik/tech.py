@@ -84,6 +84,7 @@ IMPLANT_WIDTH = 380             # nsdm.2, psdm.2
 LI_WIDTH = 170                  # li.1
 LI_SPACE = 170                  # li.3
 LI_ENCLOSURE_END = 80           # li.5
+LI_AREA = 56100                 # li.6, in nm2
 MET1_WIDTH = 140                # m1.1
 MET1_SPACE = 140                # m1.2
 MET1_ENCLOSURE = 30             # m1.4

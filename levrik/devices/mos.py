@@ -12,6 +12,7 @@ SD = tech.SOURCE_DRAIN_LENGTH
 GATE_PAD_MARGIN = 140  # keeps a dummy's gate contact clear of the li on both sides of it
 TAP_HEIGHT = CUT + 2 * tech.LICON_TAP_ENCLOSURE
 DUMMY_PAD_TOP = -(tech.POLY_LICON_TO_DIFF + 20)
+STRIP_OVERHANG = 50  # bulk strip past the widest layer above it
 
 
 def name_of(prefix, w, l, nf, dummies):
@@ -136,7 +137,7 @@ def draw(polarity, w, l, nf=1, dummies=0, gate="top", tap=True, name=None):
     xs = spread(strap_left + tech.LICON_POLY_ENCLOSURE_END, strap_right - tech.LICON_POLY_ENCLOSURE_END, CUT, tech.LICON_SPACE)
     for x in xs:
         box("licon", x, strap_licon[0], x + CUT, strap_licon[1])
-    li_span = widen_to_area(xs[0] - tech.LI_ENCLOSURE_END, xs[-1] + CUT + tech.LI_ENCLOSURE_END, CUT, 57000)
+    li_span = widen_to_area(xs[0] - tech.LI_ENCLOSURE_END, xs[-1] + CUT + tech.LI_ENCLOSURE_END, CUT, tech.LI_AREA)
     box("li", li_span[0], strap_licon[0], li_span[1], strap_licon[1])
     box("npc", xs[0] - tech.NPC_ENCLOSURE, strap_licon[0] - tech.NPC_ENCLOSURE,
         xs[-1] + CUT + tech.NPC_ENCLOSURE, strap_licon[1] + tech.NPC_ENCLOSURE)
@@ -147,8 +148,8 @@ def draw(polarity, w, l, nf=1, dummies=0, gate="top", tap=True, name=None):
     gate_box = box("met1", gate_span[0], gate_metal[0], gate_span[1], gate_metal[1])
 
     # Bulk strip: tap, licon, li, mcon, metal1
-    left_end = min(diff_left, gate_span[0], li_span[0]) - tech.GRID * 10
-    right_end = max(diff_right, gate_span[1], li_span[1]) + tech.GRID * 10
+    left_end = min(diff_left, gate_span[0], li_span[0]) - STRIP_OVERHANG
+    right_end = max(diff_right, gate_span[1], li_span[1]) + STRIP_OVERHANG
     bulk_box = None
     if tap or dummies:
         box("li", left_end, tap_cut[0], right_end, tap_cut[1])
