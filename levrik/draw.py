@@ -120,3 +120,22 @@ def contact_column(canvas, cut, left, bottom, right, top, space):
         for y in ys:
             canvas.box(cut, x, y, x + size, y + size)
     return xs, ys
+
+
+TAP_HEIGHT = tech.CONTACT + 2 * tech.LICON_TAP_ENCLOSURE
+
+
+def bulk_strip(canvas, left, right, top, tap=True):
+    """A horizontal bulk strip under top: tap with licon when tap is set, then li, mcon and met1; returns the met1 box."""
+    bottom = top - TAP_HEIGHT
+    cut = (bottom + tech.LICON_TAP_ENCLOSURE, top - tech.LICON_TAP_ENCLOSURE)
+    if tap:
+        canvas.box("tap", left, bottom, right, top)
+        for x in spread(left + tech.LICON_TAP_ENCLOSURE, right - tech.LICON_TAP_ENCLOSURE, tech.CONTACT, tech.LICON_SPACE):
+            canvas.box("licon", x, cut[0], x + tech.CONTACT, cut[1])
+    canvas.box("li", left, cut[0], right, cut[1])
+    xs = spread(left, right, tech.CONTACT, tech.MCON_SPACE)
+    for x in xs:
+        canvas.box("mcon", x, cut[0], x + tech.CONTACT, cut[1])
+    return canvas.box("met1", xs[0] - tech.MET1_ENCLOSURE_END, cut[0] - tech.MET1_ENCLOSURE,
+                      xs[-1] + tech.CONTACT + tech.MET1_ENCLOSURE_END, cut[1] + tech.MET1_ENCLOSURE)

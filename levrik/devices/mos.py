@@ -5,12 +5,11 @@ import math
 import klayout.db as db
 
 from .. import tech
-from ..draw import Canvas, Drawn, RequestError, microns, spread, to_count, to_nm
+from ..draw import TAP_HEIGHT, Canvas, Drawn, RequestError, bulk_strip, microns, spread, to_count, to_nm
 
 CUT = tech.CONTACT
 SD = tech.SOURCE_DRAIN_LENGTH
 GATE_PAD_MARGIN = 140  # keeps a dummy's gate contact clear of the li on both sides of it
-TAP_HEIGHT = CUT + 2 * tech.LICON_TAP_ENCLOSURE
 DUMMY_PAD_TOP = -(tech.POLY_LICON_TO_DIFF + 20)
 STRIP_OVERHANG = 50  # bulk strip past the widest layer above it
 
@@ -150,17 +149,7 @@ def draw(polarity, w, l, nf=1, dummies=0, gate="top", tap=True, name=None):
     # Bulk strip: tap, licon, li, mcon, metal1
     left_end = min(diff_left, gate_span[0], li_span[0]) - STRIP_OVERHANG
     right_end = max(diff_right, gate_span[1], li_span[1]) + STRIP_OVERHANG
-    bulk_box = None
-    if tap or dummies:
-        box("li", left_end, tap_cut[0], right_end, tap_cut[1])
-        mxs = spread(left_end, right_end, CUT, tech.MCON_SPACE)
-        for x in mxs:
-            box("mcon", x, tap_cut[0], x + CUT, tap_cut[1])
-        bulk_box = box("met1", mxs[0] - tech.MET1_ENCLOSURE_END, tap_cut[0] - half, mxs[-1] + CUT + tech.MET1_ENCLOSURE_END, tap_cut[1] + half)
-    if tap:
-        box("tap", left_end, tap_bottom, right_end, tap_top)
-        for x in spread(left_end + tech.LICON_TAP_ENCLOSURE, right_end - tech.LICON_TAP_ENCLOSURE, CUT, tech.LICON_SPACE):
-            box("licon", x, tap_cut[0], x + CUT, tap_cut[1])
+    bulk_box = bulk_strip(canvas, left_end, right_end, tap_top, tap) if tap or dummies else None
 
     # Implants, wells and the 5 V markers
     enclose = tech.IMPLANT_ENCLOSURE

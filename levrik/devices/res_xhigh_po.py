@@ -1,13 +1,12 @@
 """Straight 2 kohm/sq poly resistor with a slotted contact head at each end and its own bulk tap."""
 
 from .. import tech
-from ..draw import Canvas, Drawn, RequestError, microns, spread, to_nm
+from ..draw import TAP_HEIGHT, Canvas, Drawn, RequestError, bulk_strip, microns, spread, to_nm
 
 CUT = tech.CONTACT
 SLOT = tech.RESISTOR_HEAD_CONTACT_WIDTH
 SLOT_LENGTH = tech.RESISTOR_HEAD_CONTACT_LENGTH
 HEAD = SLOT_LENGTH + tech.LICON_POLY_ENCLOSURE_END
-TAP_HEIGHT = CUT + 2 * tech.LICON_TAP_ENCLOSURE
 
 
 def name_of(w_nm, l_nm):
@@ -81,16 +80,7 @@ def res_xhigh_po(w, l, tap=True, name=None):
     if tap:
         tap_top = -tech.RESISTOR_TO_DIFF
         tap_bottom = tap_top - TAP_HEIGHT
-        cut = (tap_bottom + tech.LICON_TAP_ENCLOSURE, tap_top - tech.LICON_TAP_ENCLOSURE)
-        box("tap", left, tap_bottom, right, tap_top)
-        for x in spread(left + tech.LICON_TAP_ENCLOSURE, right - tech.LICON_TAP_ENCLOSURE, CUT, tech.LICON_SPACE):
-            box("licon", x, cut[0], x + CUT, cut[1])
-        box("li", left, cut[0], right, cut[1])
-        mxs = spread(left, right, CUT, tech.MCON_SPACE)
-        for x in mxs:
-            box("mcon", x, cut[0], x + CUT, cut[1])
-        bulk_box = box("met1", mxs[0] - tech.MET1_ENCLOSURE_END, cut[0] - tech.MET1_ENCLOSURE,
-                       mxs[-1] + CUT + tech.MET1_ENCLOSURE_END, cut[1] + tech.MET1_ENCLOSURE)
+        bulk_box = bulk_strip(canvas, left, right, tap_top)
         enclose = tech.IMPLANT_ENCLOSURE
         implant = [min(implant[0], left - enclose), tap_bottom - enclose, max(implant[2], right + enclose), implant[3]]
     box("psdm", *implant)
