@@ -111,24 +111,18 @@ class Canvas:
                 shapes.insert(text)
 
 
-def contact_column(canvas, cut, left, bottom, right, top, space):
-    """Cuts of one layer in a column or row filling the box; returns their lower-left corners."""
-    size = tech.CONTACT
-    xs = spread(left, right, size, space)
-    ys = spread(bottom, top, size, space)
-    for x in xs:
-        for y in ys:
-            canvas.box(cut, x, y, x + size, y + size)
-    return xs, ys
-
-
 TAP_HEIGHT = tech.CONTACT + 2 * tech.LICON_TAP_ENCLOSURE
+
+
+def bulk_cut(top):
+    """(bottom, top) of the contact row of a bulk strip whose tap ends at top."""
+    return top - TAP_HEIGHT + tech.LICON_TAP_ENCLOSURE, top - tech.LICON_TAP_ENCLOSURE
 
 
 def bulk_strip(canvas, left, right, top, tap=True):
     """A horizontal bulk strip under top: tap with licon when tap is set, then li, mcon and met1; returns the met1 box."""
     bottom = top - TAP_HEIGHT
-    cut = (bottom + tech.LICON_TAP_ENCLOSURE, top - tech.LICON_TAP_ENCLOSURE)
+    cut = bulk_cut(top)
     if tap:
         canvas.box("tap", left, bottom, right, top)
         for x in spread(left + tech.LICON_TAP_ENCLOSURE, right - tech.LICON_TAP_ENCLOSURE, tech.CONTACT, tech.LICON_SPACE):

@@ -5,7 +5,7 @@ import math
 import klayout.db as db
 
 from .. import tech
-from ..draw import TAP_HEIGHT, Canvas, Drawn, RequestError, bulk_strip, microns, spread, to_count, to_nm
+from ..draw import TAP_HEIGHT, Canvas, Drawn, RequestError, bulk_cut, bulk_strip, microns, spread, to_count, to_nm
 
 CUT = tech.CONTACT
 SD = tech.SOURCE_DRAIN_LENGTH
@@ -85,10 +85,9 @@ def draw(polarity, w, l, nf=1, dummies=0, gate="top", tap=True, name=None):
         tap_top = min(tap_top, pad_poly_bottom - 2 * tech.NPC_ENCLOSURE)
     tap_top -= tap_top % tech.GRID
     tap_bottom = tap_top - TAP_HEIGHT
-    tap_cut = (tap_bottom + tech.LICON_TAP_ENCLOSURE, tap_top - tech.LICON_TAP_ENCLOSURE)
+    tap_cut = bulk_cut(tap_top)
 
     columns = {"S": [], "D": []}
-    dummy_columns = []
     for left, gates, dummy in placed:
         edges = [left] + [gate + l_nm for gate in gates]
         for index, edge in enumerate(edges):
@@ -97,7 +96,6 @@ def draw(polarity, w, l, nf=1, dummies=0, gate="top", tap=True, name=None):
                 box("licon", column, y, column + CUT, y + CUT)
             if dummy:
                 box("li", column, tap_cut[0], column + CUT, li_top)
-                dummy_columns.append(column)
                 continue
             box("li", column, li_bottom, column + CUT, li_top)
             for y in mcon_ys:
