@@ -1,11 +1,12 @@
 Design review
 =============
 
-The review of the plan before any design work found R1 to R9, and a second
-reading of the plan and the specification found D1 and D2. This table keeps each finding, what was done
-about it and the test or run that covers it. A test that belongs to a later step
-of the plan is named with that step, and the pending list carries it until it
-exists.
+The first round of review, of the plan before any design work, found R1 to R9,
+and a further reading of the plan and the specification found D1 and D2. The
+second round, the review of the groups, checks and router (steps 2 and 3),
+found G1 to G4. This table keeps each finding, what was done about it and the
+test or run that covers it. A test that belongs to a later step of the plan is
+named with that step, and the pending list carries it until it exists.
 
 .. list-table::
    :header-rows: 1
@@ -122,3 +123,68 @@ exists.
        ``startup_stuck`` runs at -40, 27 and 125 C and 3.0 and 5.5 V.
      - Step 4: the dcsweep and startup_stuck benches. Listed as pending until
        then.
+   * - G1
+     - A slice's NMOS mirror sits in its own p-tap ring on VSS inside the
+       slice's p-tap ring on VSS. With the mirror's ring dropped, the ring check
+       as planned would find the slice ring closed and contacted around the
+       mirror and pass, and LVS sees both rings as the substrate.
+     - major
+     - Rings are matched to drawn loops one to one. Each ring takes the
+       innermost loop of its kind that holds its devices, no two rings claim
+       one loop, and a cell with fewer loops of a kind than its floorplan file
+       names fails.
+     - Step 2: the ring check's nested case in ``tests/cases``, an inner ring
+       dropped inside an outer ring of the same kind and net, and a second case
+       with the outer ring dropped. Both must fail. Listed as pending until
+       built.
+   * - G2
+     - The ring generator labels its own met1 VSS inside a slice. With the vias
+       from slice 2's VSS strap to its ring left out, the check would find a
+       closed, contacted loop labelled VSS and pass, and LVS would match
+       because Magic joins every p-tap to the substrate. The ring then reaches
+       VSS only through 4.4 kOhm/sq p-well and collects nothing.
+     - major
+     - In a block, nets are named only by the top cell's pin labels, and a
+       ring's met1 must reach its pin through metal and vias, never through
+       tap or well.
+     - Step 5: our own fault ``ring strap cut`` in the block, which removes
+       those vias and must fail the ring check. Listed as pending until built.
+   * - G3
+     - The placement checker as planned could not name the devices of stacked
+       or cascoded groups. A gate over the model's 20 um drawn as two gates in
+       series leaves unlabelled middle nodes, so each lower gate becomes a
+       device of its own. In a cascoded mirror the mirror drains reach
+       unlabelled cascode sources, and comparing the cascode row with the
+       mirror row rejects a correct group by a row pitch. A resistor array's
+       end dummies, both ends on the bulk, become two devices five unit
+       pitches apart.
+     - major
+     - Devices are keyed by their nets, labelled or not. Gates in series on one
+       gate net through an unlabelled node are one device, dummies of both
+       kinds are left out, and centroids are compared within each matched set
+       of the floorplan file. The generators refuse gates over 20 um until a
+       stack is needed.
+     - Step 2: placement checker cases for a cascoded mirror and a resistor
+       array with end dummies, which must pass, and a swap in the cascode row,
+       which must fail. Listed as pending until built. The device generators
+       already refuse a gate longer than 20 um, and ``tests/test_mos.py``
+       checks l = 20.005 um (refused) next to 20 um (accepted) for both
+       polarities.
+   * - G4
+     - Equal route length does not give equal source drop. An ABBA mirror with
+       two fingers a unit has five source columns, and the two end ones feed
+       one finger while the inner ones feed two. With equal branches of
+       resistance R the column drops are Ri, 2Ri, 2Ri, 2Ri and Ri, so A's
+       fingers see 1.5Ri on average and B's 2Ri. With R near 40 ohm and
+       50 uA a finger that is 1 mV, or 0.5 to 1 % of current, and PMOS
+       contacts make it about three times worse. A narrow padded branch of the
+       same length also has twice the squares of a wide one.
+     - major in the library, minor in the block
+     - The router gives each end column twice the branch resistance of an
+       inner one, and paths are matched in squares per layer and in vias and
+       contacts. The route check holds the mean source drop of every matched
+       device (path resistance times the fingers its column feeds) equal
+       within 1 %.
+     - Step 3: route check cases for a branch of equal length but narrower,
+       and for an end column given an inner column's branch. Each must fail.
+       Listed as pending until built.

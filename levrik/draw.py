@@ -1,6 +1,7 @@
 """Shared drawing steps for the device generators, in whole nanometres."""
 
 import math
+import re
 from dataclasses import dataclass, field
 
 import klayout.db as db
@@ -33,6 +34,16 @@ def to_count(value, what, least, most=None):
     return value
 
 
+SPICE_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+
+
+def to_name(value, what):
+    """A cell or net name that SPICE and netgen read as one word, or a RequestError."""
+    if not isinstance(value, str) or not SPICE_NAME.fullmatch(value):
+        raise RequestError(f"{what} {value!r} must be a letter or _ followed by letters, digits or _")
+    return value
+
+
 def microns(nanometres):
     """A SPICE-ready size in um, without trailing zeros."""
     return f"{nanometres / 1000:.3f}".rstrip("0").rstrip(".")
@@ -59,6 +70,7 @@ class Drawn:
     ports: list
     spice: str
     parameters: dict = field(default_factory=dict)
+    terminals: dict = field(default_factory=dict)
 
     def write_gds(self, path):
         self.layout.write(str(path))
@@ -72,6 +84,7 @@ class Canvas:
     """A cell that takes boxes by layer name, snapped to nothing: callers keep to the grid."""
 
     def __init__(self, name, layout=None):
+        to_name(name, "cell name")
         self.layout = layout or db.Layout()
         self.layout.dbu = 0.001
         self.cell = self.layout.create_cell(name)

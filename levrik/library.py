@@ -4,6 +4,9 @@ import argparse
 from pathlib import Path
 
 from .devices import nfet_g5v0d10v5, pfet_g5v0d10v5, res_xhigh_po
+from .groups.guard_ring import guard_ring
+from .groups.mirror import mirror
+from .groups.pair import pair
 
 CELLS = {
     "nfet_min": (nfet_g5v0d10v5, {"w": 0.42, "l": 0.5}),
@@ -18,6 +21,13 @@ CELLS = {
     "res_w0p69_l10": (res_xhigh_po, {"w": 0.69, "l": 10}),
     "res_w1p41_l20": (res_xhigh_po, {"w": 1.41, "l": 20}),
     "res_w5p73_l5": (res_xhigh_po, {"w": 5.73, "l": 5}),
+    "nfet_mirror_abba": (mirror, {"device": "nfet_g5v0d10v5", "w": 2, "l": 2, "pattern": "ABBA"}),
+    "pfet_cascode_mirror_abcddcba": (mirror, {"device": "pfet_g5v0d10v5", "w": 2, "l": 4, "pattern": "ABCDDCBA", "cascode": True}),
+    "nfet_mirror_bab": (mirror, {"device": "nfet_g5v0d10v5", "w": 2, "l": 2, "pattern": "BAB"}),
+    "nfet_pair_abba_baab": (pair, {"device": "nfet_g5v0d10v5", "w": 2, "l": 1, "pattern": "ABBA/BAAB"}),
+    "pfet_pair_ababbaba": (pair, {"device": "pfet_g5v0d10v5", "w": 2, "l": 1, "pattern": "ABABBABA"}),
+    "ring_ptap": (guard_ring, {"kind": "p", "width": 4, "height": 3}),
+    "ring_ntap": (guard_ring, {"kind": "n", "width": 4, "height": 3}),
 }
 
 

@@ -46,6 +46,7 @@ RESISTOR_MODELS = {
 
 # 5 V transistors
 MV_GATE_LENGTH_MIN = 500        # model lmin of the g5v0d10v5 devices
+MV_GATE_LENGTH_MAX = 20000      # model lmax, where the last bin of the g5v0d10v5 devices ends
 MV_WIDTH_MIN = 420              # model wmin
 MV_DIFF_WIDTH = 290             # diff/tap.14
 MV_DIFF_SPACE = 300             # diff/tap.15a
@@ -91,6 +92,25 @@ MET1_ENCLOSURE = 30             # m1.4
 MET1_ENCLOSURE_END = 60         # m1.5
 MET1_AREA = 83000               # m1.6, in nm2
 BUS_WIDTH = 300                 # our own width for source, drain and gate buses
+VIA = 150                       # via.1a
+VIA_SPACE = 170                 # via.2
+VIA_ENCLOSURE = 55              # via.4a and m2.4, met1 and met2 around via
+VIA_ENCLOSURE_END = 85          # via.5a and m2.5, on one of two adjacent sides
+MET2_WIDTH = 140                # m2.1
+MET2_SPACE = 140                # m2.2
+MET2_AREA = 67600               # m2.6, in nm2
+
+# Group wiring, our own values
+RISER_WIDTH = VIA + 2 * VIA_ENCLOSURE        # a met1 riser that can land a via
+TRACK_WIDTH = VIA + 2 * VIA_ENCLOSURE_END    # a met2 track or met1 bus
+# A riser ends one via enclosure past its via. A riser that ends at one track and a riser from the
+# other side that ends at the next track need this pitch to stay a met1 space apart.
+TRACK_PITCH = 2 * (VIA // 2 + VIA_ENCLOSURE_END) + MET1_SPACE
+
+# Guard rings
+# Ring contacts sit at the tightest mcon pitch from the middle of each side, so only the gap next to a
+# corner contact grows. With the middle snapped to the grid it reaches 545 nm at most.
+RING_CONTACT_PITCH = 550
 
 # Poly resistor
 RESISTOR_LENGTH_MIN = 510             # P+ poly.1a in Magic, which reads each head as 80 nm into the marker

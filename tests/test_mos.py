@@ -25,6 +25,7 @@ def generator(kind):
 REFUSED = [
     ({"w": 0.415}, r"minimum width of 0\.42 um"),
     ({"l": 0.495}, r"minimum length of 0\.5 um"),
+    ({"l": 20.005}, r"maximum length of 20 um, where the model bins end"),
     ({"w": 0.4201}, r"off the 5 nm grid"),
     ({"l": 1.0025}, r"off the 5 nm grid"),
     ({"nf": 0}, r"nf = 0 is under the minimum of 1"),
@@ -43,11 +44,13 @@ REFUSED = [
     ({"nf": math.nan}, r"nf must be a whole number"),
     ({"nf": True}, r"nf must be a whole number"),
     ({"gate": "left"}, r"must be 'top' or 'bottom'"),
+    ({"name": "a b"}, r"cell name 'a b' must be a letter or _"),
 ]
 
 ACCEPTED = [
     {"w": 0.42, "l": 0.5},
     {"w": 0.425, "l": 1.005},
+    {"l": 20},
     {"nf": 1, "dummies": 0},
     {"dummies": 2},
     {"gate": "bottom"},

@@ -25,6 +25,8 @@ def check(w, l, nf, dummies, gate):
         raise RequestError(f"w = {w} um is under the minimum width of {microns(tech.MV_WIDTH_MIN)} um")
     if l_nm < tech.MV_GATE_LENGTH_MIN:
         raise RequestError(f"l = {l} um is under the minimum length of {microns(tech.MV_GATE_LENGTH_MIN)} um")
+    if l_nm > tech.MV_GATE_LENGTH_MAX:
+        raise RequestError(f"l = {l} um is over the maximum length of {microns(tech.MV_GATE_LENGTH_MAX)} um, where the model bins end")
     to_count(nf, "nf", 1)
     to_count(dummies, "dummies", 0, 2)
     if gate not in ("top", "bottom"):

@@ -1,0 +1,507 @@
+"""Rows of 5 V transistor units drawn from a pattern, wired to met2 tracks, in a guard ring."""
+
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from .. import tech
+from ..devices import mos
+from ..draw import Canvas, Drawn, RequestError, microns, spread, to_count
+from . import guard_ring, patterns
+
+DEVICES = {"nfet_g5v0d10v5": ("n", tech.NFET_MODEL), "pfet_g5v0d10v5": ("p", tech.PFET_MODEL)}
+SD = tech.SOURCE_DRAIN_LENGTH
+CUT = tech.CONTACT
+RISER = tech.RISER_WIDTH
+TRACK = tech.TRACK_WIDTH
+PITCH = tech.TRACK_PITCH
+REACH = tech.VIA // 2 + tech.VIA_ENCLOSURE_END   # a riser's end past the centre of its track
+DRAIN_CLEARANCE = 200                            # diffusion edge to the first drain-side track slot
+TRACK_OVERHANG = 100                             # tracks past the diffusion ends
+DUMMIES_MAX = 4
+# An isolating finger's gate riser sits between two source risers one column pitch apart
+CASCODE_LENGTH_MIN = 2 * (RISER + tech.MET1_SPACE) - SD
+
+
+@dataclass
+class Finger:
+    gate: str
+    kind: str             # "active", "end" or "isolating"
+    device: str = ""
+    unit: int = -1
+
+
+@dataclass
+class Column:
+    net: str
+    side: str             # "source" or "drain": where its riser goes
+
+
+@dataclass
+class Row:
+    role: str             # "mirror", "pair" or "cascode"
+    letters: str
+    flipped: bool         # source side up
+    columns: list
+    fingers: list
+    base: int = 0
+
+    def side_nets(self, side):
+        return list(dict.fromkeys(column.net for column in self.columns if column.side == side))
+
+    def gate_nets(self):
+        return list(dict.fromkeys(finger.gate for finger in self.fingers if finger.kind == "active"))
+
+    def has_isolating(self):
+        return any(finger.kind == "isolating" for finger in self.fingers)
+
+
+@dataclass
+class Slot:
+    net: str
+    metal: str            # "met2" track or "met1" bus
+    centre: int = 0
+
+
+@dataclass
+class Band:
+    slots: list = field(default_factory=list)
+    lower: list = field(default_factory=list)   # slot indexes that risers from below may end on
+    upper: list = field(default_factory=list)
+
+
+def check(device, w, l, pattern, fingers, dummies):
+    if device not in DEVICES:
+        raise RequestError(f"device {device!r} must be one of {', '.join(DEVICES)}")
+    w_nm, l_nm = mos.check(w, l, 1, 0, "top")
+    to_count(fingers, "fingers", 2)
+    if fingers % 2:
+        raise RequestError(f"fingers = {fingers} must be even, so that every unit has a source column at each edge")
+    to_count(dummies, "dummies", 0, DUMMIES_MAX)
+    return w_nm, l_nm, patterns.read(pattern)
+
+
+def net_names(role, letter, cascoded):
+    """(gate, source, drain) nets of one unit of a row."""
+    if role == "cascode":
+        return "GC", f"MID_{letter}", f"D{letter}"
+    return f"G{letter}" if role == "pair" else "G", "S", f"MID_{letter}" if cascoded else f"D{letter}"
+
+
+def build_row(role, letters, fingers, dummies, breaks, flipped, cascoded=False):
+    """Columns and fingers of one row; breaks are the unit indexes that get an isolating finger before them."""
+    units = [net_names(role, letter, cascoded) for letter in letters]
+    columns = [Column(units[0][1], "source")]
+    row_fingers = []
+    for _ in range(dummies):
+        row_fingers.append(Finger("B", "end"))
+        columns.append(Column(units[0][1], "source"))
+    for index, (letter, (gate, source, drain)) in enumerate(zip(letters, units)):
+        if index in breaks:
+            row_fingers.append(Finger("B", "isolating"))
+            columns.append(Column(source, "source"))
+        elif index and columns[-1].net != source:
+            raise AssertionError(f"units {index - 1} and {index} of {letters} would share a column of two nets")
+        for finger in range(fingers):
+            row_fingers.append(Finger(gate, "active", letter, index))
+            columns.append(Column(drain, "drain") if finger % 2 == 0 else Column(source, "source"))
+    for _ in range(dummies):
+        row_fingers.append(Finger("B", "end"))
+        columns.append(Column(units[-1][1], "source"))
+    return Row(role, letters, flipped, columns, row_fingers)
+
+
+def stack_rows(pattern, kind, fingers, dummies):
+    """Rows from bottom to top; a pattern row above another is drawn mirrored."""
+    breaks = set()
+    if kind == "cascode":
+        for letters in pattern.rows:
+            breaks |= {index for index in range(1, len(letters)) if letters[index] != letters[index - 1]}
+    rows = []
+    for number, letters in enumerate(pattern.rows):
+        flipped = number % 2 == 1
+        if kind == "cascode":
+            pair = [build_row("mirror", letters, fingers, dummies, breaks, flipped, cascoded=True),
+                    build_row("cascode", letters, fingers, dummies, breaks, flipped)]
+            rows += reversed(pair) if flipped else pair
+        else:
+            rows.append(build_row(kind, letters, fingers, dummies, breaks, flipped))
+    return rows
+
+
+def facing(row, up):
+    """'source' or 'drain': the side of row that faces up (up=True) or down."""
+    return "source" if row.flipped == up else "drain"
+
+
+def side_slots(row, side):
+    """(own gate-type nets nearest the row first, connection nets) of one side of a row."""
+    if side == "drain":
+        return [], row.side_nets("drain")
+    own = row.gate_nets() + (["B"] if row.has_isolating() else [])
+    return own, row.side_nets("source")
+
+
+def plan_bands(rows):
+    bands = []
+    for index in range(len(rows) + 1):
+        below = rows[index - 1] if index else None
+        above = rows[index] if index < len(rows) else None
+        lower_own, lower_links = side_slots(below, facing(below, True)) if below else ([], [])
+        upper_own, upper_links = side_slots(above, facing(above, False)) if above else ([], [])
+        both_drains = below and above and facing(below, True) == "drain" and facing(above, False) == "drain"
+        shared = [] if both_drains else [net for net in lower_links if net in upper_links]
+        lower_only = [net for net in lower_links if net not in shared]
+        upper_only = [net for net in upper_links if net not in shared]
+        names = lower_own + lower_only + shared + upper_only + list(reversed(upper_own))
+        band = Band([Slot(net, "met1" if net == "S" else "met2") for net in names])
+        count = len(lower_own) + len(lower_only)
+        band.lower = list(range(count + len(shared)))
+        band.upper = list(range(count, len(names)))
+        bands.append(band)
+    return bands
+
+
+class Frame:
+    """Maps a row's own coordinates (diffusion from 0 to w, source side below) onto the cell."""
+
+    def __init__(self, row, w):
+        self.row, self.w = row, w
+
+    def y(self, local):
+        return self.row.base + (self.w - local if self.row.flipped else local)
+
+    def box(self, canvas, layer, left, bottom, right, top):
+        low, high = sorted((self.y(bottom), self.y(top)))
+        return canvas.box(layer, left, low, right, high)
+
+
+@dataclass
+class Geometry:
+    w: int
+    l: int
+    licon_ys: list
+    li: tuple
+    mcon_ys: list
+    strip: tuple
+    bar_licon: tuple
+
+    @classmethod
+    def of(cls, w, l):
+        licon_ys = spread(tech.LICON_DIFF_ENCLOSURE, w - tech.LICON_DIFF_ENCLOSURE, CUT, tech.LICON_SPACE)
+        li = (licon_ys[0] - tech.LI_ENCLOSURE_END, licon_ys[-1] + CUT + tech.LI_ENCLOSURE_END)
+        mcon_ys = spread(li[0], li[1], CUT, tech.MCON_SPACE)
+        strip = (mcon_ys[0] - tech.MET1_ENCLOSURE_END, mcon_ys[-1] + CUT + tech.MET1_ENCLOSURE_END)
+        top = min(-tech.POLY_LICON_TO_DIFF, strip[0] - tech.MET1_SPACE - tech.MET1_ENCLOSURE_END, li[0] - tech.LI_SPACE)
+        top -= top % tech.GRID
+        return cls(w, l, licon_ys, li, mcon_ys, strip, (top - CUT, top))
+
+    @property
+    def column_pitch(self):
+        return self.l + SD
+
+    @property
+    def bar_poly(self):
+        return self.bar_licon[0] - tech.LICON_POLY_ENCLOSURE_END, self.bar_licon[1] + tech.LICON_POLY_ENCLOSURE_END
+
+    @property
+    def source_clearance(self):
+        return -self.bar_licon[0] + tech.NPC_ENCLOSURE + (PITCH - TRACK) // 2
+
+    @property
+    def drain_clearance(self):
+        return DRAIN_CLEARANCE
+
+
+class Drawing:
+    def __init__(self, name, polarity, model, w, l, rows, ports):
+        self.name, self.polarity, self.model = name, polarity, model
+        self.geometry = Geometry.of(w, l)
+        self.rows, self.ports = rows, ports
+        self.canvas = Canvas(name)
+        self.risers = []          # (band index, x, lower?, slot index, net)
+        self.dummy_links = []     # (row index, at the left end?, bar left, bar right)
+        self.terminals = {}
+
+    # Column and gate positions along x
+    def column_centre(self, index):
+        return index * self.geometry.column_pitch + SD // 2
+
+    def gate_left(self, index):
+        return index * self.geometry.column_pitch + SD
+
+    def diffusion_span(self):
+        row = self.rows[0]
+        return 0, len(row.columns) * SD + len(row.fingers) * self.geometry.l
+
+    # Vertical stack
+    def place(self):
+        self.bands = plan_bands(self.rows)
+        geometry = self.geometry
+        cursor = 0
+        for index, band in enumerate(self.bands):
+            below = self.rows[index - 1] if index else None
+            above = self.rows[index] if index < len(self.rows) else None
+            if below:
+                cursor += geometry.source_clearance if facing(below, True) == "source" else geometry.drain_clearance
+            for slot in band.slots:
+                slot.centre = cursor + PITCH // 2
+                cursor += PITCH
+            if above:
+                cursor += geometry.source_clearance if facing(above, False) == "source" else geometry.drain_clearance
+                above.base = cursor
+                cursor += geometry.w
+
+    def band_of(self, row_index, side):
+        """(band index, True when the row lies below the band) for one side of a row."""
+        row = self.rows[row_index]
+        up = facing(row, True) == side
+        return (row_index + 1, True) if up else (row_index, False)
+
+    def slot_for(self, row_index, side, net):
+        band_index, lower = self.band_of(row_index, side)
+        band = self.bands[band_index]
+        allowed = band.lower if lower else band.upper
+        for index in allowed:
+            if band.slots[index].net == net:
+                return band_index, lower, index
+        raise AssertionError(f"no slot for {net} on the {side} side of row {row_index}")
+
+    def riser(self, row_index, side, x, start, net):
+        """A met1 riser at x from local height start on a row to its net's slot on that side."""
+        band_index, lower, index = self.slot_for(row_index, side, net)
+        frame = Frame(self.rows[row_index], self.geometry.w)
+        slot = self.bands[band_index].slots[index]
+        begin = frame.y(start)
+        end = slot.centre + REACH if lower else slot.centre - REACH
+        low, high = sorted((begin, end))
+        self.canvas.box("met1", x - RISER // 2, low, x + RISER // 2, high)
+        if slot.metal == "met2":
+            self.via(x, slot.centre)
+        self.risers.append((band_index, x, lower, index, net))
+
+    def via(self, x, y):
+        half = tech.VIA // 2
+        self.canvas.box("via", x - half, y - half, x + half, y + half)
+
+    # One row of units
+    def draw_row(self, row_index):
+        row = self.rows[row_index]
+        geometry = self.geometry
+        frame = Frame(row, geometry.w)
+        left, right = self.diffusion_span()
+        frame.box(self.canvas, "diff", left, 0, right, geometry.w)
+
+        # Contacted columns
+        half = CUT // 2
+        for index, column in enumerate(row.columns):
+            x = self.column_centre(index)
+            for y in geometry.licon_ys:
+                frame.box(self.canvas, "licon", x - half, y, x + half, y + CUT)
+            frame.box(self.canvas, "li", x - half, geometry.li[0], x + half, geometry.li[1])
+            for y in geometry.mcon_ys:
+                frame.box(self.canvas, "mcon", x - half, y, x + half, y + CUT)
+            start = geometry.strip[1] if column.side == "source" else geometry.strip[0]
+            self.riser(row_index, column.side, x, start, column.net)
+
+        # Gate fingers and their poly bars
+        bar_poly = geometry.bar_poly
+        for index, finger in enumerate(row.fingers):
+            gate = self.gate_left(index)
+            frame.box(self.canvas, "poly", gate, bar_poly[0], gate + geometry.l, geometry.w + tech.GATE_EXTENSION)
+        licons = []
+        for first, last, finger in self.bars(row):
+            bar_left, bar_right = self.gate_left(first), self.gate_left(last) + geometry.l
+            frame.box(self.canvas, "poly", bar_left, bar_poly[0], bar_right, bar_poly[1])
+            xs = spread(bar_left + tech.LI_ENCLOSURE_END, bar_right - tech.LI_ENCLOSURE_END, CUT, tech.LICON_SPACE)
+            for x in xs:
+                frame.box(self.canvas, "licon", x, geometry.bar_licon[0], x + CUT, geometry.bar_licon[1])
+            licons += xs
+            if finger.kind == "end":
+                self.dummy_links.append((row_index, first == 0, bar_left, bar_right))
+                continue
+            frame.box(self.canvas, "li", bar_left, geometry.bar_licon[0], bar_right, geometry.bar_licon[1])
+            if finger.kind == "isolating":
+                risers = [grid_middle(bar_left, bar_right)]
+            else:
+                risers = [self.column_centre(index) for index in range(first + 1, last + 1) if row.columns[index].side == "drain"]
+            for x in risers:
+                frame.box(self.canvas, "mcon", x - half, geometry.bar_licon[0], x + half, geometry.bar_licon[1])
+                self.riser(row_index, "source", x, geometry.bar_licon[1] + tech.MET1_ENCLOSURE_END, finger.gate)
+        frame.box(self.canvas, "npc", min(licons) - tech.NPC_ENCLOSURE, geometry.bar_licon[0] - tech.NPC_ENCLOSURE,
+                  max(licons) + CUT + tech.NPC_ENCLOSURE, geometry.bar_licon[1] + tech.NPC_ENCLOSURE)
+
+        # Implants
+        enclose = tech.IMPLANT_ENCLOSURE
+        implant = "nsdm" if self.polarity == "n" else "psdm"
+        frame.box(self.canvas, implant, left - enclose, -enclose, right + enclose, geometry.w + enclose)
+        if self.polarity == "n":
+            frame.box(self.canvas, "hvntm", left - tech.HVNTM_ENCLOSURE, -tech.HVNTM_ENCLOSURE,
+                      right + tech.HVNTM_ENCLOSURE, geometry.w + tech.HVNTM_ENCLOSURE)
+
+    @staticmethod
+    def bars(row):
+        """(first finger, last finger, finger) of every run of fingers that share one poly bar."""
+        runs = []
+        for index, finger in enumerate(row.fingers):
+            key = (finger.kind, index) if finger.kind == "isolating" else (finger.kind, finger.unit)
+            if runs and runs[-1][3] == key:
+                runs[-1][1] = index
+            else:
+                runs.append([index, index, finger, key])
+        return [(first, last, finger) for first, last, finger, _key in runs]
+
+    def check_risers(self):
+        """Risers from both sides of a band at one x must not meet unless they carry one net."""
+        ends = {}
+        for band_index, x, lower, index, net in self.risers:
+            ends.setdefault((band_index, x), []).append((lower, index, net))
+        for (band_index, x), found in ends.items():
+            for lower, index, net in found:
+                for other_lower, other_index, other_net in found:
+                    if lower and not other_lower and net != other_net and index >= other_index:
+                        raise AssertionError(f"risers of {net} and {other_net} meet at x = {x} in band {band_index}")
+
+    # Tracks, joins, ring and labels
+    def draw_tracks(self):
+        left, right = self.diffusion_span()
+        slots_of = {}
+        for band in self.bands:
+            for slot in band.slots:
+                slots_of.setdefault(slot.net, []).append(slot)
+        joined = [net for net in self.join_order(slots_of) if len(slots_of[net]) > 1 and net != "B"]
+        # A met1 bus stops at the outer columns' risers, clear of the join columns beyond them
+        inset = SD // 2 - RISER // 2
+        reach = {net: [left + inset, right - inset] if net == "S" else [left - TRACK_OVERHANG, right + TRACK_OVERHANG]
+                 for net in slots_of}
+        for number, net in enumerate(joined):
+            on_left = number % 2 == 0
+            place = number // 2
+            x = (left - self.end_zone_offset(place) if on_left else right + self.end_zone_offset(place))
+            slots = slots_of[net]
+            low = min(slot.centre for slot in slots) - REACH
+            high = max(slot.centre for slot in slots) + REACH
+            self.canvas.box("met1", x - RISER // 2, low, x + RISER // 2, high)
+            for slot in slots:
+                if slot.metal == "met2":
+                    self.via(x, slot.centre)
+            past = RISER // 2 if net == "S" else REACH
+            if on_left:
+                reach[net][0] = min(reach[net][0], x - past)
+            else:
+                reach[net][1] = max(reach[net][1], x + past)
+        for net, slots in slots_of.items():
+            for slot in slots:
+                half = TRACK // 2
+                self.canvas.box(slot.metal, reach[net][0], slot.centre - half, reach[net][1], slot.centre + half)
+        return slots_of
+
+    @staticmethod
+    def join_order(slots_of):
+        rank = {"S": 0, "G": 1, "GA": 1, "GB": 1, "GC": 2}
+        return sorted(slots_of, key=lambda net: (rank.get(net, 3 if net.startswith("MID") else 4), net))
+
+    @staticmethod
+    def end_zone_offset(place):
+        """Centre of the place-th join column from the diffusion end, a met1 space past the outer riser."""
+        first = -(SD // 2 - RISER // 2) + tech.MET1_SPACE + RISER // 2
+        return first + place * (RISER + tech.MET1_SPACE)
+
+
+def grid_middle(left, right):
+    centre = (left + right) // 2
+    return centre - centre % tech.GRID
+
+
+def ring_hole(canvas):
+    """The smallest ring hole that keeps every layer of the group its rule's distance from the ring."""
+    spacing = {"diff": tech.MV_DIFF_TO_TAP, "poly": tech.POLY_TO_TAP, "li": tech.LI_SPACE, "met1": tech.MET1_SPACE,
+               "nsdm": tech.IMPLANT_ENCLOSURE, "psdm": tech.IMPLANT_ENCLOSURE, "hvntm": tech.HVNTM_ENCLOSURE,
+               "npc": tech.NPC_ENCLOSURE}
+    hole = db.Box()
+    for layer, distance in spacing.items():
+        region = canvas.region(layer)
+        if region.is_empty():
+            continue
+        hole += region.bbox().enlarged(distance, distance)
+    snap = tech.GRID
+    return db.Box(hole.left - hole.left % snap, hole.bottom - hole.bottom % snap,
+                  hole.right + (-hole.right) % snap, hole.top + (-hole.top) % snap)
+
+
+def draw_group(name, device, w, l, pattern, fingers, dummies, kind, ports):
+    polarity, model = DEVICES[device]
+    drawing = Drawing(name, polarity, model, w, l, stack_rows(pattern, kind, fingers, dummies), ports)
+    drawing.place()
+    for index in range(len(drawing.rows)):
+        drawing.draw_row(index)
+    drawing.check_risers()
+    canvas = drawing.canvas
+    left, right = drawing.diffusion_span()
+
+    # Tracks size the ring's hole, and the B tracks then reach out to the ring
+    slots_of = drawing.draw_tracks()
+    hole = ring_hole(canvas)
+    ring = guard_ring.draw(canvas, "p" if polarity == "n" else "n", hole)
+    line = ring.centreline()
+    if "B" in slots_of:
+        for slot in slots_of["B"]:
+            half = TRACK // 2
+            canvas.box("met2", line.left - REACH, slot.centre - half, line.right + REACH, slot.centre + half)
+            drawing.via(line.left, slot.centre)
+            drawing.via(line.right, slot.centre)
+
+    # End dummies' gates reach the ring on li
+    geometry = drawing.geometry
+    for row_index, at_left, bar_left, bar_right in drawing.dummy_links:
+        frame = Frame(drawing.rows[row_index], geometry.w)
+        reach_left, reach_right = (hole.left, bar_right) if at_left else (bar_left, hole.right)
+        frame.box(canvas, "li", reach_left, geometry.bar_licon[0], reach_right, geometry.bar_licon[1])
+
+    # Terminal labels on met2 at the axis
+    axis = grid_middle(left, right)
+    for net in ports:
+        if net == "B":
+            y = line.bottom
+            pad(drawing, axis, y)
+            canvas.label("met2", "B", axis, y)
+            drawing.terminals["B"] = (axis, y)
+            continue
+        slot = min(slots_of[net], key=lambda slot: slot.centre)
+        if slot.metal == "met1":
+            pad(drawing, axis, slot.centre)
+        canvas.label("met2", net, axis, slot.centre)
+        drawing.terminals[net] = (axis, slot.centre)
+    canvas.merge()
+    return drawing, subcircuit(name, model, w, l, drawing.rows, ports, kind)
+
+
+def pad(drawing, x, y):
+    half = TRACK // 2
+    drawing.canvas.box("met2", x - half, y - half, x + half, y + half)
+    drawing.via(x, y)
+
+
+def subcircuit(name, model, w, l, rows, ports, kind):
+    size = f"w={microns(w)} l={microns(l)}"
+    lines = [f"* {model} {kind} group, written by levrik from the pattern and parameters",
+             f".subckt {name} {' '.join(ports)}"]
+    counts = {}
+    for row in rows:
+        for index, finger in enumerate(row.fingers):
+            left, right = row.columns[index].net, row.columns[index + 1].net
+            if finger.kind == "active":
+                prefix = f"X{'C' if row.role == 'cascode' else ''}{finger.device}"
+                drain = left if row.columns[index].side == "drain" else right
+                source = right if drain == left else left
+            else:
+                prefix, drain, source = "XDUMMY", left, right
+            counts[prefix] = counts.get(prefix, 0) + 1
+            lines.append(f"{prefix}{counts[prefix]} {drain} {finger.gate} {source} B {model} {size}")
+    lines += [f".ends {name}", ""]
+    return "\n".join(lines)
+
+
+def result(name, drawing, spice, parameters):
+    return Drawn(name, drawing.canvas.layout, drawing.canvas.cell, list(drawing.ports), spice, parameters,
+                 dict(drawing.terminals))

@@ -6,9 +6,11 @@ klayout.db, and from those pieces the bias block of a multichannel detector
 front end. Every layout is drawn by our own code, every schematic is plain SPICE,
 and nothing of the kit's PCells or macros is copied.
 
-Today the library has the three device generators. Groups, the router and the
-bias block follow the order of work in the architecture plan, and
-`signoff/pending` lists every part that is not built or not met yet.
+Today the library has the three device generators and the generators of matched
+transistor groups (mirrors, differential pairs and their guard rings). The
+resistor array, the placement and ring checks, the router and the bias block
+follow the order of work in the architecture plan, and `signoff/pending` lists
+every part that is not built or not met yet.
 
 ## Set-up and use
 
@@ -36,9 +38,37 @@ and writes its netlist into `build/spice`, `make test` runs the tests again and
 
 Each returns the drawn cell and a SPICE subcircuit written from its parameters,
 so that LVS compares two independent descriptions. Each cell draws its own bulk
-tap strip labelled B on met1, and `tap=False` leaves it out for use inside a
-group. A request off the 5 nm grid, under a minimum, with no fingers or with a
-resistor width that has no model is refused with a message naming the limit.
+tap strip labelled B on met1, and `tap=False` leaves it out. A request off the
+5 nm grid, under a minimum, over the 20 um gate length where the model bins end,
+with no fingers or with a resistor width that has no model is refused with a
+message naming the limit.
+
+## Group generators
+
+| Generator | Parameters | Ports |
+|---|---|---|
+| `mirror` | device, w per finger, l, pattern, fingers a unit (even, 2 by default), dummies at each row end (0 to 4, 2 by default), cascode | a drain a device (DA, DB, ...), G, GC when cascoded, S, B |
+| `pair` | device, w per finger, l, pattern of two devices, fingers a unit, dummies at each row end | DA DB GA GB S B |
+| `guard_ring` | kind (`p` or `n`), hole width and height, net (B by default) | the net |
+
+A group is drawn as units from a pattern string such as `ABBA` or `ABBA/BAAB`,
+one capital letter a unit and rows split by `/`, and sits in its own guard ring.
+NMOS groups get a p-tap ring and PMOS groups an n-tap ring inside an n-well.
+`mirror` and `pair` return the drawn cell and a netlist written from their
+parameters, in which the dummy fingers stand as `XDUMMY` instances with their
+real terminals. The wiring is a first one that only has to be correct, and the
+matched router replaces it in step 3. `guard_ring` draws a ring alone around an
+empty hole, and its netlist is an empty subcircuit with the net as its one port.
+The design note "Matched groups" explains units, patterns, wiring,
+cascodes and rings, and lists the library's group cells.
+
+```
+from levrik.groups.mirror import mirror
+
+drawn = mirror("nfet_g5v0d10v5", w=2, l=2, pattern="ABBA")
+drawn.write_gds("nfet_mirror_abba.gds")
+drawn.write_spice("nfet_mirror_abba.spice")
+```
 
 ## Sign-off
 
@@ -59,6 +89,7 @@ The limits are the locked files `signoff/library.limits.toml` and
 |---|---|
 | `levrik/tech.py` | GDS layers, the grid and the rule values we draw to |
 | `levrik/devices/` | one generator a device |
+| `levrik/groups/` | pattern strings, mirrors, differential pairs and guard rings |
 | `levrik/library.py` | the library cells that sign-off judges, and the command that draws them |
 | `benches/` | ngspice decks for sign-off |
 | `signoff/` | configurations, the locked limits and `pending` |
