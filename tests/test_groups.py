@@ -8,6 +8,7 @@ from levrik.draw import RequestError
 from levrik.groups import patterns
 from levrik.groups.mirror import mirror
 from levrik.groups.pair import pair
+from gds_files import read_back
 
 GENERATORS = {"mirror": mirror, "pair": pair}
 MODELS = {"nfet_g5v0d10v5": "sky130_fd_pr__nfet_g5v0d10v5", "pfet_g5v0d10v5": "sky130_fd_pr__pfet_g5v0d10v5"}
@@ -154,14 +155,6 @@ def test_subcircuit(name, args):
 
 
 # Drawn geometry
-def read_back(drawn, folder):
-    path = folder / f"{drawn.name}.gds"
-    drawn.write_gds(path)
-    layout = db.Layout()
-    layout.read(str(path))
-    return layout, layout.top_cell()
-
-
 def extracted_devices(drawn, folder):
     """{name: [(gate net, other net, W, L, gate region)]} from the GDS, named by labelled drain, dummies left out.
 

@@ -4,6 +4,7 @@ import pytest
 from levrik.draw import RequestError
 from levrik.groups.guard_ring import guard_ring
 from levrik.tech import RING_CONTACT_PITCH
+from gds_files import read_back
 
 # GDS layer and datatype, written out here so that the test does not read them from the code under test
 NWELL, TAP, LICON, LI, MCON, MET1, MET1_LABEL = (64, 20), (65, 44), (66, 44), (67, 20), (67, 44), (68, 20), (68, 5)
@@ -37,14 +38,6 @@ def test_refuses(change, neighbour, message):
 
 
 # Drawn ring
-def read_back(drawn, folder):
-    path = folder / f"{drawn.name}.gds"
-    drawn.write_gds(path)
-    layout = db.Layout()
-    layout.read(str(path))
-    return layout, layout.top_cell()
-
-
 def shapes(layout, cell, spec):
     return db.Region(cell.begin_shapes_rec(layout.layer(*spec))).merged()
 

@@ -6,6 +6,7 @@ import pytest
 
 from levrik.devices import nfet_g5v0d10v5, pfet_g5v0d10v5
 from levrik.draw import RequestError
+from gds_files import read_back
 
 GENERATORS = {
     "nfet": (nfet_g5v0d10v5, "sky130_fd_pr__nfet_g5v0d10v5"),
@@ -93,14 +94,6 @@ def test_subcircuit(kind, nf, dummies):
 
 
 # Drawn geometry
-def read_back(drawn, folder):
-    path = folder / f"{drawn.name}.gds"
-    drawn.write_gds(path)
-    layout = db.Layout()
-    layout.read(str(path))
-    return layout, layout.top_cell()
-
-
 def gate_net_poly(layout, cell):
     """The poly of the net labelled G, by connectivity from poly through licon, li and mcon to met1."""
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))

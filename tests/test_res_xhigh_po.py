@@ -5,6 +5,7 @@ import pytest
 
 from levrik.devices import res_xhigh_po
 from levrik.draw import RequestError
+from gds_files import read_back
 
 # GDS layer and datatype, written out here so that the test does not read them from the code under test
 POLY, POLYRES, LICON, TAP, MET1, MET1_LABEL = (66, 20), (66, 13), (66, 44), (65, 44), (68, 20), (68, 5)
@@ -74,15 +75,6 @@ def test_default_name():
 
 
 # Drawn body, read back from the GDS
-def read_back(drawn, folder):
-    path = folder / f"{drawn.name}.gds"
-    drawn.write_gds(path)
-    layout = db.Layout()
-    layout.read(str(path))
-    cell = layout.cell(drawn.name)
-    return layout, cell
-
-
 def region(layout, cell, layer):
     found = db.Region(cell.begin_shapes_rec(layout.layer(*layer)))
     found.merge()
