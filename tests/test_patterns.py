@@ -50,6 +50,15 @@ def test_units_by_row():
     assert pattern.units("B") == [(0, 1), (0, 2), (1, 0), (1, 3)]
 
 
+def test_refuses_a_device_it_lacks():
+    pattern = read("AB")
+    assert pattern.units("B") == [(0, 1)]
+    with pytest.raises(RequestError, match=r"pattern 'AB' has no device 'C'"):
+        pattern.units("C")
+    with pytest.raises(RequestError, match=r"pattern 'AB' has no device 'C'"):
+        pattern.centroid("C")
+
+
 # Centroids
 COMMON = [
     ("ABBA", (1.5, 0)),

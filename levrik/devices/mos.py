@@ -43,6 +43,15 @@ def widen_to_area(left, right, height, area=tech.MET1_AREA):
     return left - extra, right + extra
 
 
+def column_cuts(w_nm):
+    """Along a source or drain column of diffusion w_nm tall: licon bottoms, li span, mcon bottoms, met1 span."""
+    licon_ys = spread(tech.LICON_DIFF_ENCLOSURE, w_nm - tech.LICON_DIFF_ENCLOSURE, CUT, tech.LICON_SPACE)
+    li = (licon_ys[0] - tech.LI_ENCLOSURE_END, licon_ys[-1] + CUT + tech.LI_ENCLOSURE_END)
+    mcon_ys = spread(li[0], li[1], CUT, tech.MCON_SPACE)
+    strip = (mcon_ys[0] - tech.MET1_ENCLOSURE_END, mcon_ys[-1] + CUT + tech.MET1_ENCLOSURE_END)
+    return licon_ys, li, mcon_ys, strip
+
+
 def islands(w_nm, l_nm, nf, dummies):
     """Diffusion islands along x: [(left edge, [gate left edges], dummy)], with the active one in the middle."""
     found, x = [], 0
@@ -70,12 +79,7 @@ def draw(polarity, w, l, nf=1, dummies=0, gate="top", tap=True, name=None):
     diff_left, diff_right = placed[0][0], placed[-1][1][-1] + l_nm + SD
 
     # Source and drain columns: licon, li, mcon
-    licon_ys = spread(tech.LICON_DIFF_ENCLOSURE, w_nm - tech.LICON_DIFF_ENCLOSURE, CUT, tech.LICON_SPACE)
-    li_bottom = licon_ys[0] - tech.LI_ENCLOSURE_END
-    li_top = licon_ys[-1] + CUT + tech.LI_ENCLOSURE_END
-    mcon_ys = spread(li_bottom, li_top, CUT, tech.MCON_SPACE)
-    strip_bottom = mcon_ys[0] - tech.MET1_ENCLOSURE_END
-    strip_top = mcon_ys[-1] + CUT + tech.MET1_ENCLOSURE_END
+    licon_ys, (li_bottom, li_top), mcon_ys, (strip_bottom, strip_top) = column_cuts(w_nm)
     source_bus = (strip_bottom - tech.MET1_SPACE - tech.BUS_WIDTH, strip_bottom - tech.MET1_SPACE)
     drain_bus = (strip_top + tech.MET1_SPACE, strip_top + tech.MET1_SPACE + tech.BUS_WIDTH)
 

@@ -188,10 +188,7 @@ class Geometry:
 
     @classmethod
     def of(cls, w, l):
-        licon_ys = spread(tech.LICON_DIFF_ENCLOSURE, w - tech.LICON_DIFF_ENCLOSURE, CUT, tech.LICON_SPACE)
-        li = (licon_ys[0] - tech.LI_ENCLOSURE_END, licon_ys[-1] + CUT + tech.LI_ENCLOSURE_END)
-        mcon_ys = spread(li[0], li[1], CUT, tech.MCON_SPACE)
-        strip = (mcon_ys[0] - tech.MET1_ENCLOSURE_END, mcon_ys[-1] + CUT + tech.MET1_ENCLOSURE_END)
+        licon_ys, li, mcon_ys, strip = mos.column_cuts(w)
         top = min(-tech.POLY_LICON_TO_DIFF, strip[0] - tech.MET1_SPACE - tech.MET1_ENCLOSURE_END, li[0] - tech.LI_SPACE)
         top -= top % tech.GRID
         return cls(w, l, licon_ys, li, mcon_ys, strip, (top - CUT, top))
