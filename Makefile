@@ -2,7 +2,7 @@ PYTHON_BASE ?= $(or $(PYTHON_EXE),python3)
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all cells test signoff signoff-library signoff-bias clean
+.PHONY: all cells check test signoff signoff-library signoff-bias clean
 
 all: cells
 
@@ -13,6 +13,15 @@ $(VENV)/done: pyproject.toml
 
 cells: $(VENV)/done
 	$(PYTHON) -m levrik.library --to build
+
+# Placement and ring checks of every group cell that has a floorplan file
+GROUPS := $(basename $(notdir $(wildcard floorplan/*.toml)))
+
+check: cells
+	@status=0; for cell in $(GROUPS); do \
+	    $(PYTHON) -m levrik.check.placement build/gds/$$cell.gds $$cell floorplan/$$cell.toml || status=1; \
+	    $(PYTHON) -m levrik.check.rings build/gds/$$cell.gds $$cell floorplan/$$cell.toml || status=1; \
+	done; exit $$status
 
 test: $(VENV)/done
 	OMP_NUM_THREADS=1 $(PYTHON) -m pytest -q

@@ -1,4 +1,4 @@
-* resistor: each drawn res_xhigh_po cell against a kit instance of its schematic size
+* resistor: each drawn res_xhigh_po cell and array resistor against kit instances of its schematic size
 
 * Drawn cells, as extracted
 Vdrawn1 drawn1 0 {vdd}
@@ -20,6 +20,31 @@ Xkit3 kit3 0 0 sky130_fd_pr__res_xhigh_po_1p41 l=20
 Vkit4 kit4 0 {vdd}
 Xkit4 kit4 0 0 sky130_fd_pr__res_xhigh_po_5p73 l=5
 
+* Arrays, as extracted: one resistor of an instance driven, its other end and all other ports at 0
+Varray1 array1 0 {vdd}
+Xarray1 array1 0 0 res_array_aaaaaaaa
+Varray2 array2 0 {vdd}
+Xarray2 array2 0 0 0 0 res_array_abba
+Varray3 array3 0 {vdd}
+Xarray3 0 0 array3 0 0 res_array_abba
+
+* Kit chains written like each array resistor's schematic: its units of 0.69 by 10 um in series
+Vchain1 chain1 0 {vdd}
+Xchain1_1 chain1 chain1_1 0 sky130_fd_pr__res_xhigh_po_0p69 l=10
+Xchain1_2 chain1_1 chain1_2 0 sky130_fd_pr__res_xhigh_po_0p69 l=10
+Xchain1_3 chain1_2 chain1_3 0 sky130_fd_pr__res_xhigh_po_0p69 l=10
+Xchain1_4 chain1_3 chain1_4 0 sky130_fd_pr__res_xhigh_po_0p69 l=10
+Xchain1_5 chain1_4 chain1_5 0 sky130_fd_pr__res_xhigh_po_0p69 l=10
+Xchain1_6 chain1_5 chain1_6 0 sky130_fd_pr__res_xhigh_po_0p69 l=10
+Xchain1_7 chain1_6 chain1_7 0 sky130_fd_pr__res_xhigh_po_0p69 l=10
+Xchain1_8 chain1_7 0 0 sky130_fd_pr__res_xhigh_po_0p69 l=10
+Vchain2 chain2 0 {vdd}
+Xchain2_1 chain2 chain2_1 0 sky130_fd_pr__res_xhigh_po_0p69 l=10
+Xchain2_2 chain2_1 0 0 sky130_fd_pr__res_xhigh_po_0p69 l=10
+Vchain3 chain3 0 {vdd}
+Xchain3_1 chain3 chain3_1 0 sky130_fd_pr__res_xhigh_po_0p69 l=10
+Xchain3_2 chain3_1 0 0 sky130_fd_pr__res_xhigh_po_0p69 l=10
+
 .control
 op
 * Same voltage across both, so the current ratio is the inverse resistance ratio
@@ -30,6 +55,12 @@ print r_err_pct
 let r_err_pct = 100 * (i(vkit3) / i(vdrawn3) - 1)
 print r_err_pct
 let r_err_pct = 100 * (i(vkit4) / i(vdrawn4) - 1)
+print r_err_pct
+let r_err_pct = 100 * (i(vchain1) / i(varray1) - 1)
+print r_err_pct
+let r_err_pct = 100 * (i(vchain2) / i(varray2) - 1)
+print r_err_pct
+let r_err_pct = 100 * (i(vchain3) / i(varray3) - 1)
 print r_err_pct
 .endc
 

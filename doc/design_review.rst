@@ -89,9 +89,11 @@ named with that step, and the pending list carries it until it exists.
      - minor
      - Resistor bodies are units, units in series are joined, and a group with
        no device is an error.
-     - Step 2: cases in ``tests/cases`` for an ABBA resistor pair, the same
-       pair with two units swapped, unequal centroids in both orders and an
-       empty group.
+     - Step 2: ``tests/test_placement.py`` with the cases in
+       ``tests/cases/placement``. ``resistor_abba`` (an ABBA pair with its end
+       dummies) passes, ``resistor_abba_swapped`` is rejected by 1.62 um in x,
+       ``resistor_aabb`` and ``resistor_bbaa`` give offsets of opposite sign,
+       and ``error_empty_cell`` and ``error_no_device`` are errors.
    * - R9
      - CI time counted a third of the start-up runs, about 25 minutes on two
        cores before DRC, LVS and fault builds.
@@ -133,10 +135,12 @@ named with that step, and the pending list carries it until it exists.
        innermost loop of its kind that holds its devices, no two rings claim
        one loop, and a cell with fewer loops of a kind than its floorplan file
        names fails.
-     - Step 2: the ring check's nested case in ``tests/cases``, an inner ring
-       dropped inside an outer ring of the same kind and net, and a second case
-       with the outer ring dropped. Both must fail. Listed as pending until
-       built.
+     - Step 2: ``tests/test_rings.py`` with the cases in
+       ``tests/cases/rings``. ``nested_group_dropped`` and
+       ``nested_group_dropped_outer_first`` (the inner ring dropped, with the
+       rings in either order in the floorplan file) and ``nested_outer_dropped``
+       fail with the dropped ring reported missing, while ``nested`` and
+       ``nested_outer_first`` pass.
    * - G2
      - The ring generator labels its own met1 VSS inside a slice. With the vias
        from slice 2's VSS strap to its ring left out, the check would find a
@@ -149,6 +153,10 @@ named with that step, and the pending list carries it until it exists.
        tap or well.
      - Step 5: our own fault ``ring strap cut`` in the block, which removes
        those vias and must fail the ring check. Listed as pending until built.
+       The ring check of step 2 already fails the ring as on the wrong net in
+       the cases ``strap_cut``, ``own_label_strap_cut``,
+       ``nested_own_label_strap_cut`` and ``label_on_tap_island`` of
+       ``tests/cases/rings``.
    * - G3
      - The placement checker as planned could not name the devices of stacked
        or cascoded groups. A gate over the model's 20 um drawn as two gates in
@@ -164,10 +172,12 @@ named with that step, and the pending list carries it until it exists.
        kinds are left out, and centroids are compared within each matched set
        of the floorplan file. The generators refuse gates over 20 um until a
        stack is needed.
-     - Step 2: placement checker cases for a cascoded mirror and a resistor
-       array with end dummies, which must pass, and a swap in the cascode row,
-       which must fail. Listed as pending until built. The device generators
-       already refuse a gate longer than 20 um, and ``tests/test_mos.py``
+     - Step 2: ``tests/test_placement.py`` with the cases in
+       ``tests/cases/placement``. ``cascode_abcddcba`` and ``resistor_abba``
+       pass, ``cascode_row_swapped`` and ``cascode_mirror_row_swapped`` are
+       rejected by 12.87 um in the swapped row alone, and ``stack_abba`` and
+       ``stack_split`` join two gates in series into one device. The device
+       generators refuse a gate longer than 20 um, and ``tests/test_mos.py``
        checks l = 20.005 um (refused) next to 20 um (accepted) for both
        polarities.
    * - G4

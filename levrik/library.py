@@ -7,6 +7,7 @@ from .devices import nfet_g5v0d10v5, pfet_g5v0d10v5, res_xhigh_po
 from .groups.guard_ring import guard_ring
 from .groups.mirror import mirror
 from .groups.pair import pair
+from .groups.resistor_array import resistor_array
 
 CELLS = {
     "nfet_min": (nfet_g5v0d10v5, {"w": 0.42, "l": 0.5}),
@@ -26,6 +27,8 @@ CELLS = {
     "nfet_mirror_bab": (mirror, {"device": "nfet_g5v0d10v5", "w": 2, "l": 2, "pattern": "BAB"}),
     "nfet_pair_abba_baab": (pair, {"device": "nfet_g5v0d10v5", "w": 2, "l": 1, "pattern": "ABBA/BAAB"}),
     "pfet_pair_ababbaba": (pair, {"device": "pfet_g5v0d10v5", "w": 2, "l": 1, "pattern": "ABABBABA"}),
+    "res_array_aaaaaaaa": (resistor_array, {"w": 0.69, "l": 10, "pattern": "AAAAAAAA"}),
+    "res_array_abba": (resistor_array, {"w": 0.69, "l": 10, "pattern": "ABBA"}),
     "ring_ptap": (guard_ring, {"kind": "p", "width": 4, "height": 3}),
     "ring_ntap": (guard_ring, {"kind": "n", "width": 4, "height": 3}),
 }

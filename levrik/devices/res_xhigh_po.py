@@ -33,20 +33,14 @@ def slot_rows(w_nm):
     return [first + index * (SLOT + tech.RESISTOR_HEAD_CONTACT_SPACE) for index in range(count)]
 
 
-def res_xhigh_po(w, l, tap=True, name=None):
-    """A res_xhigh_po of one model width w and body length l um, along x, with its p-tap strip below."""
-    w_nm, l_nm = check(w, l)
-    model = tech.RESISTOR_MODELS[w_nm]
-    name = name or name_of(w_nm, l_nm)
-    canvas = Canvas(name)
-    box = canvas.box
-
+def draw_unit(box, w_nm, l_nm):
+    """One unit's poly, body marker, head slots, li, mcon and met1 through box, in a frame with the length along x
+    from 0 to l and the width along y from 0 to w; returns the heads' met1 boxes."""
     # Body and heads
     # The body marker runs from slot edge to slot edge, so its length is the model's l.
     # Magic reads each head as reaching 80 nm into the marker and adds the 0.16 um back
     # when it writes l, so what it extracts is the marker's length.
-    left, right = -HEAD, l_nm + HEAD
-    box("poly", left, 0, right, w_nm)
+    box("poly", -HEAD, 0, l_nm + HEAD, w_nm)
     box("polyres", 0, 0, l_nm, w_nm)
 
     # Head slots, li, mcon and metal1
@@ -64,14 +58,29 @@ def res_xhigh_po(w, l, tap=True, name=None):
                 box("mcon", x, y, x + CUT, y + CUT)
         heads[port] = box("met1", xs[0] - tech.MET1_ENCLOSURE_END, ys[0] - tech.MET1_ENCLOSURE,
                           xs[-1] + CUT + tech.MET1_ENCLOSURE_END, ys[-1] + CUT + tech.MET1_ENCLOSURE)
+    return heads
 
-    # Resistor markers
+
+def draw_markers(box, left, right, low, high):
+    """NPC and URPM over poly that runs from left to right along the length and from low to high across it."""
     npc = tech.RESISTOR_NPC_ENCLOSURE
-    box("npc", left - npc, -npc, right + npc, w_nm + npc)
-    urpm_height = max(w_nm + 2 * tech.URPM_ENCLOSURE_SIDE, tech.URPM_WIDTH)
-    urpm_bottom = (w_nm - urpm_height) // 2
+    box("npc", left - npc, low - npc, right + npc, high + npc)
+    urpm_height = max(high - low + 2 * tech.URPM_ENCLOSURE_SIDE, tech.URPM_WIDTH)
+    urpm_bottom = low + (high - low - urpm_height) // 2
     urpm_bottom -= urpm_bottom % tech.GRID
     box("urpm", left - tech.URPM_ENCLOSURE_END, urpm_bottom, right + tech.URPM_ENCLOSURE_END, urpm_bottom + urpm_height)
+
+
+def res_xhigh_po(w, l, tap=True, name=None):
+    """A res_xhigh_po of one model width w and body length l um, along x, with its p-tap strip below."""
+    w_nm, l_nm = check(w, l)
+    model = tech.RESISTOR_MODELS[w_nm]
+    name = name or name_of(w_nm, l_nm)
+    canvas = Canvas(name)
+    box = canvas.box
+    left, right = -HEAD, l_nm + HEAD
+    heads = draw_unit(box, w_nm, l_nm)
+    draw_markers(box, left, right, 0, w_nm)
 
     # Bulk strip: tap, licon, li, mcon, metal1
     psdm = tech.RESISTOR_PSDM_ENCLOSURE

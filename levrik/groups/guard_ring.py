@@ -44,6 +44,18 @@ def loop(canvas, layer, inner, outer):
     canvas.box(layer, inner.right, inner.bottom, outer.right, inner.top)
 
 
+def hole_around(canvas, spacing):
+    """The smallest ring hole, on the grid, that keeps each layer of spacing that far from the ring's tap."""
+    hole = db.Box()
+    for layer, distance in spacing.items():
+        region = canvas.region(layer)
+        if not region.is_empty():
+            hole += region.bbox().enlarged(distance, distance)
+    snap = tech.GRID
+    return db.Box(hole.left - hole.left % snap, hole.bottom - hole.bottom % snap,
+                  hole.right + (-hole.right) % snap, hole.top + (-hole.top) % snap)
+
+
 def draw(canvas, kind, inner, hvi=True):
     """Draw a ring whose tap starts at the edge of the hole inner; returns the Ring."""
     if kind not in KINDS:

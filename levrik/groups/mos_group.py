@@ -2,8 +2,6 @@
 
 from dataclasses import dataclass, field
 
-import klayout.db as db
-
 from .. import tech
 from ..devices import mos
 from ..draw import Canvas, Drawn, RequestError, microns, spread, to_count
@@ -412,18 +410,10 @@ def grid_middle(left, right):
 
 def ring_hole(canvas):
     """The smallest ring hole that keeps every layer of the group its rule's distance from the ring."""
-    spacing = {"diff": tech.MV_DIFF_TO_TAP, "poly": tech.POLY_TO_TAP, "li": tech.LI_SPACE, "met1": tech.MET1_SPACE,
-               "nsdm": tech.IMPLANT_ENCLOSURE, "psdm": tech.IMPLANT_ENCLOSURE, "hvntm": tech.HVNTM_ENCLOSURE,
-               "npc": tech.NPC_ENCLOSURE}
-    hole = db.Box()
-    for layer, distance in spacing.items():
-        region = canvas.region(layer)
-        if region.is_empty():
-            continue
-        hole += region.bbox().enlarged(distance, distance)
-    snap = tech.GRID
-    return db.Box(hole.left - hole.left % snap, hole.bottom - hole.bottom % snap,
-                  hole.right + (-hole.right) % snap, hole.top + (-hole.top) % snap)
+    return guard_ring.hole_around(canvas, {
+        "diff": tech.MV_DIFF_TO_TAP, "poly": tech.POLY_TO_TAP, "li": tech.LI_SPACE, "met1": tech.MET1_SPACE,
+        "nsdm": tech.IMPLANT_ENCLOSURE, "psdm": tech.IMPLANT_ENCLOSURE, "hvntm": tech.HVNTM_ENCLOSURE,
+        "npc": tech.NPC_ENCLOSURE})
 
 
 def draw_group(name, device, w, l, pattern, fingers, dummies, kind, ports):

@@ -1,0 +1,24 @@
+# The ABBA mirror with its diffusion taken out: wiring, labels and poly but no transistor
+floorplan = """
+cell = "nfet_mirror_abba"
+sources = ["S"]
+
+[[matched]]
+name = "mirror"
+devices = ["G:DA", "G:DB"]
+"""
+
+[layout]
+generator = "mirror"
+name = "nfet_mirror_abba"
+device = "nfet_g5v0d10v5"
+w = 2
+l = 2
+pattern = "ABBA"
+
+[faults]
+remove = ["diff"]
+
+[expect]
+exit = 2
+error = "no device found in nfet_mirror_abba"

@@ -1,0 +1,32 @@
+# NMOS mirror of three devices, CCABAB, w 2 by l 2 um, whose worst pair is the last of the set.
+# In unit places C centres at 0.5, A at 3 and B at 4, with a unit 4.58 um long. A to B is +1 unit (+4.58 um),
+# A to C -2.5 units (-11.45 um) and B to C -3.5 units, so the worst pair is B and C, dx = -16.03 um.
+floorplan = """
+cell = "nfet_mirror_ccabab"
+sources = ["S"]
+
+[[matched]]
+name = "mirror"
+devices = ["G:DA", "G:DB", "G:DC"]
+"""
+
+[layout]
+generator = "mirror"
+name = "nfet_mirror_ccabab"
+device = "nfet_g5v0d10v5"
+w = 2
+l = 2
+pattern = "CCABAB"
+
+[expect]
+exit = 1
+devices = 3
+dummies = 4
+reference = "G:DA"
+centroids = { "G:DB" = [4.58, 0.0], "G:DC" = [-11.45, 0.0] }
+
+[[expect.set]]
+name = "mirror"
+pair = ["G:DB", "G:DC"]
+dx = -16.03
+dy = 0.0

@@ -1,0 +1,29 @@
+# An unlabelled ring reaching the VSS label through a met2 strap and its via
+expect = "pass"
+floorplan = """
+cell = "case"
+sources = ["S"]
+
+[[ring]]
+name = "guard"
+kind = "ptap"
+net = "VSS"
+devices = ["G1:D1"]
+"""
+
+[[transistor]]
+name = "M1"
+kind = "n"
+at = [0, 0]
+gate = "G1"
+drain = "D1"
+source = "S"
+
+[[ring]]
+name = "guard"
+kind = "p"
+around = ["M1"]
+
+[[strap]]
+net = "VSS"
+rings = ["guard"]

@@ -1,0 +1,27 @@
+# The ring labelled VDD where the floorplan asks for VSS
+expect = "fail"
+faults = ["guard: on net"]
+floorplan = """
+cell = "case"
+sources = ["S"]
+
+[[ring]]
+name = "guard"
+kind = "ptap"
+net = "VSS"
+devices = ["G1:D1"]
+"""
+
+[[transistor]]
+name = "M1"
+kind = "n"
+at = [0, 0]
+gate = "G1"
+drain = "D1"
+source = "S"
+
+[[ring]]
+name = "guard"
+kind = "p"
+around = ["M1"]
+net = "VDD"

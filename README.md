@@ -6,11 +6,11 @@ klayout.db, and from those pieces the bias block of a multichannel detector
 front end. Every layout is drawn by our own code, every schematic is plain SPICE,
 and nothing of the kit's PCells or macros is copied.
 
-Today the library has the three device generators and the generators of matched
-transistor groups (mirrors, differential pairs and their guard rings). The
-resistor array, the placement and ring checks, the router and the bias block
-follow the order of work in the architecture plan, and `signoff/pending` lists
-every part that is not built or not met yet.
+Today the library has the three device generators, the generators of matched
+groups (mirrors, differential pairs, unit-resistor arrays and their guard
+rings), and the placement and ring checks that judge a drawn group from its GDS.
+The router and the bias block follow the order of work in the architecture
+plan, and `signoff/pending` lists every part that is not built or not met yet.
 
 ## Set-up and use
 
@@ -25,7 +25,8 @@ bash .ci/test
 
 Both install what they need, the Debian packages and a Python environment in
 `build/venv`. While working, `make` draws every library cell into `build/gds`
-and writes its netlist into `build/spice`, `make test` runs the tests again and
+and writes its netlist into `build/spice`, `make check` runs the placement and
+ring checks on every group cell, `make test` runs the tests again and
 `make signoff` runs both sign-off configurations.
 
 ## Device generators
@@ -49,18 +50,21 @@ message naming the limit.
 |---|---|---|
 | `mirror` | device, w per finger, l, pattern, fingers a unit (even, 2 by default), dummies at each row end (0 to 4, 2 by default), cascode | a drain a device (DA, DB, ...), G, GC when cascoded, S, B |
 | `pair` | device, w per finger, l, pattern of two devices, fingers a unit, dummies at each row end | DA DB GA GB S B |
+| `resistor_array` | unit width (a res_xhigh_po model width), unit body length, one-row pattern | PA MA for each resistor (PB MB, ...), B |
 | `guard_ring` | kind (`p` or `n`), hole width and height, net (B by default) | the net |
 
 A group is drawn as units from a pattern string such as `ABBA` or `ABBA/BAAB`,
 one capital letter a unit and rows split by `/`, and sits in its own guard ring.
-NMOS groups get a p-tap ring and PMOS groups an n-tap ring inside an n-well.
+NMOS groups and resistor arrays get a p-tap ring and PMOS groups an n-tap ring
+inside an n-well. A resistor array has one dummy unit at each end, and joins
+the units of each resistor in series head to head in pattern order.
 `mirror` and `pair` return the drawn cell and a netlist written from their
 parameters, in which the dummy fingers stand as `XDUMMY` instances with their
 real terminals. The wiring is a first one that only has to be correct, and the
 matched router replaces it in step 3. `guard_ring` draws a ring alone around an
 empty hole, and its netlist is an empty subcircuit with the net as its one port.
 The design note "Matched groups" explains units, patterns, wiring,
-cascodes and rings, and lists the library's group cells.
+cascodes, resistor arrays and rings, and lists the library's group cells.
 
 ```
 from levrik.groups.mirror import mirror
@@ -69,6 +73,25 @@ drawn = mirror("nfet_g5v0d10v5", w=2, l=2, pattern="ABBA")
 drawn.write_gds("nfet_mirror_abba.gds")
 drawn.write_spice("nfet_mirror_abba.spice")
 ```
+
+## Placement and ring checks
+
+Each group cell has a floorplan file, `floorplan/CELL.toml`, written by hand
+apart from the drawing code. It names the group's rings with their nets and
+the devices each encloses, and its matched sets. Two checks read the GDS and
+this file alone.
+
+```
+python -m levrik.check.placement build/gds/nfet_mirror_abba.gds nfet_mirror_abba floorplan/nfet_mirror_abba.toml
+python -m levrik.check.rings build/gds/nfet_mirror_abba.gds nfet_mirror_abba floorplan/nfet_mirror_abba.toml
+```
+
+The placement check extracts the devices and rejects a group whose matched
+devices have centroids more than one 5 nm grid step apart. The ring check
+matches every ring of the file to a closed tap loop and rejects a ring that is
+missing, open, short of contacts or not on its net. Both exit with 0 for a
+pass, 1 for a rejection and 2 when they cannot run. The design note "Matched
+groups" says what each reads and rejects.
 
 ## Sign-off
 
@@ -83,15 +106,23 @@ means that everything that failed is on the pending list.
 The limits are the locked files `signoff/library.limits.toml` and
 `signoff/bias.limits.toml`, which are never edited here.
 
+The library configuration also plants two faults of our own in a copy of the
+project, each a patch in `tests/faults`. `swapped_units` swaps two units of the
+`ABBA/BAAB` pair in the pattern reader, so LVS still matches, and `make check`
+must report the placement rejected. `ring_dropped` leaves the ring out of
+`nfet_mirror_abba`, and `make check` must report the ring missing.
+
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | `levrik/tech.py` | GDS layers, the grid and the rule values we draw to |
 | `levrik/devices/` | one generator a device |
-| `levrik/groups/` | pattern strings, mirrors, differential pairs and guard rings |
+| `levrik/groups/` | pattern strings, mirrors, differential pairs, resistor arrays and guard rings |
+| `levrik/check/` | the placement and ring checks and the floorplan reader |
+| `floorplan/` | one floorplan file for each group cell |
 | `levrik/library.py` | the library cells that sign-off judges, and the command that draws them |
 | `benches/` | ngspice decks for sign-off |
 | `signoff/` | configurations, the locked limits and `pending` |
-| `tests/` | pytest, with our own inputs in `tests/cases` |
+| `tests/` | pytest, with our own inputs in `tests/cases` and the planted faults in `tests/faults` |
 | `doc/` | design notes and the design review |
