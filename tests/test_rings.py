@@ -2,7 +2,6 @@ import re
 import subprocess
 import sys
 import tomllib
-from pathlib import Path
 
 import klayout.db as db
 import pytest
@@ -12,11 +11,10 @@ from levrik.check import rings
 from levrik.devices import mos
 from levrik.draw import Canvas
 from levrik.groups import guard_ring
+from conftest import ROOT
 
-ROOT = Path(__file__).resolve().parent.parent
 CASES = sorted((ROOT / "tests" / "cases" / "rings").glob("*.toml"))
-GROUP_CELLS = ["nfet_mirror_abba", "nfet_mirror_bab", "nfet_pair_abba_baab", "pfet_cascode_mirror_abcddcba",
-               "pfet_pair_ababbaba"]
+GROUP_CELLS = sorted(path.stem for path in (ROOT / "floorplan").glob("*.toml"))
 FAULT = re.compile(r"^ring (.+?): (missing|open|untapped|on net)\b")
 
 # GDS layer and datatype, written out here so that the test does not read them from the code under test
@@ -283,9 +281,10 @@ def test_command_line(group_gds):
     cell = "nfet_pair_abba_baab"
     command = [sys.executable, "-m", "levrik.check.rings", str(group_gds / f"{cell}.gds"), cell,
                str(ROOT / "floorplan" / f"{cell}.toml")]
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=120)
     assert done.returncode == 0, done.stdout + done.stderr
     assert done.stdout.splitlines()[-1] == f"rings PASS {cell}"
-    done = subprocess.run(command[:4] + ["absent"] + command[5:], cwd=ROOT, capture_output=True, text=True)
+    done = subprocess.run(command[:4] + ["absent"] + command[5:], cwd=ROOT, capture_output=True, text=True,
+                          timeout=120)
     assert done.returncode == 2
     assert done.stderr.startswith("rings ERROR absent: ")
