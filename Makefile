@@ -14,16 +14,23 @@ $(VENV)/done: pyproject.toml
 cells: $(VENV)/done
 	$(PYTHON) -m levrik.library --to build
 
-# Placement and ring checks of every group cell that has a floorplan file
+# Placement and ring checks of every group cell that has a floorplan file, and the route check of the
+# transistor groups among them
 GROUPS := $(basename $(notdir $(wildcard floorplan/*.toml)))
+ROUTED := $(filter nfet_% pfet_%,$(GROUPS))
 
 check: cells
 	@status=0; for cell in $(GROUPS); do \
 	    $(PYTHON) -m levrik.check.placement build/gds/$$cell.gds $$cell floorplan/$$cell.toml || status=1; \
 	    $(PYTHON) -m levrik.check.rings build/gds/$$cell.gds $$cell floorplan/$$cell.toml || status=1; \
+	done; \
+	for cell in $(ROUTED); do \
+	    $(PYTHON) -m levrik.check.routes build/gds/$$cell.gds $$cell floorplan/$$cell.toml || status=1; \
 	done; exit $$status
 
-test: $(VENV)/done
+# The route report's test reads Magic's resistance extraction of nfet_mirror_abba, which signoff's pex check leaves
+test: cells
+	signoff run signoff/library.toml --only pex
 	OMP_NUM_THREADS=1 $(PYTHON) -m pytest -q
 
 signoff: signoff-library signoff-bias

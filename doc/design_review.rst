@@ -195,6 +195,10 @@ named with that step, and the pending list carries it until it exists.
        contacts. The route check holds the mean source drop of every matched
        device (path resistance times the fingers its column feeds) equal
        within 1 %.
-     - Step 3: route check cases for a branch of equal length but narrower,
-       and for an end column given an inner column's branch. Each must fail.
-       Listed as pending until built.
+     - Step 3: ``tests/test_routes.py`` with the cases in
+       ``tests/cases/routes``. ``narrow_branch`` is rejected by 1.81 squares
+       on met2, ``end_columns_inner_branch`` by a mean source drop 32.3 %
+       apart, and ``end_column_inner_branch_left`` by two mcon cuts. The
+       library's mirror and pair cells pass the route check, and
+       ``tests/test_route_report.py`` compares their end and inner source
+       paths with Magic's extraction of nfet_mirror_abba.

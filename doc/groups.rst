@@ -5,9 +5,9 @@ A group is a set of matched devices drawn as units from one pattern string and
 closed in its own guard ring. The ``mirror`` and ``pair`` generators draw groups
 of 5 V transistors, and ``resistor_array`` draws groups of res_xhigh_po units.
 This note explains how a group is put together, so that we can read a drawn
-group and see why it looks the way it does, and how the placement and ring
-checks judge it from its GDS. The plan behind it is in the architecture plan
-(Groups and the placement checker).
+group and see why it looks the way it does, and how the placement, ring and
+route checks judge it from its GDS. The plan behind it is in the architecture
+plan (Groups and the placement checker, and Router).
 
 Units and rows
 --------------
@@ -49,21 +49,18 @@ A pattern also gives each device's centroid in unit pitches. We use that figure
 only in tests and documents. The drawing never reads it, and the placement
 checker will take its centroids from the GDS.
 
-First wiring
-------------
+Wiring of gates, bulk and inner nets
+------------------------------------
 
 Each unit's fingers share a poly gate bar on the source side of the row. The
 gate rises on met1 from the bar at the unit's drain columns, clear of the
-source risers. Every source and drain column rises on met1 to its net's track on
-that side of the row, one met2 track a net for each side of a row. The source S
-is the exception, a met1 bus that lies outermost, beyond the gate tracks. Where
-a net has tracks in several bands between rows, met1 columns past the ends of
-the rows join them. The ports are labelled on met2 at the group's axis of symmetry, on
-the lowest track of each net, and S gets a met2 pad there over its bus. B is
-labelled on a met2 pad over the bottom side of the ring.
-
-This wiring only has to be correct. It does not give the units equal paths to
-their ports, and the matched router of step 3 replaces it.
+source risers, to a met2 track of its net on that side of the row. Where a net
+has tracks in several bands between rows, met1 columns past the ends of the
+rows join them. The gate ports are labelled on met2 at the group's axis of
+symmetry, on the lowest track of each net, and B is labelled on a met2 pad over
+the bottom side of the ring. A cascode's inner nets (MID_A and so on) run on
+tracks of their own in the band between the mirror row and the cascode row.
+The sources and drains are the router's, described below.
 
 Cascoded mirrors
 ----------------
@@ -87,6 +84,131 @@ that track runs out to the ring and is tied to it at both ends. The gate riser
 has to fit between the two source risers on either side of it, which stand one
 column pitch apart, and that takes a gate length of at least 0.51 um. A
 cascoded mirror therefore refuses ``l`` under 0.51 um.
+
+Router
+------
+
+The router, ``levrik/route.py``, connects the source S and the drain of every
+device to its terminal. Every column that feeds a matched finger gets its own
+branch, and the paths from a terminal label to all its columns have the same
+number of squares on each layer and the same number of cuts of each kind. We
+count squares along the middle of each piece, from cut centre to cut centre,
+which is how Magic's resistance extraction joins a wire to a contact.
+
+A column rises on a met1 riser to a via row of its net. From each via a met2
+branch climbs to the net's trunk, which runs along the row on met2. The
+terminal sits near the group's axis, and a branch close to it would be short,
+so it is padded. It climbs to a level of its own, runs outward along the level
+and climbs on to the trunk, and the level is long enough to give it as many
+squares as the longest branch. A level that would overlap an outer branch's
+level lies above it, so no leg crosses a level, and branches whose levels do
+not overlap share one. The drain nets of a band take the source columns
+nearest the axis for their tails, in the order that needs the fewest levels.
+
+Every path has one met1 riser and one tail on met1, and the sum of the two is
+the same for every net of a band. A net whose trunk lies nearer the row has a
+shorter riser and a longer tail. The tail runs from a via on the trunk,
+outward over a source column, to the label on met1. In the band between the two
+rows of a two-row pattern, each drain net's two trunks are joined by one met1
+line with the label at its middle. The source trunks of a two-row pattern lie
+below and above the whole group, and a 0.14 um met1 line over a gate near the
+axis joins them, with S labelled at its middle.
+
+Source columns need more care than drains (design review G4). An end column
+feeds one finger, since its other neighbour is a dummy or an isolating finger,
+while an inner column feeds two. The router therefore gives the riser of every
+end column an li piece between two mcons, sized so that the end path has twice
+the resistance of an inner one. Each finger then has the same source drop, the
+path's resistance times the fingers its column feeds. The resistances are
+Magic's, named once in the rules module: li 12.8, met1 and met2 0.125 ohm/sq,
+185 ohm a licon on MV n-diffusion and 585 on MV p-diffusion, 9.3 ohm an mcon
+and 4.5 ohm a via. Columns that feed only dummies join their neighbouring end
+column on met1 at the far end of the strip, so no branch serves them.
+
+Two choices keep the part that all source paths share small, since the path
+count cannot see that the shared part carries the current of many fingers.
+The source terminal lands on its trunk through six via cuts in a row, and the
+source trunk is 1.28 um wide, four times a branch.
+
+Route report
+------------
+
+``make cells`` writes a route report for every mirror and pair cell,
+``build/routes/CELL.csv``. A ``path`` row gives one column's path with the
+devices its fingers belong to, the fingers it feeds, its squares on li, met1
+and met2, its cuts and its resistance in ohm. A ``finger`` row gives a source
+finger's drop per ampere of finger current. A ``terminal`` row gives each
+device terminal's resistance to its units, the paths in parallel, and a
+``mean_drop`` row each device's mean source drop. This is the start of the
+report of nfet_mirror_abba:
+
+.. code-block:: text
+
+   record,device,terminal,row,column_x_um,fingers,li_sq,met1_sq,met2_sq,licon,mcon,via,ohm
+   path,G:DA,S,0,4.725,1,1.72,11.05,9.57,6,8,7,80.83
+   path,G:DA+G:DB,S,0,9.305,2,0.00,12.70,9.57,6,6,7,40.42
+   path,G:DA,DA,0,7.015,2,0.00,12.58,23.86,6,6,2,45.94
+   finger,G:DA,S,0,4.725,1,,,,,,,80.83
+   terminal,G:DA,S,,,,,,,,,,13.472
+   mean_drop,G:DA,S,,,4,,,,,,,80.830
+
+The end column's path (80.83 ohm) is twice the inner one's (40.42 ohm), so
+both kinds of finger see 80.83 ohm of drop. Six licons in parallel carry most
+of either path. ``tests/test_route_report.py`` checks the report against a
+hand calculation of the drain path from the drawn shapes, and against Magic's
+extraction of the same cell with resistance, which signoff leaves in
+``build/signoff``. Magic puts each finger's terminal at its gate edge, so we
+take off the diffusion between the contacts and the gate, 8.27 ohm a finger,
+before comparing. In the extraction made for this change, Magic gave 50.26
+ohm from DA to the two fingers of one drain column, against 45.94 in the
+report plus 4.13 of diffusion. It gave 48.87 and 89.30 ohm to an inner and an
+end source finger, against 40.42 and 80.83 plus 8.27.
+
+Route check
+-----------
+
+``python -m levrik.check.routes GDS CELL FLOORPLAN`` reads the GDS and the
+floorplan file alone. From each source terminal of the floorplan and each
+matched device's drain label it walks the conductors, li, met1 and met2, and
+their cut groups down to the diffusion columns. It counts the squares of each
+path along horizontal slabs of every piece and prints a row for each path. It
+then compares the paths whose columns feed as many matched fingers in the same
+role. It rejects a group whose paths differ by more than one square on any
+layer or at all in their cuts of any kind, and a matched set whose mean source
+drops differ by more than 1 %. It prints the worst difference of each class and
+set with the two paths or devices that give it. A missing or garbled file, a
+terminal without a label or without a column, a loop that leaves a path
+ambiguous and a matched finger whose source is not reached while its device's
+other fingers are, are errors. ``make check`` runs it on every mirror and pair
+cell. The cases in ``tests/cases/routes`` draw small rows with their own
+wiring, among them a branch of the same length but narrower, a via fewer, a
+met1 run longer by just over one square in both orders, and end columns given
+an inner column's branch.
+
+The check, like the report, counts each path on its own. With every finger
+drawing current, a trunk carries the current of all branches beyond each point
+of it. ``tests/test_route_report.py`` solves Magic's extracted source network
+with 1 A in every finger and compares the devices' mean source potentials. The
+four smaller groups stay within 0.87 %. The cascoded mirror, whose trunk runs
+56 um each way from its axis, spreads 3.6 %, and that case stays on the
+pending list.
+
+Area
+----
+
+Padding and the stacks of each band make the groups taller. Their width is
+unchanged. The areas are signoff's, from the sign-off run at the end of step 2
+and from the one of this change.
+
+============================  ==================  ==================
+Cell                          First wiring (um2)  Router (um2)
+============================  ==================  ==================
+nfet_mirror_abba              176.86              321.35
+pfet_cascode_mirror_abcddcba  1502.04             2410.40
+nfet_mirror_bab               149.59              271.80
+nfet_pair_abba_baab           220.92              375.49
+pfet_pair_ababbaba            189.82              374.82
+============================  ==================  ==================
 
 Guard rings
 -----------

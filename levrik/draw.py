@@ -71,6 +71,7 @@ class Drawn:
     spice: str
     parameters: dict = field(default_factory=dict)
     terminals: dict = field(default_factory=dict)
+    routes: str = ""
 
     def write_gds(self, path):
         self.layout.write(str(path))

@@ -35,14 +35,16 @@ CELLS = {
 
 
 def build(names, folder):
-    gds, spice = Path(folder, "gds"), Path(folder, "spice")
-    gds.mkdir(parents=True, exist_ok=True)
-    spice.mkdir(parents=True, exist_ok=True)
+    gds, spice, routes = Path(folder, "gds"), Path(folder, "spice"), Path(folder, "routes")
+    for path in (gds, spice, routes):
+        path.mkdir(parents=True, exist_ok=True)
     for name in names:
         generator, parameters = CELLS[name]
         drawn = generator(**parameters, name=name)
         drawn.write_gds(gds / f"{name}.gds")
         drawn.write_spice(spice / f"{name}.spice")
+        if drawn.routes:
+            (routes / f"{name}.csv").write_text(drawn.routes)
 
 
 def main(argv=None):

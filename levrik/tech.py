@@ -125,3 +125,16 @@ URPM_ENCLOSURE_END = 200              # rpm.3
 RESISTOR_TO_DIFF = 480                # poly.9
 RESISTOR_TO_MV_NDIFF = 585            # rpm.3 with rpm.9 and hvntm.3
 URPM_WIDTH = 1270                     # urpm.1a
+
+# Wiring resistance, from the ngspice extraction style of Magic's sky130A technology file
+SHEET_RESISTANCE = {     # ohm per square
+    "li": 12.8,          # resist allli
+    "met1": 0.125,       # resist allm1
+    "met2": 0.125,       # resist allm2
+}
+CONTACT_RESISTANCE = {   # ohm per cut
+    "licon_n": 185.0,    # contact mvndc, licon on MV n-diffusion
+    "licon_p": 585.0,    # contact mvpdc, licon on MV p-diffusion
+    "mcon": 9.3,         # contact mcon
+    "via": 4.5,          # contact m2c
+}

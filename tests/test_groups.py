@@ -254,19 +254,25 @@ def test_gate_area_by_hand(run_folder):
 
 # Terminals
 @pytest.mark.parametrize("name, args", GROUPS, ids=group_ids)
-def test_terminals_on_axis(name, args, run_folder):
+def test_terminal_labels(name, args, run_folder):
     drawn, _settings = draw(name, args)
     layout, cell = read_back(drawn, run_folder)
-    met2 = db.Region(cell.begin_shapes_rec(layout.layer(*MET2)))
     diff = db.Region(cell.begin_shapes_rec(layout.layer(*DIFF))).bbox()
-    labels = {text.string: (text.x, text.y) for text in db.Texts(cell.begin_shapes_rec(layout.layer(*MET2_LABEL))).each()}
+    labels = {}
+    for metal, label in (("met1", MET1_LABEL), ("met2", MET2_LABEL)):
+        for text in db.Texts(cell.begin_shapes_rec(layout.layer(*label))).each():
+            assert text.string not in labels, f"port {text.string} is labelled twice"
+            labels[text.string] = (metal, text.x, text.y)
 
     assert sorted(labels) == sorted(drawn.ports)
-    assert labels == drawn.terminals
-    for port, (x, y) in labels.items():
-        assert met2.interacting(db.Region(db.Box(x - 1, y - 1, x + 1, y + 1))).count() == 1, f"label {port} is not on met2"
-    axes = {x for port, (x, _y) in labels.items() if port != "B"}
-    assert len(axes) == 1, f"port labels stand at x = {sorted(axes)}"
+    assert {port: (x, y) for port, (_metal, x, y) in labels.items()} == drawn.terminals
+    # Sources and drains end on the router's met1 tails, gates and the bulk on met2
+    for port, (metal, x, y) in labels.items():
+        assert metal == ("met1" if port == "S" or port.startswith("D") else "met2"), port
+        shapes = db.Region(cell.begin_shapes_rec(layout.layer(*(MET1 if metal == "met1" else MET2))))
+        assert shapes.interacting(db.Region(db.Box(x - 1, y - 1, x + 1, y + 1))).count() == 1, f"label {port} is off {metal}"
+    axes = {x for port, (metal, x, _y) in labels.items() if metal == "met2" and port != "B"}
+    assert len(axes) == 1, f"gate labels stand at x = {sorted(axes)}"
     # The axis is snapped down to the 5 nm grid, so it may lie half a grid step left of the middle
     axis = axes.pop()
     assert 0 <= (diff.left + diff.right) - 2 * axis <= 5

@@ -400,8 +400,15 @@ def test_devices_of_a_placed_group(run_folder):
     out = io.StringIO()
     assert placement.run(gds, "wrapper", plan, out=out)
     _head, table, _sets, _last = read_report(out.getvalue())
-    # The group's own centroid, 13.885 and 2.505 um, moved by the placement
-    assert (table["G:DA"]["x"], table["G:DA"]["y"]) == pytest.approx((16.885, 4.505), abs=1e-4)
+
+    # The group's own centroid, moved by the placement of 3 and 2 um
+    alone = run_folder / "alone.gds"
+    mirror("nfet_g5v0d10v5", w=2, l=2, pattern="ABBA").write_gds(alone)
+    out = io.StringIO()
+    assert placement.run(str(alone), "nfet_mirror_abba", str(ROOT / "floorplan" / "nfet_mirror_abba.toml"), out=out)
+    _head, own, _sets, _last = read_report(out.getvalue())
+    assert own["G:DA"]["x"] == pytest.approx(13.885, abs=1e-4)
+    assert (table["G:DA"]["x"], table["G:DA"]["y"]) == pytest.approx((own["G:DA"]["x"] + 3, own["G:DA"]["y"] + 2), abs=1e-4)
 
 
 def test_labels_of_a_placed_group_name_nothing(run_folder):

@@ -63,6 +63,14 @@ def table(entry, keys, what):
     return entry
 
 
+def read_for(path, cell):
+    """The floorplan file of one cell; an error when the file names another."""
+    plan = read(path)
+    if plan.cell != cell:
+        raise CheckError(f"floorplan {path} is for cell {plan.cell}, not {cell}")
+    return plan
+
+
 def read(path):
     path = Path(path)
     if not path.is_file():

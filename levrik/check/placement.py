@@ -61,9 +61,7 @@ def check_labels(extraction):
 def run(gds, cell, floorplan_path, out=None):
     """Print the report; returns True when every matched set is centred within one grid step."""
     out = out or sys.stdout
-    plan = floorplan.read(floorplan_path)
-    if plan.cell != cell:
-        raise CheckError(f"floorplan {floorplan_path} is for cell {plan.cell}, not {cell}")
+    plan = floorplan.read_for(floorplan_path, cell)
     extraction = devices.extract(gds, cell, plan.sources)
     if not extraction.devices:
         raise CheckError(f"no device found in {cell}")

@@ -183,9 +183,7 @@ def match(plan, loops, shapes):
 def run(gds, cell_name, floorplan_path, out=None):
     """Print the report; returns True when every ring is drawn closed, contacted and on its net."""
     out = out or sys.stdout
-    plan = floorplan.read(floorplan_path)
-    if plan.cell != cell_name:
-        raise CheckError(f"floorplan {floorplan_path} is for cell {plan.cell}, not {cell_name}")
+    plan = floorplan.read_for(floorplan_path, cell_name)
     if not plan.rings:
         raise CheckError(f"floorplan {floorplan_path} names no ring")
     extraction = devices.extract(gds, cell_name, plan.sources)

@@ -1,8 +1,8 @@
-"""Rows of 5 V transistor units drawn from a pattern, wired to met2 tracks, in a guard ring."""
+"""Rows of 5 V transistor units drawn from a pattern, routed to their terminals, in a guard ring."""
 
 from dataclasses import dataclass, field
 
-from .. import tech
+from .. import route, tech
 from ..devices import mos
 from ..draw import Canvas, Drawn, RequestError, microns, spread, to_count
 from . import guard_ring, patterns
@@ -57,7 +57,6 @@ class Row:
 @dataclass
 class Slot:
     net: str
-    metal: str            # "met2" track or "met1" bus
     centre: int = 0
 
 
@@ -66,6 +65,7 @@ class Band:
     slots: list = field(default_factory=list)
     lower: list = field(default_factory=list)   # slot indexes that risers from below may end on
     upper: list = field(default_factory=list)
+    parts: tuple = (0, 0)                       # slots below the lower side's routes, and below the upper side's
 
 
 def check(device, w, l, pattern, fingers, dummies):
@@ -140,22 +140,26 @@ def side_slots(row, side):
     return own, row.side_nets("source")
 
 
-def plan_bands(rows):
+def plan_bands(rows, routed):
+    """Track slots of the nets that the router leaves alone: gates, the bulk and a cascode's inner nets."""
     bands = []
     for index in range(len(rows) + 1):
         below = rows[index - 1] if index else None
         above = rows[index] if index < len(rows) else None
         lower_own, lower_links = side_slots(below, facing(below, True)) if below else ([], [])
         upper_own, upper_links = side_slots(above, facing(above, False)) if above else ([], [])
+        lower_links = [net for net in lower_links if net not in routed]
+        upper_links = [net for net in upper_links if net not in routed]
         both_drains = below and above and facing(below, True) == "drain" and facing(above, False) == "drain"
         shared = [] if both_drains else [net for net in lower_links if net in upper_links]
         lower_only = [net for net in lower_links if net not in shared]
         upper_only = [net for net in upper_links if net not in shared]
         names = lower_own + lower_only + shared + upper_only + list(reversed(upper_own))
-        band = Band([Slot(net, "met1" if net == "S" else "met2") for net in names])
+        band = Band([Slot(net) for net in names])
         count = len(lower_own) + len(lower_only)
         band.lower = list(range(count + len(shared)))
         band.upper = list(range(count, len(names)))
+        band.parts = (count, count + len(shared))
         bands.append(band)
     return bands
 
@@ -214,9 +218,14 @@ class Drawing:
         self.geometry = Geometry.of(w, l)
         self.rows, self.ports = rows, ports
         self.canvas = Canvas(name)
-        self.risers = []          # (band index, x, lower?, slot index, net)
+        self.risers = []          # (band index, x, lower?, far end, net)
         self.dummy_links = []     # (row index, at the left end?, bar left, bar right)
         self.terminals = {}
+        self.routed = [net for net in ports if net == "S" or net.startswith("D")]
+        self.router = route.Router(self, self.routed)
+
+    def frame(self, row_index):
+        return Frame(self.rows[row_index], self.geometry.w)
 
     # Column and gate positions along x
     def column_centre(self, index):
@@ -230,22 +239,85 @@ class Drawing:
         return 0, len(row.columns) * SD + len(row.fingers) * self.geometry.l
 
     # Vertical stack
+    def plan(self):
+        """Bands, branches and their vertical places; end columns' inserts are sized from the placed paths."""
+        self.bands = plan_bands(self.rows, self.routed)
+        self.router.collect()
+        self.router.pad()
+        for _ in range(5):
+            self.place()
+            self.router.finish_terminals()
+            span = self.router.size_inserts()
+            if span == self.router.insert_span:
+                break
+            self.router.insert_span = span
+        else:
+            raise AssertionError("the end columns' inserts did not settle")
+        self.place()
+        self.router.finish_terminals()
+        self.router.check_equal(self.router.paths())
+
     def place(self):
-        self.bands = plan_bands(self.rows)
         geometry = self.geometry
+        router = self.router
+        router.tail_y = {}
+        room = router.insert_room(router.insert_span)
         cursor = 0
         for index, band in enumerate(self.bands):
             below = self.rows[index - 1] if index else None
             above = self.rows[index] if index < len(self.rows) else None
-            if below:
-                cursor += geometry.source_clearance if facing(below, True) == "source" else geometry.drain_clearance
-            for slot in band.slots:
-                slot.centre = cursor + PITCH // 2
-                cursor += PITCH
+            lower_stack, upper_stack = router.routed_on(index, True), router.routed_on(index, False)
+            tail = router.needs_tail_room(index)
+            first, second = band.parts
+            clearance_below, clearance_above = self.clearance(below, True), self.clearance(above, False)
+            cursor += clearance_below
+            cursor = self.place_slots(band.slots[:first], cursor)
+            if lower_stack:
+                cursor += self.insert_extra(below, True, room, clearance_below, first)
+                for branches in lower_stack:
+                    trunk = router.terminals[branches.net].trunk
+                    branches.via_y = cursor + PITCH // 2
+                    branches.trunk_y = branches.level_y(branches.levels) + (trunk - route.W2) // 2
+                    cursor += branches.height(trunk)
+                if tail:
+                    router.tail_y[index] = cursor + PITCH // 2
+                    cursor += PITCH
+            cursor = self.place_slots(band.slots[first:second], cursor)
+            if upper_stack:
+                if tail:
+                    router.tail_y[index] = cursor + PITCH // 2
+                    cursor += PITCH
+                for branches in reversed(upper_stack):
+                    trunk = router.terminals[branches.net].trunk
+                    branches.trunk_y = cursor + PITCH // 2 + (trunk - route.W2) // 2
+                    branches.via_y = branches.trunk_y + (branches.levels + 1) * PITCH + (trunk - route.W2) // 2
+                    cursor += branches.height(trunk)
+                cursor += self.insert_extra(above, False, room, clearance_above, len(band.slots) - second)
+            cursor = self.place_slots(band.slots[second:], cursor)
             if above:
-                cursor += geometry.source_clearance if facing(above, False) == "source" else geometry.drain_clearance
+                cursor += clearance_above
                 above.base = cursor
                 cursor += geometry.w
+
+    def clearance(self, row, up):
+        """Distance from a row's diffusion edge, on the side facing up or down, to the band's first slot."""
+        if row is None:
+            return 0
+        return self.geometry.source_clearance if facing(row, up) == "source" else self.geometry.drain_clearance
+
+    @staticmethod
+    def place_slots(slots, cursor):
+        for slot in slots:
+            slot.centre = cursor + PITCH // 2
+            cursor += PITCH
+        return cursor
+
+    @staticmethod
+    def insert_extra(row, up, room, clearance, slots):
+        """Space that a source side's via row needs beyond its gate slots to hold the end columns' inserts."""
+        if row is None or facing(row, up) != "source":
+            return 0
+        return max(0, room - (clearance + slots * PITCH + PITCH // 2))
 
     def band_of(self, row_index, side):
         """(band index, True when the row lies below the band) for one side of a row."""
@@ -262,18 +334,26 @@ class Drawing:
                 return band_index, lower, index
         raise AssertionError(f"no slot for {net} on the {side} side of row {row_index}")
 
-    def riser(self, row_index, side, x, start, net):
-        """A met1 riser at x from local height start on a row to its net's slot on that side."""
-        band_index, lower, index = self.slot_for(row_index, side, net)
-        frame = Frame(self.rows[row_index], self.geometry.w)
-        slot = self.bands[band_index].slots[index]
+    def riser(self, row_index, side, x, start, net, insert=False):
+        """A met1 riser at x from local height start on a row to its net's slot or via row on that side."""
+        band_index, lower = self.band_of(row_index, side)
+        frame = self.frame(row_index)
+        if net in self.routed:
+            branches = self.router.branches[(band_index, lower, net)]
+            centre = branches.via_y
+            self.via(x, centre)
+            if insert and self.router.insert_span:
+                self.router.draw_insert(self.canvas, frame, x, start, centre)
+                self.risers.append((band_index, x, lower, centre + (REACH if lower else -REACH), net))
+                return
+        else:
+            centre = self.bands[band_index].slots[self.slot_for(row_index, side, net)[2]].centre
+            self.via(x, centre)
         begin = frame.y(start)
-        end = slot.centre + REACH if lower else slot.centre - REACH
+        end = centre + REACH if lower else centre - REACH
         low, high = sorted((begin, end))
         self.canvas.box("met1", x - RISER // 2, low, x + RISER // 2, high)
-        if slot.metal == "met2":
-            self.via(x, slot.centre)
-        self.risers.append((band_index, x, lower, index, net))
+        self.risers.append((band_index, x, lower, end, net))
 
     def via(self, x, y):
         half = tech.VIA // 2
@@ -296,8 +376,13 @@ class Drawing:
             frame.box(self.canvas, "li", x - half, geometry.li[0], x + half, geometry.li[1])
             for y in geometry.mcon_ys:
                 frame.box(self.canvas, "mcon", x - half, y, x + half, y + CUT)
+            if (row_index, index) in self.router.jumpers:
+                self.router.draw_jumper(self.canvas, frame, row_index, index, geometry.strip)
+                continue
             start = geometry.strip[1] if column.side == "source" else geometry.strip[0]
-            self.riser(row_index, column.side, x, start, column.net)
+            neighbours = row.fingers[max(index - 1, 0):index + 1]
+            feeds = sum(1 for finger in neighbours if finger.kind == "active")
+            self.riser(row_index, column.side, x, start, column.net, insert=column.side == "source" and feeds == 1)
 
         # Gate fingers and their poly bars
         bar_poly = geometry.bar_poly
@@ -347,14 +432,14 @@ class Drawing:
         return [(first, last, finger) for first, last, finger, _key in runs]
 
     def check_risers(self):
-        """Risers from both sides of a band at one x must not meet unless they carry one net."""
+        """Risers from both sides of a band at one x must stay a met1 space apart unless they carry one net."""
         ends = {}
-        for band_index, x, lower, index, net in self.risers:
-            ends.setdefault((band_index, x), []).append((lower, index, net))
+        for band_index, x, lower, end, net in self.risers:
+            ends.setdefault((band_index, x), []).append((lower, end, net))
         for (band_index, x), found in ends.items():
-            for lower, index, net in found:
-                for other_lower, other_index, other_net in found:
-                    if lower and not other_lower and net != other_net and index >= other_index:
+            for lower, end, net in found:
+                for other_lower, other_end, other_net in found:
+                    if lower and not other_lower and net != other_net and other_end - end < tech.MET1_SPACE:
                         raise AssertionError(f"risers of {net} and {other_net} meet at x = {x} in band {band_index}")
 
     # Tracks, joins, ring and labels
@@ -365,10 +450,7 @@ class Drawing:
             for slot in band.slots:
                 slots_of.setdefault(slot.net, []).append(slot)
         joined = [net for net in self.join_order(slots_of) if len(slots_of[net]) > 1 and net != "B"]
-        # A met1 bus stops at the outer columns' risers, clear of the join columns beyond them
-        inset = SD // 2 - RISER // 2
-        reach = {net: [left + inset, right - inset] if net == "S" else [left - TRACK_OVERHANG, right + TRACK_OVERHANG]
-                 for net in slots_of}
+        reach = {net: [left - TRACK_OVERHANG, right + TRACK_OVERHANG] for net in slots_of}
         for number, net in enumerate(joined):
             on_left = number % 2 == 0
             place = number // 2
@@ -378,22 +460,20 @@ class Drawing:
             high = max(slot.centre for slot in slots) + REACH
             self.canvas.box("met1", x - RISER // 2, low, x + RISER // 2, high)
             for slot in slots:
-                if slot.metal == "met2":
-                    self.via(x, slot.centre)
-            past = RISER // 2 if net == "S" else REACH
+                self.via(x, slot.centre)
             if on_left:
-                reach[net][0] = min(reach[net][0], x - past)
+                reach[net][0] = min(reach[net][0], x - REACH)
             else:
-                reach[net][1] = max(reach[net][1], x + past)
+                reach[net][1] = max(reach[net][1], x + REACH)
         for net, slots in slots_of.items():
             for slot in slots:
                 half = TRACK // 2
-                self.canvas.box(slot.metal, reach[net][0], slot.centre - half, reach[net][1], slot.centre + half)
+                self.canvas.box("met2", reach[net][0], slot.centre - half, reach[net][1], slot.centre + half)
         return slots_of
 
     @staticmethod
     def join_order(slots_of):
-        rank = {"S": 0, "G": 1, "GA": 1, "GB": 1, "GC": 2}
+        rank = {"G": 1, "GA": 1, "GB": 1, "GC": 2}
         return sorted(slots_of, key=lambda net: (rank.get(net, 3 if net.startswith("MID") else 4), net))
 
     @staticmethod
@@ -412,22 +492,23 @@ def ring_hole(canvas):
     """The smallest ring hole that keeps every layer of the group its rule's distance from the ring."""
     return guard_ring.hole_around(canvas, {
         "diff": tech.MV_DIFF_TO_TAP, "poly": tech.POLY_TO_TAP, "li": tech.LI_SPACE, "met1": tech.MET1_SPACE,
-        "nsdm": tech.IMPLANT_ENCLOSURE, "psdm": tech.IMPLANT_ENCLOSURE, "hvntm": tech.HVNTM_ENCLOSURE,
-        "npc": tech.NPC_ENCLOSURE})
+        "met2": tech.MET2_SPACE, "nsdm": tech.IMPLANT_ENCLOSURE, "psdm": tech.IMPLANT_ENCLOSURE,
+        "hvntm": tech.HVNTM_ENCLOSURE, "npc": tech.NPC_ENCLOSURE})
 
 
 def draw_group(name, device, w, l, pattern, fingers, dummies, kind, ports):
     polarity, model = DEVICES[device]
     drawing = Drawing(name, polarity, model, w, l, stack_rows(pattern, kind, fingers, dummies), ports)
-    drawing.place()
+    drawing.plan()
     for index in range(len(drawing.rows)):
         drawing.draw_row(index)
     drawing.check_risers()
     canvas = drawing.canvas
     left, right = drawing.diffusion_span()
 
-    # Tracks size the ring's hole, and the B tracks then reach out to the ring
+    # Tracks and routes size the ring's hole, and the B tracks then reach out to the ring
     slots_of = drawing.draw_tracks()
+    drawing.router.draw(canvas)
     hole = ring_hole(canvas)
     ring = guard_ring.draw(canvas, "p" if polarity == "n" else "n", hole)
     line = ring.centreline()
@@ -445,20 +526,21 @@ def draw_group(name, device, w, l, pattern, fingers, dummies, kind, ports):
         reach_left, reach_right = (hole.left, bar_right) if at_left else (bar_left, hole.right)
         frame.box(canvas, "li", reach_left, geometry.bar_licon[0], reach_right, geometry.bar_licon[1])
 
-    # Terminal labels on met2 at the axis
+    # Gate and bulk labels on met2 at the axis; the router has labelled the sources and drains
     axis = grid_middle(left, right)
     for net in ports:
-        if net == "B":
+        if net in drawing.routed:
+            terminal = drawing.router.terminals[net]
+            drawing.terminals[net] = (terminal.x, terminal.y)
+        elif net == "B":
             y = line.bottom
             pad(drawing, axis, y)
             canvas.label("met2", "B", axis, y)
             drawing.terminals["B"] = (axis, y)
-            continue
-        slot = min(slots_of[net], key=lambda slot: slot.centre)
-        if slot.metal == "met1":
-            pad(drawing, axis, slot.centre)
-        canvas.label("met2", net, axis, slot.centre)
-        drawing.terminals[net] = (axis, slot.centre)
+        else:
+            slot = min(slots_of[net], key=lambda slot: slot.centre)
+            canvas.label("met2", net, axis, slot.centre)
+            drawing.terminals[net] = (axis, slot.centre)
     canvas.merge()
     return drawing, subcircuit(name, model, w, l, drawing.rows, ports, kind)
 
@@ -491,4 +573,4 @@ def subcircuit(name, model, w, l, rows, ports, kind):
 
 def result(name, drawing, spice, parameters):
     return Drawn(name, drawing.canvas.layout, drawing.canvas.cell, list(drawing.ports), spice, parameters,
-                 dict(drawing.terminals))
+                 dict(drawing.terminals), drawing.router.report(name))

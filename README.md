@@ -8,9 +8,10 @@ and nothing of the kit's PCells or macros is copied.
 
 Today the library has the three device generators, the generators of matched
 groups (mirrors, differential pairs, unit-resistor arrays and their guard
-rings), and the placement and ring checks that judge a drawn group from its GDS.
-The router and the bias block follow the order of work in the architecture
-plan, and `signoff/pending` lists every part that is not built or not met yet.
+rings), the matched router of the mirrors and pairs, and the placement, ring
+and route checks that judge a drawn group from its GDS. The bias block follows
+the order of work in the architecture plan, and `signoff/pending` lists every
+part that is not built or not met yet.
 
 ## Set-up and use
 
@@ -24,10 +25,13 @@ bash .ci/test
 ```
 
 Both install what they need, the Debian packages and a Python environment in
-`build/venv`. While working, `make` draws every library cell into `build/gds`
-and writes its netlist into `build/spice`, `make check` runs the placement and
-ring checks on every group cell, `make test` runs the tests again and
-`make signoff` runs both sign-off configurations.
+`build/venv`. While working, `make` draws every library cell into `build/gds`,
+writes its netlist into `build/spice` and a route report for each mirror and
+pair into `build/routes`. `make check` runs the placement, ring and route
+checks on the group cells, and `make signoff` runs both sign-off
+configurations. `make test` runs the tests, after signoff's extraction of the
+library, since one test compares the route report with Magic's resistance
+extraction.
 
 ## Device generators
 
@@ -60,11 +64,14 @@ inside an n-well. A resistor array has one dummy unit at each end, and joins
 the units of each resistor in series head to head in pattern order.
 `mirror` and `pair` return the drawn cell and a netlist written from their
 parameters, in which the dummy fingers stand as `XDUMMY` instances with their
-real terminals. The wiring is a first one that only has to be correct, and the
-matched router replaces it in step 3. `guard_ring` draws a ring alone around an
+real terminals. The router gives every source or drain column a path to its
+terminal with as many squares on each layer and cuts of each kind as every
+other column that feeds as many fingers, and gives the end source columns
+twice an inner column's resistance. `guard_ring` draws a ring alone around an
 empty hole, and its netlist is an empty subcircuit with the net as its one port.
-The design note "Matched groups" explains units, patterns, wiring,
-cascodes, resistor arrays and rings, and lists the library's group cells.
+The design note "Matched groups" explains units, patterns, wiring, the
+router and its report, cascodes, resistor arrays and rings, and lists the
+library's group cells with the area that routing costs.
 
 ```
 from levrik.groups.mirror import mirror
@@ -74,24 +81,28 @@ drawn.write_gds("nfet_mirror_abba.gds")
 drawn.write_spice("nfet_mirror_abba.spice")
 ```
 
-## Placement and ring checks
+## Placement, ring and route checks
 
 Each group cell has a floorplan file, `floorplan/CELL.toml`, written by hand
-apart from the drawing code. It names the group's rings with their nets and
-the devices each encloses, and its matched sets. Two checks read the GDS and
-this file alone.
+apart from the drawing code. It names the group's source terminals, its rings
+with their nets and the devices each encloses, and its matched sets. Three
+checks read the GDS and this file alone.
 
 ```
 python -m levrik.check.placement build/gds/nfet_mirror_abba.gds nfet_mirror_abba floorplan/nfet_mirror_abba.toml
 python -m levrik.check.rings build/gds/nfet_mirror_abba.gds nfet_mirror_abba floorplan/nfet_mirror_abba.toml
+python -m levrik.check.routes build/gds/nfet_mirror_abba.gds nfet_mirror_abba floorplan/nfet_mirror_abba.toml
 ```
 
 The placement check extracts the devices and rejects a group whose matched
 devices have centroids more than one 5 nm grid step apart. The ring check
 matches every ring of the file to a closed tap loop and rejects a ring that is
-missing, open, short of contacts or not on its net. Both exit with 0 for a
-pass, 1 for a rejection and 2 when they cannot run. The design note "Matched
-groups" says what each reads and rejects.
+missing, open, short of contacts or not on its net. The route check traces
+every source and drain path from its label and rejects a group whose paths
+differ by more than one square on a layer or in their cuts, or whose matched
+devices' mean source drops differ by more than 1 %. All three exit with 0 for
+a pass, 1 for a rejection and 2 when they cannot run. The design note
+"Matched groups" says what each reads and rejects.
 
 ## Sign-off
 
@@ -102,6 +113,9 @@ the specification over corners. `signoff run signoff/library.toml` judges the
 device library and `signoff run signoff/bias.toml` the bias block. The last line
 of a run gives the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that everything that failed is on the pending list.
+
+The library configuration extracts the five routed groups with wire
+resistance, and the route report's tests read that extraction.
 
 The limits are the locked files `signoff/library.limits.toml` and
 `signoff/bias.limits.toml`, which are never edited here.
@@ -116,10 +130,11 @@ must report the placement rejected. `ring_dropped` leaves the ring out of
 
 | Path | Contents |
 |---|---|
-| `levrik/tech.py` | GDS layers, the grid and the rule values we draw to |
+| `levrik/tech.py` | GDS layers, the grid, the rule values we draw to and the kit's wiring resistances |
 | `levrik/devices/` | one generator a device |
 | `levrik/groups/` | pattern strings, mirrors, differential pairs, resistor arrays and guard rings |
-| `levrik/check/` | the placement and ring checks and the floorplan reader |
+| `levrik/route.py` | the matched router of the mirror and pair groups, and its route report |
+| `levrik/check/` | the placement, ring and route checks and the floorplan reader |
 | `floorplan/` | one floorplan file for each group cell |
 | `levrik/library.py` | the library cells that sign-off judges, and the command that draws them |
 | `benches/` | ngspice decks for sign-off |
