@@ -107,7 +107,7 @@ def test_drain_path_by_hand(run_folder):
     met2 = abs(column_x - label.x) / TRACK + (tail_via[1] - TRACK / 2 - column_via[1]) / TRACK
     by_hand = LICON_N / 6 + MCON / 6 + 2 * VIA_CUT + METAL_SHEET * (met1 + met2)
 
-    # Written with 45.99 ohm in the report and the same by hand, 8.9 met1 and 23.9 met2 squares, 41.4 ohm in cuts
+    # Written with 45.94 ohm in the report and 45.94 by hand, 12.6 met1 and 23.8 met2 squares, 41.4 ohm in cuts
     assert float(path["met1_sq"]) == pytest.approx(met1, abs=0.01)
     assert float(path["met2_sq"]) == pytest.approx(met2, abs=0.02)
     assert float(path["ohm"]) == pytest.approx(by_hand, rel=0.01)
@@ -195,9 +195,9 @@ def test_report_against_magic():
 
     Magic ends each finger's terminal at its gate edge, so its figure adds the 145 nm of 2 um wide MV n-diffusion
     between the column's contacts and the gate, 114 * 0.145 / 2 = 8.27 ohm a finger, which we take off. When this
-    test was written Magic gave 51.09 ohm from DA to the two fingers of one drain column, against
-    45.99 + 8.27 / 2 = 50.12 from the report, 51.9 ohm from S to one finger of an inner source column against
-    43.04 + 8.27 = 51.31, and 94.8 ohm to an end finger against 86.2 + 8.27 = 94.5.
+    test was written Magic gave 50.26 ohm from DA to the two fingers of one drain column, against
+    45.94 + 8.27 / 2 = 50.07 from the report, 48.87 ohm from S to one finger of an inner source column against
+    40.42 + 8.27 = 48.69, and 89.30 ohm to an end finger against 80.83 + 8.27 = 89.10.
     """
     report = report_of(mirror("nfet_g5v0d10v5", w=2, l=2, pattern="ABBA", name="nfet_mirror_abba"))
     finger = MV_NDIFF * 145 / 2000
