@@ -354,8 +354,9 @@ Refusals
 
 The generators refuse a request and name the limit it breaks. A group is
 refused for an odd number of fingers or fewer than two, dummies outside 0 to 4
-at each end, a device other than nfet_g5v0d10v5 or pfet_g5v0d10v5, or a pair
-pattern with other than two devices. A pattern is refused when it is empty or
+at each end, a device other than nfet_g5v0d10v5 or pfet_g5v0d10v5, a pattern
+of more than two rows, whose source trunks the router could not join, or a
+pair pattern with other than two devices. A pattern is refused when it is empty or
 not a string, holds anything but capital letters and ``/``, has an empty row or
 rows of unequal length, or skips a letter. Every refusal of the device
 generators holds in a group too, among them sizes off the 5 nm grid, ``w``

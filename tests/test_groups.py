@@ -35,6 +35,7 @@ COMMON_REFUSED = [
     ({"dummies": 5}, {"dummies": 4}, r"dummies = 5 is over the maximum of 4"),
     ({"dummies": -1}, {"dummies": 0}, r"dummies = -1 is under the minimum of 0"),
     ({"pattern": "AB/A"}, {"pattern": "AB/BA"}, r"rows of unequal length"),
+    ({"pattern": "AB/BA/AB"}, {"pattern": "AB/BA"}, r"has 3 rows, and the router joins the sources of 2 at most"),
     ({"pattern": "abba"}, {"pattern": "ABBA"}, r"holds 'ab'"),
     ({"pattern": ""}, {"pattern": "ABBA"}, r"pattern is empty"),
     ({"w": 0.415}, {"w": 0.42}, r"minimum width of 0\.42 um"),

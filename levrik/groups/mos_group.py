@@ -17,6 +17,7 @@ REACH = tech.VIA // 2 + tech.VIA_ENCLOSURE_END   # a riser's end past the centre
 DRAIN_CLEARANCE = 200                            # diffusion edge to the first drain-side track slot
 TRACK_OVERHANG = 100                             # tracks past the diffusion ends
 DUMMIES_MAX = 4
+ROWS_MAX = 2             # pattern rows: the source trunks lie below and above the whole group
 # An isolating finger's gate riser sits between two source risers one column pitch apart
 CASCODE_LENGTH_MIN = 2 * (RISER + tech.MET1_SPACE) - SD
 
@@ -76,7 +77,11 @@ def check(device, w, l, pattern, fingers, dummies):
     if fingers % 2:
         raise RequestError(f"fingers = {fingers} must be even, so that every unit has a source column at each edge")
     to_count(dummies, "dummies", 0, DUMMIES_MAX)
-    return w_nm, l_nm, patterns.read(pattern)
+    parsed = patterns.read(pattern)
+    if len(parsed.rows) > ROWS_MAX:
+        raise RequestError(f"pattern {pattern!r} has {len(parsed.rows)} rows, and the router joins the sources of "
+                           f"{ROWS_MAX} at most")
+    return w_nm, l_nm, parsed
 
 
 def net_names(role, letter, cascoded):
