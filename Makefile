@@ -28,7 +28,7 @@ check: cells
 	    $(PYTHON) -m levrik.check.routes build/gds/$$cell.gds $$cell floorplan/$$cell.toml || status=1; \
 	done; exit $$status
 
-# The route report's test reads Magic's resistance extraction of nfet_mirror_abba, which signoff's pex check leaves
+# The route report's tests read Magic's resistance extraction of the routed groups, which signoff's pex check leaves
 test: cells
 	signoff run signoff/library.toml --only pex
 	OMP_NUM_THREADS=1 $(PYTHON) -m pytest -q

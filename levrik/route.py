@@ -192,8 +192,7 @@ class Router:
         fewest levels and then the shortest longest branch.
         """
         drawing = self.drawing
-        left, right = drawing.diffusion_span()
-        axis = (left + right) // 2
+        axis = drawing.axis()
         row = drawing.rows[0]
         source_columns = sorted((drawing.column_centre(index) for index, column in enumerate(row.columns)
                                  if column.side == "source"), key=lambda x: (abs(x - axis), x))
@@ -208,7 +207,7 @@ class Router:
             if terminal.kind == "crossing":
                 terminal.x = active[0]
             elif sources:
-                terminal.x = axis - axis % tech.GRID
+                terminal.x = axis
             else:
                 drains.append(terminal)
         best = None

@@ -1,5 +1,3 @@
-import csv
-import io
 import re
 
 import klayout.db as db
@@ -11,6 +9,7 @@ from levrik.groups.mirror import mirror
 from levrik.groups.pair import pair
 from conftest import ROOT
 from gds_files import read_back
+from route_reports import report_rows
 
 GROUP_CELLS = [name for name, (generator, _) in library.CELLS.items() if generator in (mirror, pair)]
 SIGNOFF = ROOT / "build" / "signoff" / "library"
@@ -24,13 +23,7 @@ LAYERS = {"diff": (65, 20), "licon": (66, 44), "mcon": (67, 44), "via": (68, 44)
 
 
 def report_of(drawn):
-    """Rows of a route report by record."""
-    lines = drawn.routes.splitlines()
-    assert lines[0].startswith("# route report of ")
-    rows = {}
-    for row in csv.DictReader(io.StringIO("\n".join(lines[1:]))):
-        rows.setdefault(row["record"], []).append(row)
-    return rows
+    return report_rows(drawn.routes)
 
 
 @pytest.fixture(scope="module")

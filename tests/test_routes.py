@@ -1,4 +1,3 @@
-import csv
 import io
 import math
 import re
@@ -16,6 +15,7 @@ from levrik.draw import Canvas, spread
 from levrik.groups.mirror import mirror
 from levrik.groups.pair import pair
 from conftest import ROOT
+from route_reports import report_rows
 
 CASE_FOLDER = ROOT / "tests" / "cases" / "routes"
 CASES = sorted(CASE_FOLDER.glob("*.toml"))
@@ -482,16 +482,6 @@ def check_cell(name, folder):
     return out.getvalue(), passed, drawn.routes
 
 
-def router_rows(report):
-    """Rows of the router's route report by record."""
-    lines = report.splitlines()
-    assert lines[0].startswith("# route report of "), lines[0]
-    rows = {}
-    for row in csv.DictReader(io.StringIO("\n".join(lines[1:]))):
-        rows.setdefault(row["record"], []).append(row)
-    return rows
-
-
 @pytest.mark.parametrize("cell", GROUP_CELLS)
 def test_library_cell_passes(cell, run_folder):
     out, passed, _report = check_cell(cell, run_folder)
@@ -501,7 +491,7 @@ def test_library_cell_passes(cell, run_folder):
 @pytest.mark.parametrize("cell", GROUP_CELLS)
 def test_library_cell_agrees_with_the_router(cell, run_folder):
     out, _passed, report = check_cell(cell, run_folder)
-    rows = router_rows(report)
+    rows = report_rows(report)
     checked = [row for row in table(out) if int(row["fingers"])]
 
     # Paths by terminal and column x. Rows stack upward from row 0, so the check's path heights in order give the

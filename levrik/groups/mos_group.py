@@ -361,8 +361,11 @@ class Drawing:
         self.risers.append((band_index, x, lower, end, net))
 
     def via(self, x, y):
-        half = tech.VIA // 2
-        self.canvas.box("via", x - half, y - half, x + half, y + half)
+        route.via(self.canvas, x, y)
+
+    def axis(self):
+        """The group's axis of symmetry, snapped down to the grid."""
+        return grid_middle(*self.diffusion_span())
 
     # One row of units
     def draw_row(self, row_index):
@@ -509,7 +512,6 @@ def draw_group(name, device, w, l, pattern, fingers, dummies, kind, ports):
         drawing.draw_row(index)
     drawing.check_risers()
     canvas = drawing.canvas
-    left, right = drawing.diffusion_span()
 
     # Tracks and routes size the ring's hole, and the B tracks then reach out to the ring
     slots_of = drawing.draw_tracks()
@@ -532,7 +534,7 @@ def draw_group(name, device, w, l, pattern, fingers, dummies, kind, ports):
         frame.box(canvas, "li", reach_left, geometry.bar_licon[0], reach_right, geometry.bar_licon[1])
 
     # Gate and bulk labels on met2 at the axis; the router has labelled the sources and drains
-    axis = grid_middle(left, right)
+    axis = drawing.axis()
     for net in ports:
         if net in drawing.routed:
             terminal = drawing.router.terminals[net]
