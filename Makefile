@@ -2,7 +2,7 @@ PYTHON_BASE ?= $(or $(PYTHON_EXE),python3)
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all cells check test signoff signoff-library signoff-bias clean
+.PHONY: all cells check test study signoff signoff-library signoff-bias clean
 
 all: cells
 
@@ -32,6 +32,10 @@ check: cells
 test: cells
 	signoff run signoff/library.toml --only pex
 	OMP_NUM_THREADS=1 $(PYTHON) -m pytest -q
+
+# The core study runs outside CI: about 60 ngspice runs on two workers
+study: $(VENV)/done
+	OMP_NUM_THREADS=1 $(PYTHON) -m levrik.bias.study --feed
 
 signoff: signoff-library signoff-bias
 

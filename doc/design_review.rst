@@ -4,9 +4,11 @@ Design review
 The first round of review, of the plan before any design work, found R1 to R9,
 and a further reading of the plan and the specification found D1 and D2. The
 second round, the review of the groups, checks and router (steps 2 and 3),
-found G1 to G4. This table keeps each finding, what was done about it and the
-test or run that covers it. A test that belongs to a later step of the plan is
-named with that step, and the pending list carries it until it exists.
+found G1 to G4. The third round, the review of the bias block at schematic
+level (step 4), found B1 to B4. This table keeps each finding, what was done
+about it and the test or run that covers it. A test that belongs to a later
+step of the plan is named with that step, and the pending list carries it
+until it exists.
 
 .. list-table::
    :header-rows: 1
@@ -58,8 +60,11 @@ named with that step, and the pending list carries it until it exists.
      - major
      - The distribution has its own PMOS diode at about 0.35 V overdrive, about
        200 um2 per output and 100 um2 per slice mirror device (0.84 % in all).
-     - Step 4: the mc bench with 40 samples on the schematic, and the hand
-       code's two-device Monte Carlo reproducing 8.2 and 12.0 mV um.
+     - Step 4: ``python -m levrik.bias.mismatch``, our two-device Monte Carlo
+       with 200 pairs a case, measured 8.215 and 12.685 mV um at 100 um2, each
+       within its 95 % interval of the kit's 8.2 and 12.0. The hand sizing
+       gives 0.729 % with them. The mc bench with 40 samples comes with the
+       block's schematic.
    * - R5
      - The device cells could not pass LVS alone. Their bulk was a bare well or
        substrate that no metal reached.
@@ -81,8 +86,11 @@ named with that step, and the pending list carries it until it exists.
      - minor
      - PMOS lengths stay at 3 um or more. The hand code computes the supply
        figure at all five corners, and crossings run at sf and fs.
-     - Step 4: the supply bench at ss, -40 and 125 C on the schematic, and a
-       unit test of the PMOS output conductance at the chosen length.
+     - Step 4: the hand analysis gives the core's change from 3.0 to 5.5 V at
+       the five corners, +0.63 % at most, with every PMOS at 4 um or more. The
+       supply bench at ss, -40 and 125 C on the schematic and a unit test of
+       the PMOS output conductance at the chosen length come with the block's
+       schematic and benches.
    * - R8
      - The placement checker found devices by drain net only, so a resistor
        array had none and a swap of its units went unseen.
@@ -202,3 +210,76 @@ named with that step, and the pending list carries it until it exists.
        library's mirror and pair cells pass the route check, and
        ``tests/test_route_report.py`` compares their end and inner source
        paths with Magic's extraction of nfet_mirror_abba.
+   * - B1
+     - The zero-current checks as planned pass a block that sticks. A start-up
+       that senses the core's gate voltage sticks at fs, -40 C and 3.0 V with
+       the core gate at 1.045 V and the cascode gate at 2.61 V (R3). Sweeping
+       up from 0 V and back, that start-up injects at low VDD and the sweep
+       follows the running branch, so ``min_ratio`` reads near 1. An ``.ic``
+       that puts the core gate at 0 V lets it inject and pass
+       ``startup_stuck``, and with ``uic`` on an extracted netlist only the
+       named piece of each cascode-gate net starts high.
+     - critical
+     - The stuck state is solved once on a copy of the block's schematic with
+       the injector removed, and kept in ``tests/cases``. ``startup_stuck``
+       starts from it by ``.ic`` without ``uic``, and dcsweep uses it as the
+       ``.nodeset`` of its zero-current operating points at every VDD from
+       3.0 to 5.5 V in 0.25 V steps.
+     - Step 4, start-up benches: ``startup_stuck`` and the dcsweep operating
+       points from the stored stuck state, and the gate-sensing start-up of R3
+       kept as a case that must fail ``startup_stuck`` and ``no_zero_state``.
+       Listed as pending until then.
+   * - B2
+     - A slice takes VBNC from a diode fed by its local VBP leg, and that
+       leg's NMOS sink is cascoded by VBNC itself. With VBNC at 0 V at
+       power-up every leg of the slice is off, the input node rises toward VDD
+       and the sink stays at leakage. The start-up senses only the core's
+       current, sees the core running and stops.
+     - major
+     - Every leg that sets a cascode gate, in the slices and in the
+       distribution alike, is fed from a copy with no cascode, which conducts
+       hard in the stuck state. The stored stuck state holds every cascode
+       gate of the block on its blocking side.
+     - Step 4: the block schematic feeds every cascode-gate leg from a copy
+       with no cascode, and the start-up benches run ``startup_stuck`` and
+       dcsweep from the stored stuck state. A slice whose cascode-bias leg is
+       fed through a cascode is kept as a case that must fail both. Listed as
+       pending until then.
+   * - B3
+     - Under a layout fault only nets labelled in the top cell can be probed,
+       and the top cell labels only pins. The start-up bench's running-state
+       reference uses nodesets on the core's inner nets, so under the patch
+       it either errors, which is no catch, or falls to the zero state and
+       prints no t90. The expected 50 never appears. Were the opened device a
+       PMOS injector, ``rshunt`` would pull its gate to 0 V and it would
+       inject all the time, so the faulty block would pass both rows.
+     - major
+     - The core's gate and cascode-gate nets are labelled in the top cell,
+       ``signoff extract`` must show the names surviving the patch, and the
+       benches a layout fault runs read only those names. The opened gate is
+       the start-up's NMOS injector or its NMOS enable, so 0 V on it means no
+       injection.
+     - Step 4: the block schematic gives the core's gate and cascode-gate
+       nets fixed names that the benches read, and the start-up injects
+       through an NMOS. Step 5 labels the nets in the top cell, and a test of
+       its own shows that the faulty block prints 50 for both ramps, besides
+       the ``[[fault]]`` entries. Listed as pending until then.
+   * - B4
+     - A step 4 deck would read the core and distribution branch currents and
+       M2's gm as ``@m...[id]`` and ``[gm]`` on schematic devices. Extraction
+       renumbers the devices, so at step 5 the supply and hand rows void at
+       every corner, and CI fails because both were met on the schematic.
+     - moderate
+     - Supply and hand are command benches. They find devices in the netlist
+       by their terminal nets and sum over units and fingers, or take the core
+       current from the voltage across the labelled resistor.
+     - Step 4, block schematic and benches: the device lookup run on the
+       schematic netlist flattened and renumbered as extraction does it.
+       Listed as pending until then.
+
+The same reviewer measured two figures that the plan records with the third
+round. ngspice does apply the TC of res_high_po, and 100 um of 0.69 um reads
+46.28 and 50.53 kOhm at -40 and 125 C, or +0.514e-3/K. A stacked core with
+M1a's body on its source at 2.53 V, under a PMOS low-voltage cascode, is tight
+but works with ideal cascode bias at fs, -40 C and 3.0 V. These are the
+reviewer's figures, not runs of ours.

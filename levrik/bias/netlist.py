@@ -1,0 +1,48 @@
+"""SPICE lines for the bias block's sized devices, on the kit's 5 V transistors and poly resistors."""
+
+from levrik.bias import device
+
+MODELS = {"nfet": "sky130_fd_pr__nfet_g5v0d10v5", "pfet": "sky130_fd_pr__pfet_g5v0d10v5"}
+RESISTOR_KINDS = ("res_high_po", "res_xhigh_po")
+# Body length offset of res_xhigh_po in the kit's subcircuit; the card-TC world scales the body, not the heads
+XHIGH_PO_LENGTH_OFFSET = -0.0592
+
+
+class NetlistError(ValueError):
+    """A device that the kit has no model for."""
+
+
+def model(item):
+    if item.kind in MODELS:
+        return MODELS[item.kind]
+    if item.kind in RESISTOR_KINDS:
+        return f"sky130_fd_pr__{item.kind}_{item.w:.2f}".replace(".", "p")
+    raise NetlistError(f"{item.name}: no kit model for kind {item.kind!r}")
+
+
+def unit_names(item):
+    return [f"x{item.name}"] if item.units == 1 else [f"x{item.name}_{index}" for index in range(1, item.units + 1)]
+
+
+def render(devices, card_scale=None):
+    """One instance line a unit. Transistor units are in parallel, resistor units in series through the nets
+    NAME_1, NAME_2 and so on. With card_scale, the length of every res_xhigh_po unit is scaled by that parameter."""
+    lines = []
+    for item in devices:
+        name = model(item)
+        if item.units < 1:
+            raise NetlistError(f"{item.name} has {item.units} units")
+        if item.kind in device.DEVICES:
+            drain, gate, source, body = item.nets
+            lines += [f"{unit} {drain} {gate} {source} {body} {name} w={item.w:g} l={item.l:g}"
+                      for unit in unit_names(item)]
+            continue
+        first, last, body = item.nets
+        ends = [first] + [f"{item.name}_{index}" for index in range(1, item.units)] + [last]
+        length = f"{item.l:g}"
+        if card_scale and item.kind == "res_xhigh_po":
+            offset = XHIGH_PO_LENGTH_OFFSET
+            length = f"{{({item.l:g}+{offset:g})*{card_scale}-({offset:g})}}"
+        lines += [f"{unit} {ends[index]} {ends[index + 1]} {body} {name} l={length}"
+                  for index, unit in enumerate(unit_names(item))]
+    return "\n".join(lines) + "\n"

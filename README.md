@@ -104,6 +104,24 @@ devices' mean source drops differ by more than 1 %. All three exit with 0 for
 a pass, 1 for a rejection and 2 when they cannot run. The design note
 "Matched groups" says what each reads and rejects.
 
+## Bias block sizing
+
+The block's sizing lives in `levrik/bias`. Two generators write committed data
+from ngspice runs on the kit's models, and the hand analysis sizes every device
+of the block from that data.
+
+| Command | What it writes or prints |
+|---|---|
+| `python -m levrik.bias.fit` | `levrik/bias/devices.toml`, the compact model's parameters of both 5 V devices at the five corners |
+| `python -m levrik.bias.mismatch` | `levrik/bias/mismatch.toml`, the threshold mismatch coefficients from a two-device Monte Carlo |
+| `python -m levrik.bias.hand` | every device of the block with the rule that set its size, and the hand analysis' figures |
+| `make study` | the core study, each candidate core over the five corners, -40 to 125 C and 3.0 and 5.5 V |
+
+The study takes about 20 minutes on two cores and runs outside CI. One of its
+points runs in the tests, where the hand analysis is compared with ngspice. The
+design notes "Bias block design notes" and "Bias block core study" give the
+circuit, the rule behind each size and the study's figures.
+
 ## Sign-off
 
 The project needs the `signoff` command, which is installed on the machine and
@@ -135,6 +153,7 @@ must report the placement rejected. `ring_dropped` leaves the ring out of
 | `levrik/groups/` | pattern strings, mirrors, differential pairs, resistor arrays and guard rings |
 | `levrik/route.py` | the matched router of the mirror and pair groups, and its route report |
 | `levrik/check/` | the placement, ring and route checks and the floorplan reader |
+| `levrik/bias/` | the bias block's device fit, mismatch coefficients, hand analysis, sizing and core study |
 | `floorplan/` | one floorplan file for each group cell |
 | `levrik/library.py` | the library cells that sign-off judges, and the command that draws them |
 | `benches/` | ngspice decks for sign-off |
