@@ -3,7 +3,8 @@ import re
 
 import pytest
 
-from levrik.bias import device, hand, netlist, spice, study
+from levrik import kit
+from levrik.bias import device, hand, netlist, resistors, spice, study
 
 TOLERANCE = 0.10
 # The start-up's draw once the core runs, design review R6
@@ -41,7 +42,7 @@ def test_temperature_slopes_agree(block, measured):
 
 
 def test_resistor_against_ngspice(tmp_path):
-    length = hand.UNIT_LENGTH
+    length = resistors.UNIT_LENGTH
     steps = "\n".join(f"option temp={temp}\nop\nlet r = 1 / -i(vtop)\necho \"resistance {temp} $&r\""
                       for temp in (-40, 27, 125))
     deck = (f"* one res_high_po unit\n{spice.models('tt')}\nvtop top 0 1\n"
@@ -50,7 +51,7 @@ def test_resistor_against_ngspice(tmp_path):
     simulated = {int(temp): float(value) for temp, value in re.findall(r"^resistance (-?\d+) (\S+)", output, re.M)}
     assert sorted(simulated) == [-40, 27, 125]
     for temp, value in simulated.items():
-        assert hand.HIGH_PO.resistance(length, temp) == pytest.approx(value, rel=0.005), f"at {temp} C"
+        assert resistors.HIGH_PO.resistance(length, temp) == pytest.approx(value, rel=0.005), f"at {temp} C"
 
 
 def test_spread_formula():
@@ -276,3 +277,13 @@ def test_study_reuse_needs_the_same_deck(block, tmp_path):
     (place / "core.sp").write_text(study.deck(candidate, "tt", 3.0).replace("vdd VDD 0 3.0", "vdd VDD 0 3.1"))
     with pytest.raises(study.StudyError, match="holds no run"):
         study.simulate(candidate, "tt", 3.0, tmp_path, reuse=True)
+
+
+def test_resistor_models():
+    xhigh = resistors.model("res_xhigh_po")
+    assert (xhigh.tc1, xhigh.tc2, xhigh.tnom) == kit.xhigh_po_card_tc("tt")
+    assert not xhigh.applied and xhigh.resistance(20.0, 125) == xhigh.resistance(20.0, -40)
+    assert xhigh.resistance(20.0, 125, card=True) < xhigh.resistance(20.0, -40, card=True)
+    assert resistors.model("res_high_po") is resistors.HIGH_PO
+    with pytest.raises(ValueError, match="no resistor model for 'nokit'"):
+        resistors.model("nokit")

@@ -1,11 +1,10 @@
 import math
-import os
 import re
-import subprocess
 
 import pytest
 
 from levrik import kit
+from levrik.bias import spice
 from conftest import ROOT
 
 TEMPERATURES = (-40, 27, 125)
@@ -59,15 +58,11 @@ def read_currents(output, temperatures):
 
 
 def simulate(folder, library, section):
-    # Kit's own spinit lines, so that no user's .spiceinit is read in its place
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
-    (folder / "tc.spice").write_text(deck(library, section))
-    run = subprocess.run(["ngspice", "-b", "tc.spice"], cwd=folder, capture_output=True, text=True,
-                         env={**os.environ, "OMP_NUM_THREADS": "1"}, timeout=600)
-    (folder / "tc.log").write_text(run.stdout + run.stderr)
-    if run.returncode:
-        raise MeasurementError(f"ngspice exited with {run.returncode}, log in {folder / 'tc.log'}")
-    return read_currents(run.stdout, TEMPERATURES)
+    try:
+        output = spice.run(folder, "tc", deck(library, section))
+    except spice.SimulationError as error:
+        raise MeasurementError(str(error)) from None
+    return read_currents(output, TEMPERATURES)
 
 
 # Comparison

@@ -2,10 +2,11 @@
 
 import math
 from dataclasses import dataclass, field, replace
+from typing import ClassVar
 
 import numpy as np
 
-from levrik.bias import device, mismatch
+from levrik.bias import device, mismatch, resistors
 
 CORNERS = device.CORNERS
 NOMINAL_C = 27
@@ -33,37 +34,7 @@ class SizingError(RuntimeError):
     """A size or an operating point that breaks a rule of the plan or the specification."""
 
 
-# Resistors
-@dataclass(frozen=True)
-class ResistorModel:
-    name: str
-    width: float
-    sheet: float
-    body_width: float
-    length_offset: float
-    head: float
-    tc1: float
-    tc2: float
-    tnom: float
-    applied: bool
-
-    def resistance(self, length, temp_c, card=False):
-        """One body of the given drawn length. The card's TC counts where ngspice applies it, or where card is set."""
-        body = self.sheet * (length + self.length_offset) / self.body_width
-        if self.applied or card:
-            dt = temp_c - self.tnom
-            body *= 1 + self.tc1 * dt + self.tc2 * dt * dt
-        return body + self.head
-
-
-# Figures of the subcircuits sky130_fd_pr__res_high_po and res_xhigh_po in the kit's combined library
-# (continuous/models_resistors.spice, parameters_res_nom.spice), at w = 0.69 um
-HIGH_PO = ResistorModel("res_high_po", 0.69, 325.0, 0.69 - 0.001, 0.247, 345.8312 / (0.69 - 0.001 + 0.1558),
-                        0.514e-3, 0.122e-5, 30.0, True)
-XHIGH_PO = ResistorModel("res_xhigh_po", 0.69, 2000.0, 0.69 - 0.056, -0.0592, 2 * 188.2 / (0.69 - 0.056 + 1.41),
-                         -2.47e-3, 2.7e-6, 25.0, False)
-RESISTORS = {model.name: model for model in (HIGH_PO, XHIGH_PO)}
-UNIT_LENGTH = 20.0
+UNIT_LENGTH = resistors.UNIT_LENGTH
 
 
 # Devices
@@ -184,13 +155,16 @@ class Stacked:
     wb: float = 1.5
     lb: float = 16.0
     unit_length: float = UNIT_LENGTH
+    # The devices whose drain currents are the core's output and its branch
+    OUTPUT: ClassVar[str] = "core_m1b"
+    BRANCH: ClassVar[str] = "core_m1b"
 
     @property
     def body_length(self):
         return self.units * self.unit_length
 
     def resistance(self, temp):
-        return self.units * RESISTORS[self.resistor].resistance(self.unit_length, temp, self.card)
+        return self.units * resistors.model(self.resistor).resistance(self.unit_length, temp, self.card)
 
     def devices(self):
         body = "core_nm" if self.isolated else "VSS"
@@ -199,8 +173,8 @@ class Stacked:
             Device("core_m1b", "core", "nfet", self.w1, self.l1, 1, ("core_nm", "core_nm", "VSS", "VSS"), rule),
             Device("core_m1a", "core", "nfet", self.w1, self.l1, 1, ("core_ng", "core_ng", "core_nm", body), rule),
             Device("core_m2", "core", "nfet", self.w1, self.l1, self.k, ("core_pg", "core_ng", "core_r1", "VSS"), rule),
-            Device("core_r", "resistor", self.resistor, RESISTORS[self.resistor].width, self.unit_length, self.units,
-                   ("core_r1", "VSS", "VSS"), "2 uA at tt, 27 C and 3.3 V"),
+            Device("core_r", "resistor", self.resistor, resistors.model(self.resistor).width, self.unit_length,
+                   self.units, ("core_r1", "VSS", "VSS"), "2 uA at tt, 27 C and 3.3 V"),
             *pmos_mirror(self.wp, self.lp, ("core_ng", "core_pg"), rule),
             Device("bias_n1", "cascode_bias", "nfet", self.w1, self.l1, 1, ("core_pc", "core_nm", "VSS", "VSS"), rule),
             Device("bias_p1", "cascode_bias", "pfet", self.wb, self.lb, 1, ("core_pc", "core_pc", "VDD", "VDD"),
@@ -276,13 +250,15 @@ class Summed:
     ldb: float = 16.0
     resistor: str = "res_high_po"
     unit_length: float = UNIT_LENGTH
+    OUTPUT: ClassVar[str] = "core_m4"
+    BRANCH: ClassVar[str] = "core_m1"
 
     @property
     def body_length(self):
         return (self.units1 + self.units2) * self.unit_length
 
     def resistances(self, temp):
-        unit = RESISTORS[self.resistor].resistance(self.unit_length, temp)
+        unit = resistors.model(self.resistor).resistance(self.unit_length, temp)
         return self.units1 * unit, self.units2 * unit
 
     def devices(self):
@@ -291,16 +267,16 @@ class Summed:
                    "multiplier's gate near moderate inversion"),
             Device("core_m2", "core", "nfet", self.w1, self.l1, self.k, ("core_pg", "core_ng", "core_r1", "VSS"),
                    "K units of M1"),
-            Device("core_r1", "resistor", self.resistor, RESISTORS[self.resistor].width, self.unit_length, self.units1,
-                   ("core_r1", "VSS", "VSS"), "multiplier current at tt, 27 C and 3.3 V"),
+            Device("core_r1", "resistor", self.resistor, resistors.model(self.resistor).width, self.unit_length,
+                   self.units1, ("core_r1", "VSS", "VSS"), "multiplier current at tt, 27 C and 3.3 V"),
             *pmos_mirror(self.wp, self.lp, ("core_ng", "core_pg", "core_y"),
                          "about 0.15 V overdrive at 1 uA, L of 3 um or more"),
             Device("core_m3", "core", "nfet", self.w3, self.l3, 1, ("core_y", "core_r2", "VSS", "VSS"),
                    "VGS across R2"),
             Device("core_m4", "core", "nfet", self.w4, self.l4, 1, ("dist_pg", "core_y", "core_r2", "VSS"),
                    "follower headroom"),
-            Device("core_r2", "resistor", self.resistor, RESISTORS[self.resistor].width, self.unit_length, self.units2,
-                   ("core_r2", "VSS", "VSS"), "sink current at tt, 27 C and 3.3 V"),
+            Device("core_r2", "resistor", self.resistor, resistors.model(self.resistor).width, self.unit_length,
+                   self.units2, ("core_r2", "VSS", "VSS"), "sink current at tt, 27 C and 3.3 V"),
             Device("core_mf", "core", "nfet", round(self.w1 * self.feed, 2), self.l1, 1,
                    ("core_r2", "core_ng", "VSS", "VSS"), "feed share for the least worst tempco"),
             Device("bias_n1", "cascode_bias", "nfet", self.w1, self.l1, 1, ("core_pc", "core_ng", "VSS", "VSS"),

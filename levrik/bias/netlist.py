@@ -1,11 +1,9 @@
 """SPICE lines for the bias block's sized devices, on the kit's 5 V transistors and poly resistors."""
 
-from levrik.bias import device
+from levrik.bias import device, resistors
 
 MODELS = {"nfet": "sky130_fd_pr__nfet_g5v0d10v5", "pfet": "sky130_fd_pr__pfet_g5v0d10v5"}
 RESISTOR_KINDS = ("res_high_po", "res_xhigh_po")
-# Body length offset of res_xhigh_po in the kit's subcircuit; the card-TC world scales the body, not the heads
-XHIGH_PO_LENGTH_OFFSET = -0.0592
 
 
 class NetlistError(ValueError):
@@ -41,7 +39,8 @@ def render(devices, card_scale=None):
         ends = [first] + [f"{item.name}_{index}" for index in range(1, item.units)] + [last]
         length = f"{item.l:g}"
         if card_scale and item.kind == "res_xhigh_po":
-            offset = XHIGH_PO_LENGTH_OFFSET
+            # The card-TC world scales the body, not the heads
+            offset = resistors.XHIGH_PO_LENGTH_OFFSET
             length = f"{{({item.l:g}+{offset:g})*{card_scale}-({offset:g})}}"
         lines += [f"{unit} {ends[index]} {ends[index + 1]} {body} {name} l={length}"
                   for index, unit in enumerate(unit_names(item))]

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from levrik.bias import device, hand, netlist, spice
+from levrik.bias import device, hand, netlist, resistors, spice
 
 FOLDER = Path("build") / "bias" / "study"
 SUPPLIES = hand.SUPPLIES
@@ -62,26 +62,29 @@ def probe(name, parameter, kind):
     return f"@m.x{name}.m{model}[{parameter}]"
 
 
+def circuit(title, core, corner, vdd, table=None):
+    """The title, models and supplies, the core's devices and nodesets at the hand analysis' nodes at 27 C. The
+    res_xhigh_po bodies of a core in the card world are scaled by the parameter rscale."""
+    card = getattr(core, "card", False)
+    nodes = core.solve(corner, hand.NOMINAL_C, vdd, table).nodes
+    return [title, spice.models(corner), ".param rscale=1", f"vdd VDD 0 {vdd}", "vss VSS 0 0",
+            netlist.render(core.devices(), "rscale" if card else None).rstrip(),
+            ".nodeset " + " ".join(f"v({net})={value:.4f}" for net, value in sorted(nodes.items()))]
+
+
 def deck(candidate, corner, vdd, table=None):
-    """One corner and supply: an operating point at each temperature from nodesets at the hand analysis' nodes,
-    printing the output current, the branch current and the supply current, and every transistor's VDS and
-    VDSAT at -40 C."""
+    """One corner and supply: an operating point at each temperature, printing the output current, the branch
+    current and the supply current, and every transistor's VDS and VDSAT at -40 C."""
     core = candidate.core
     card = getattr(core, "card", False)
     devices = core.devices()
-    nodes = core.solve(corner, hand.NOMINAL_C, vdd, table).nodes
-    output = "core_m4" if isinstance(core, hand.Summed) else "core_m1b"
-    branch = "core_m1" if isinstance(core, hand.Summed) else "core_m1b"
-    lines = [f"* core study: {candidate.key} at {corner}, {vdd} V", spice.models(corner), ".param rscale=1",
-             f"vdd VDD 0 {vdd}", "vss VSS 0 0", netlist.render(devices, "rscale" if card else None).rstrip()]
-    lines.append(".nodeset " + " ".join(f"v({net})={value:.4f}" for net, value in sorted(nodes.items())))
+    output, branch = core.OUTPUT, core.BRANCH
+    lines = circuit(f"* core study: {candidate.key} at {corner}, {vdd} V", core, corner, vdd, table)
     lines.append(".control")
-    resistor = hand.RESISTORS[devices_resistor(devices)]
+    model = resistors.model(devices_resistor(devices))
     for temp in TEMPERATURES:
         if card:
-            dt = temp - resistor.tnom
-            scale = 1 + resistor.tc1 * dt + resistor.tc2 * dt * dt
-            lines += [f"alterparam rscale={scale:.6f}", "reset"]
+            lines += [f"alterparam rscale={model.card_scale(temp):.6f}", "reset"]
         lines += [f"option temp={temp}", "op",
                   f"let output = {probe(output, 'id', 'nfet')}",
                   f"let branch = {probe(branch, 'id', 'nfet')}",
@@ -327,15 +330,10 @@ if __name__ == "__main__":
 
 def measure(core, corner, vdd, temperatures, folder, table=None):
     """{temp: (output, branch, gm of M2)} of one core from ngspice, summing M2's gm over its units."""
-    devices = core.devices()
-    m2 = next(item for item in devices if item.name == "core_m2")
-    output = "core_m4" if isinstance(core, hand.Summed) else "core_m1b"
-    branch = "core_m1" if isinstance(core, hand.Summed) else "core_m1b"
-    nodes = core.solve(corner, hand.NOMINAL_C, vdd, table).nodes
+    m2 = next(item for item in core.devices() if item.name == "core_m2")
+    output, branch = core.OUTPUT, core.BRANCH
     gm = " + ".join(probe(unit[1:], "gm", "nfet") for unit in netlist.unit_names(m2))
-    lines = [f"* hand check: core at {corner}, {vdd} V", spice.models(corner), f"vdd VDD 0 {vdd}", "vss VSS 0 0",
-             netlist.render(devices).rstrip(),
-             ".nodeset " + " ".join(f"v({net})={value:.4f}" for net, value in sorted(nodes.items())), ".control"]
+    lines = circuit(f"* hand check: core at {corner}, {vdd} V", core, corner, vdd, table) + [".control"]
     for temp in temperatures:
         lines += [f"option temp={temp}", "op", f"let output = {probe(output, 'id', 'nfet')}",
                   f"let branch = {probe(branch, 'id', 'nfet')}", f"let gm = {gm}",
