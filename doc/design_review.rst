@@ -32,8 +32,10 @@ until it exists.
        TC at the three temperatures. It fails while ngspice drops the TC and is
        listed as a miss. Our run of it read 2.11338, 2.11336 and 2.11350 uA at
        1 V, half the figures of the failing case, which fit 2 V or two
-       resistors. The flatness is the same. ``tempco_card`` comes with the
-       block (steps 4 and 5).
+       resistors. The flatness is the same. The chosen core's resistor is
+       res_high_po, and a second case there holds a 0.69 x 150 um
+       res_high_po to its card's TC within 0.5 % at -40 and 125 C, which it
+       meets. ``tempco_card`` comes with the block (steps 4 and 5).
    * - R2
      - A core that never starts passed the start-up rows, because t90 was taken
        against the same run's final value, which was its own leakage.

@@ -231,12 +231,23 @@ with its net on met1.
 Resistor arrays
 ---------------
 
-``resistor_array`` draws one row of res_xhigh_po units of one model width and
-body length from a one-row pattern. The bodies stand upright side by side at a
-pitch of the width plus 0.21 um, the poly spacing that Magic holds between
-precision resistors, so 0.90 um for 0.69 um units. One dummy unit stands at
-each end of the row, and met1 ties both of its heads to the ring. One NPC and
-one URPM marker cover the whole row, and p-implant fills the ring's hole.
+``resistor_array`` draws one row of poly resistor units of one kind, model
+width and body length from a one-row pattern. The kind is res_xhigh_po
+(2 kohm/sq, the default) or res_high_po (325 ohm/sq), and the units are drawn
+by the same step as the primitives of both kinds. The bodies stand upright side
+by side at a pitch of the width plus 0.21 um, the poly spacing that Magic holds
+between precision resistors, so 0.90 um for 0.69 um units. One dummy unit
+stands at each end of the row, and met1 ties both of its heads to the ring. One
+NPC marker and one implant marker cover the whole row, URPM for res_xhigh_po
+and RPM for res_high_po, and p-implant fills the ring's hole.
+
+The two kinds differ only in that marker. The kit's KLayout deck holds RPM to
+the rpm rules (1.27 um wide, 0.2 um past the body, PSDM 0.11 um and NPC
+0.095 um past the body), and Magic's tech file reads RPM and URPM with the same
+enclosures, so one set of values in ``levrik/tech.py`` serves both. The
+placement and ring checks find the units by poly under the resistor marker
+(66/13), which both kinds draw, so they read res_high_po units as they read
+res_xhigh_po ones.
 
 The units of one resistor are joined in series in pattern order, head to head.
 The chain starts at the bottom head of its first unit, which is port PA for
@@ -363,8 +374,8 @@ generators holds in a group too, among them sizes off the 5 nm grid, ``w``
 under 0.42 um, ``l`` under 0.5 um and ``l`` over 20 um, where the model bins
 end. A ring is refused for a kind other than ``p`` or ``n`` and for a hole
 under 1 um a side. A resistor array is refused for a pattern of more than one
-row and for every refusal of the res_xhigh_po generator, a width with no model
-or a body under 0.51 um.
+row, for a kind other than res_xhigh_po and res_high_po, and for every refusal
+of the resistor primitives, a width with no model or a body under 0.51 um.
 
 Ports
 -----
@@ -399,7 +410,15 @@ nfet_pair_abba_baab           nfet_g5v0d10v5           2       1       ABBA/BAAB
 pfet_pair_ababbaba            pfet_g5v0d10v5           2       1       ABABBABA   DA DB GA GB S B
 res_array_aaaaaaaa            res_xhigh_po             0.69    10      AAAAAAAA   PA MA B
 res_array_abba                res_xhigh_po             0.69    10      ABBA       PA MA PB MB B
+res_high_po_array_abba        res_high_po              0.69    20      ABBA       PA MA PB MB B
 ============================  =======================  ======  ======  =========  =====================
 
-It also holds two rings alone, ``ring_ptap`` and ``ring_ntap``, each around an
-empty hole of 4 by 3 um with the one port B.
+The res_high_po array has the unit of the bias core's R1 and R2, 0.69 by
+20 um.
+
+The standalone rings that ``guard_ring`` draws are not in the signed-off
+library. A ring alone holds no device, and signoff's LVS refuses a cell whose
+schematic has none, so such a cell could never pass. Every ring of the library
+is drawn inside a group or array cell instead. There it passes DRC and LVS as
+part of the cell, and the ring check reads it. ``tests/test_guard_ring.py``
+still draws rings alone and checks their loop, contacts and net.

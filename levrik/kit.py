@@ -21,6 +21,13 @@ def combined_library():
     return path
 
 
+def resistor_models():
+    path = combined_library().parent / "continuous" / "models_resistors.spice"
+    if not path.is_file():
+        raise KitError(f"{path} is missing")
+    return path
+
+
 def logical_lines(text):
     """Lines with '+' continuations joined and comments dropped."""
     lines = []
@@ -35,13 +42,16 @@ def logical_lines(text):
     return lines
 
 
+ASSIGNMENT = r"(\w+)\s*=\s*(\{[^{}]*\}|[^\s{}=]+)"
+
+
 def read_card(text, model):
     """tc1, tc2 and tnom of one resistor model card, as the expressions written there."""
     cards = [match.group(1) for line in logical_lines(text)
              if (match := re.match(rf"\.model\s+{model}\s+r\b(.*)$", line, re.IGNORECASE))]
     if len(cards) != 1:
         raise KitError(f"expected one '.model {model} r' line, found {len(cards)}")
-    values = {name.lower(): value for name, value in re.findall(r"(\w+)\s*=\s*(\{[^{}]*\}|[^\s{}=]+)", cards[0])}
+    values = {name.lower(): value for name, value in re.findall(ASSIGNMENT, cards[0])}
     missing = [name for name in ("tc1", "tc2", "tnom") if name not in values]
     if missing:
         raise KitError(f"'.model {model}' has no {', '.join(missing)}: {cards[0]}")
@@ -80,6 +90,24 @@ def evaluate(expression, names):
     return value(tree)
 
 
+def file_parameters(text):
+    """{name: expression} of a model file's .param lines outside its subcircuits."""
+    expressions, depth = {}, 0
+    for line in logical_lines(text):
+        keyword, rest = (line.lower().split(None, 1) + [""])[:2]
+        depth += (keyword == ".subckt") - (keyword == ".ends")
+        if keyword != ".param" or depth:
+            continue
+        pairs = re.findall(ASSIGNMENT, rest)
+        if not pairs or re.sub(ASSIGNMENT, "", rest).strip():
+            raise KitError(f"can't read {line!r}")
+        for name, expression in pairs:
+            if name in expressions:
+                raise KitError(f".param {name} is set twice")
+            expressions[name] = expression
+    return expressions
+
+
 def section_parameter(library, section, name):
     """A .param of one .lib section, found in the section or the files it includes, evaluated there."""
     text = Path(library).read_text()
@@ -105,7 +133,21 @@ def section_parameter(library, section, name):
 def xhigh_po_card_tc(section="tt"):
     """(tc1, tc2, tnom) of res_xhigh_po's body at one corner of the combined library."""
     library = combined_library()
-    card = read_card((library.parent / "continuous" / "models_resistors.spice").read_text(), "resbody")
+    card = read_card(resistor_models().read_text(), "resbody")
     sheet = "sw_sky130_fd_pr__res_xhigh_po_rs"
     names = {sheet: section_parameter(library, section, sheet)}
     return tuple(evaluate(card[key], names) for key in ("tc1", "tc2", "tnom"))
+
+
+def card_tc(text, model):
+    """(tc1, tc2, tnom) of a resistor card whose expressions name .param lines of its own file."""
+    card = read_card(text, model)
+    expressions = file_parameters(text)
+    used = {name for key in card for name in re.findall(r"(?<![\w.])[a-z_]\w*", card[key].lower())}
+    names = {name: evaluate(expressions[name], {}) for name in used if name in expressions}
+    return tuple(evaluate(card[key], names) for key in ("tc1", "tc2", "tnom"))
+
+
+def high_po_card_tc():
+    """(tc1, tc2, tnom) of res_high_po's body. The card names file-level parameters, so no corner enters."""
+    return card_tc(resistor_models().read_text(), "rbody_model")

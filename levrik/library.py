@@ -3,8 +3,7 @@
 import argparse
 from pathlib import Path
 
-from .devices import nfet_g5v0d10v5, pfet_g5v0d10v5, res_xhigh_po
-from .groups.guard_ring import guard_ring
+from .devices import nfet_g5v0d10v5, pfet_g5v0d10v5, res_high_po, res_xhigh_po
 from .groups.mirror import mirror
 from .groups.pair import pair
 from .groups.resistor_array import resistor_array
@@ -22,6 +21,8 @@ CELLS = {
     "res_w0p69_l10": (res_xhigh_po, {"w": 0.69, "l": 10}),
     "res_w1p41_l20": (res_xhigh_po, {"w": 1.41, "l": 20}),
     "res_w5p73_l5": (res_xhigh_po, {"w": 5.73, "l": 5}),
+    "res_high_po_w0p69_l20": (res_high_po, {"w": 0.69, "l": 20}),
+    "res_high_po_w1p41_l10": (res_high_po, {"w": 1.41, "l": 10}),
     "nfet_mirror_abba": (mirror, {"device": "nfet_g5v0d10v5", "w": 2, "l": 2, "pattern": "ABBA"}),
     "pfet_cascode_mirror_abcddcba": (mirror, {"device": "pfet_g5v0d10v5", "w": 2, "l": 4, "pattern": "ABCDDCBA", "cascode": True}),
     "nfet_mirror_bab": (mirror, {"device": "nfet_g5v0d10v5", "w": 2, "l": 2, "pattern": "BAB"}),
@@ -29,8 +30,7 @@ CELLS = {
     "pfet_pair_ababbaba": (pair, {"device": "pfet_g5v0d10v5", "w": 2, "l": 1, "pattern": "ABABBABA"}),
     "res_array_aaaaaaaa": (resistor_array, {"w": 0.69, "l": 10, "pattern": "AAAAAAAA"}),
     "res_array_abba": (resistor_array, {"w": 0.69, "l": 10, "pattern": "ABBA"}),
-    "ring_ptap": (guard_ring, {"kind": "p", "width": 4, "height": 3}),
-    "ring_ntap": (guard_ring, {"kind": "n", "width": 4, "height": 3}),
+    "res_high_po_array_abba": (resistor_array, {"w": 0.69, "l": 20, "pattern": "ABBA", "kind": "res_high_po"}),
 }
 
 

@@ -26,6 +26,7 @@ LAYERS = {
     "met2_pin": (69, 16),
     "hvi": (75, 20),
     "urpm": (79, 20),
+    "rpm": (86, 20),
     "nsdm": (93, 44),
     "psdm": (94, 20),
     "npc": (95, 20),
@@ -37,12 +38,23 @@ LAYERS = {
 NFET_MODEL = "sky130_fd_pr__nfet_g5v0d10v5"
 PFET_MODEL = "sky130_fd_pr__pfet_g5v0d10v5"
 RESISTOR_MODELS = {
-    350: "sky130_fd_pr__res_xhigh_po_0p35",
-    690: "sky130_fd_pr__res_xhigh_po_0p69",
-    1410: "sky130_fd_pr__res_xhigh_po_1p41",
-    2850: "sky130_fd_pr__res_xhigh_po_2p85",
-    5730: "sky130_fd_pr__res_xhigh_po_5p73",
+    "res_xhigh_po": {
+        350: "sky130_fd_pr__res_xhigh_po_0p35",
+        690: "sky130_fd_pr__res_xhigh_po_0p69",
+        1410: "sky130_fd_pr__res_xhigh_po_1p41",
+        2850: "sky130_fd_pr__res_xhigh_po_2p85",
+        5730: "sky130_fd_pr__res_xhigh_po_5p73",
+    },
+    "res_high_po": {
+        350: "sky130_fd_pr__res_high_po_0p35",
+        690: "sky130_fd_pr__res_high_po_0p69",
+        1410: "sky130_fd_pr__res_high_po_1p41",
+        2850: "sky130_fd_pr__res_high_po_2p85",
+        5730: "sky130_fd_pr__res_high_po_5p73",
+    },
 }
+# Implant marker of each poly resistor: URPM for 2 kohm/sq, RPM for 325 ohm/sq
+RESISTOR_MARKERS = {"res_xhigh_po": "urpm", "res_high_po": "rpm"}
 
 # 5 V transistors
 MV_GATE_LENGTH_MIN = 500        # model lmin of the g5v0d10v5 devices
@@ -120,11 +132,11 @@ RESISTOR_HEAD_CONTACT_SPACE = 510     # licon.2c, slots side by side
 RESISTOR_HEAD_CONTACTS = {350: 1, 690: 1, 1410: 2, 2850: 4, 5730: 8}   # rpm.1g to rpm.1k, slots in each head
 RESISTOR_PSDM_ENCLOSURE = 110         # rpm.4
 RESISTOR_NPC_ENCLOSURE = 95           # rpm.5
-URPM_ENCLOSURE_SIDE = 200             # rpm.3
-URPM_ENCLOSURE_END = 200              # rpm.3
+MARKER_ENCLOSURE_SIDE = 200           # rpm.3, for URPM as for RPM
+MARKER_ENCLOSURE_END = 200            # rpm.3
 RESISTOR_TO_DIFF = 480                # poly.9
 RESISTOR_TO_MV_NDIFF = 585            # rpm.3 with rpm.9 and hvntm.3
-URPM_WIDTH = 1270                     # urpm.1a
+MARKER_WIDTH = 1270                   # rpm.1a, urpm.1a
 
 # Wiring resistance, from the ngspice extraction style of Magic's sky130A technology file
 SHEET_RESISTANCE = {     # ohm per square

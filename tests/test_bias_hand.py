@@ -51,7 +51,7 @@ def test_resistor_against_ngspice(tmp_path):
     simulated = {int(temp): float(value) for temp, value in re.findall(r"^resistance (-?\d+) (\S+)", output, re.M)}
     assert sorted(simulated) == [-40, 27, 125]
     for temp, value in simulated.items():
-        assert resistors.HIGH_PO.resistance(length, temp) == pytest.approx(value, rel=0.005), f"at {temp} C"
+        assert resistors.model("res_high_po").resistance(length, temp) == pytest.approx(value, rel=0.005), f"at {temp} C"
 
 
 def test_spread_formula():
@@ -284,6 +284,8 @@ def test_resistor_models():
     assert (xhigh.tc1, xhigh.tc2, xhigh.tnom) == kit.xhigh_po_card_tc("tt")
     assert not xhigh.applied and xhigh.resistance(20.0, 125) == xhigh.resistance(20.0, -40)
     assert xhigh.resistance(20.0, 125, card=True) < xhigh.resistance(20.0, -40, card=True)
-    assert resistors.model("res_high_po") is resistors.HIGH_PO
+    high = resistors.model("res_high_po")
+    assert (high.tc1, high.tc2, high.tnom) == kit.high_po_card_tc()
+    assert high.applied
     with pytest.raises(ValueError, match="no resistor model for 'nokit'"):
         resistors.model("nokit")

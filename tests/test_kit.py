@@ -1,6 +1,7 @@
 import pytest
 
-from levrik.kit import KitError, evaluate, read_card, section_parameter, xhigh_po_card_tc
+from levrik.kit import (KitError, card_tc, evaluate, file_parameters, high_po_card_tc, read_card, section_parameter,
+                        xhigh_po_card_tc)
 from conftest import ROOT
 
 CASES = ROOT / "tests" / "cases" / "resistor_tc"
@@ -49,7 +50,37 @@ def test_kit_card_at_typical():
     assert (tc1, tc2, tnom) == (pytest.approx(-2.47e-3), pytest.approx(2.7e-6), 25)
 
 
-def test_kit_needs_pdk_root(monkeypatch):
+@pytest.mark.parametrize("reader", [lambda: xhigh_po_card_tc("tt"), high_po_card_tc], ids=["xhigh_po", "high_po"])
+def test_kit_needs_pdk_root(monkeypatch, reader):
     monkeypatch.delenv("PDK_ROOT")
     with pytest.raises(KitError, match="PDK_ROOT is not set"):
-        xhigh_po_card_tc("tt")
+        reader()
+
+
+# res_high_po's body card
+HIGH_PO = (CASES / "high_po.spice").read_text()
+
+
+def test_file_parameters_skip_subcircuits():
+    expressions = file_parameters(HIGH_PO)
+    assert expressions == {"tc1pobody": "0.6e-3", "tc2pobody": "{1.5e-6}", "poly_dw": "-0.056u", "li_dw": "0.017u"}
+
+
+def test_high_po_card_read():
+    assert card_tc(HIGH_PO, "rbody_model") == (pytest.approx(0.6e-3), pytest.approx(1.5e-6), 30)
+
+
+@pytest.mark.parametrize("text, message", [
+    ((CASES / "high_po_local_param.spice").read_text(), r"tc2pobody in '\{tc2pobody\}' is not defined"),
+    ((CASES / "high_po_garbled_param.spice").read_text(), r"can't read '\.param\s+tc2pobody \{1\.5e-6\}'"),
+    (HIGH_PO + ".param tc1pobody = 0.5e-3\n", r"\.param tc1pobody is set twice"),
+    (HIGH_PO.replace(".model rbody_model r", ".model rbody r"), r"found 0"),
+    (HIGH_PO + ".model rbody_model r tc1 = 1 tc2 = 2 tnom = 3\n", r"found 2"),
+], ids=["parameter in subcircuit", "garbled parameter", "parameter twice", "no card", "card twice"])
+def test_high_po_card_refused(text, message):
+    with pytest.raises(KitError, match=message):
+        card_tc(text, "rbody_model")
+
+
+def test_high_po_kit_card():
+    assert high_po_card_tc() == (pytest.approx(0.514e-3), pytest.approx(0.122e-5), 30)

@@ -5,7 +5,7 @@ import pytest
 
 from levrik import library
 from levrik.check import floorplan
-from levrik.devices import res_xhigh_po
+from levrik.devices import res_high_po, res_xhigh_po
 from levrik.groups.mirror import mirror
 from levrik.groups.pair import pair
 from levrik.groups.resistor_array import resistor_array
@@ -18,7 +18,8 @@ def test_configuration_lists_every_cell():
 
 
 def resistor_cells():
-    return {name: parameters for name, (generator, parameters) in library.CELLS.items() if generator is res_xhigh_po}
+    return {name: (generator, parameters) for name, (generator, parameters) in library.CELLS.items()
+            if generator in (res_xhigh_po, res_high_po)}
 
 
 def kit_instances(text):
@@ -34,8 +35,8 @@ def kit_instances(text):
 def test_resistor_bench_matches_cells():
     pairs = kit_instances((ROOT / "benches" / "resistor.sp").read_text())
     assert set(pairs) == set(resistor_cells())
-    for name, parameters in resistor_cells().items():
-        drawn = res_xhigh_po(**parameters)
+    for name, (generator, parameters) in resistor_cells().items():
+        drawn = generator(**parameters)
         model, length = re.search(r"(?m)^XR1 P M B (\S+) l=(\S+)$", drawn.spice).groups()
         assert pairs[name] == (model, float(length)), name
 

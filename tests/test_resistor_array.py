@@ -13,9 +13,8 @@ from gds_files import read_back
 POLY, POLYRES, LICON, TAP, LI, MCON = (66, 20), (66, 13), (66, 44), (65, 44), (67, 20), (67, 44)
 MET1, VIA, MET2, MET1_LABEL, MET2_LABEL = (68, 20), (68, 44), (69, 20), (68, 5), (69, 5)
 
-MODELS = {0.35: "sky130_fd_pr__res_xhigh_po_0p35", 0.69: "sky130_fd_pr__res_xhigh_po_0p69",
-          1.41: "sky130_fd_pr__res_xhigh_po_1p41", 2.85: "sky130_fd_pr__res_xhigh_po_2p85",
-          5.73: "sky130_fd_pr__res_xhigh_po_5p73"}
+URPM, RPM = (79, 20), (86, 20)
+WIDTHS = {0.35: "0p35", 0.69: "0p69", 1.41: "1p41", 2.85: "2p85", 5.73: "5p73"}
 BASE = {"w": 0.69, "l": 10, "pattern": "ABBA"}
 
 
@@ -24,6 +23,8 @@ REFUSED = [
     ({"w": 0.70}, {"w": 0.69}, r"w = 0\.7 um has no res_xhigh_po model"),
     ({"w": 0.68}, {"w": 0.69}, r"w = 0\.68 um has no res_xhigh_po model"),
     ({"w": 5.735}, {"w": 5.73}, r"w = 5\.735 um has no res_xhigh_po model"),
+    ({"w": 0.70, "kind": "res_high_po"}, {"kind": "res_high_po"}, r"w = 0\.7 um has no res_high_po model"),
+    ({"kind": "res_generic_po"}, {"kind": "res_high_po"}, r"no poly resistor kind 'res_generic_po'"),
     ({"l": 0.505}, {"l": 0.51}, r"l = 0\.505 um is under the minimum length of 0\.51 um"),
     ({"w": 0.6901}, {"w": 0.69}, r"w = 0\.6901 um is off the 5 nm grid"),
     ({"l": 10.0025}, {"l": 10.005}, r"l = 10\.0025 um is off the 5 nm grid"),
@@ -62,8 +63,10 @@ ARRAYS = [
     {"w": 2.85, "l": 3, "pattern": "ABCDDCBA"},
     {"w": 5.73, "l": 1, "pattern": "BAB"},
     {"w": 0.69, "l": 5, "pattern": "A"},
+    {"w": 0.69, "l": 20, "pattern": "ABBA", "kind": "res_high_po"},
+    {"w": 1.41, "l": 3, "pattern": "ABAB", "kind": "res_high_po"},
 ]
-array_ids = [f"{args['pattern']}-w{args['w']:g}" for args in ARRAYS]
+array_ids = [f"{args['pattern']}-w{args['w']:g}{'-high' if 'kind' in args else ''}" for args in ARRAYS]
 
 
 def instances(spice):
@@ -81,7 +84,8 @@ def test_subcircuit(args):
     assert drawn.ports == [port for letter in letters for port in (f"P{letter}", f"M{letter}")] + ["B"]
     assert not re.search(r"\bm\s*=", drawn.spice, re.IGNORECASE)
     for words in lines:
-        assert words[4:] == [MODELS[args["w"]], f"l={args['l']:g}"], words
+        model = f"sky130_fd_pr__{args.get('kind', 'res_xhigh_po')}_{WIDTHS[args['w']]}"
+        assert words[4:] == [model, f"l={args['l']:g}"], words
 
     # Dummies: both ends of the row, every terminal on B
     dummies = [words for words in lines if words[0].startswith("XDUMMY")]
@@ -263,3 +267,13 @@ def test_labels_and_ring(args, run_folder):
     bodies = db.Region([box for box, _ in found.bodies])
     assert (bodies - hole).is_empty()
     assert found.l2n.probe_net(found.layers[TAP], loop.bbox().p1 + db.Vector(1, 1)).expanded_name() == "B"
+
+
+@pytest.mark.parametrize("kind, marker, other", [("res_xhigh_po", URPM, RPM), ("res_high_po", RPM, URPM)])
+def test_one_marker_of_its_kind(kind, marker, other, run_folder):
+    found = Extracted(resistor_array(0.69, 2, "ABBA", kind=kind), run_folder)
+    assert found.region(other).is_empty()
+    drawn = found.region(marker)
+    assert drawn.count() == 1
+    bodies = db.Region([box for box, _ in found.bodies])
+    assert (bodies - drawn).is_empty()

@@ -4,15 +4,17 @@ import re
 import pytest
 
 from levrik import kit
-from levrik.bias import spice
+from levrik.bias import resistors, spice
 from conftest import ROOT
 
 TEMPERATURES = (-40, 27, 125)
 REFERENCE = 27
-TOLERANCE = 0.01
 VOLTS = 1.0
-SUBCIRCUIT = "sky130_fd_pr__res_xhigh_po_0p69"
 LENGTH_UM = 150
+XHIGH_PO = "sky130_fd_pr__res_xhigh_po_0p69"
+XHIGH_PO_TOLERANCE = 0.01
+HIGH_PO = "sky130_fd_pr__res_high_po_0p69"
+HIGH_PO_TOLERANCE = 0.005
 
 
 class MeasurementError(RuntimeError):
@@ -20,15 +22,15 @@ class MeasurementError(RuntimeError):
 
 
 # ngspice
-def deck(library, section):
+def deck(subcircuit, library, section):
     steps = "\n".join(
         f"option temp={temperature}\nop\nlet current = -i(vsupply)\necho \"current {temperature} $&current\""
         for temperature in TEMPERATURES
     )
-    return (f"* {SUBCIRCUIT}, {LENGTH_UM} um, {VOLTS} V, at {', '.join(map(str, TEMPERATURES))} C\n"
+    return (f"* {subcircuit}, {LENGTH_UM} um, {VOLTS} V, at {', '.join(map(str, TEMPERATURES))} C\n"
             f".lib {library} {section}\n"
             f"vsupply top 0 {VOLTS}\n"
-            f"xbody top 0 0 {SUBCIRCUIT} l={LENGTH_UM}\n"
+            f"xbody top 0 0 {subcircuit} l={LENGTH_UM}\n"
             f".control\n{steps}\nquit\n.endc\n.end\n")
 
 
@@ -57,9 +59,9 @@ def read_currents(output, temperatures):
     return currents
 
 
-def simulate(folder, library, section):
+def simulate(folder, subcircuit, library, section):
     try:
-        output = spice.run(folder, "tc", deck(library, section))
+        output = spice.run(folder, "tc", deck(subcircuit, library, section))
     except spice.SimulationError as error:
         raise MeasurementError(str(error)) from None
     return read_currents(output, TEMPERATURES)
@@ -79,22 +81,38 @@ def worst(measured, expected):
     return temperature, errors[temperature]
 
 
+def figures(currents, measured, expected, label="card"):
+    return "; ".join(
+        f"{t} C: I {currents[t] * 1e6:.5f} uA, R {VOLTS / currents[t] / 1e3:.2f} kOhm, "
+        f"R/R27 {measured[t]:.5f}, {label} {expected[t]:.5f}" for t in TEMPERATURES
+    )
+
+
 # Measurement
 def test_xhigh_po_follows_card_tc(run_folder):
     tc1, tc2, tnom = kit.xhigh_po_card_tc("tt")
-    currents = simulate(run_folder, kit.combined_library(), "tt")
-    resistance = {t: VOLTS / current for t, current in currents.items()}
-    measured = {t: resistance[t] / resistance[REFERENCE] for t in TEMPERATURES}
+    currents = simulate(run_folder, XHIGH_PO, kit.combined_library(), "tt")
+    measured = {t: currents[REFERENCE] / currents[t] for t in TEMPERATURES}
     expected = {t: card_ratio(t, tc1, tc2, tnom) for t in TEMPERATURES}
     temperature, error = worst(measured, expected)
-
-    figures = "; ".join(
-        f"{t} C: I {currents[t] * 1e6:.5f} uA, R {resistance[t] / 1e3:.2f} kOhm, "
-        f"R/R27 {measured[t]:.5f}, card {expected[t]:.5f}" for t in TEMPERATURES
-    )
-    assert abs(error) <= TOLERANCE, (
+    assert abs(error) <= XHIGH_PO_TOLERANCE, (
         f"R(T)/R(27) misses the card by {error:+.2%} at {temperature} C "
-        f"(tc1 {tc1:.4g}, tc2 {tc2:.4g}, tnom {tnom:g}): {figures}"
+        f"(tc1 {tc1:.4g}, tc2 {tc2:.4g}, tnom {tnom:g}): {figures(currents, measured, expected)}"
+    )
+
+
+def test_high_po_follows_card_tc(run_folder):
+    # The head carries no TC, so the expected ratio counts it at its fixed value beside the tempered body
+    model = resistors.model("res_high_po")
+    currents = simulate(run_folder, HIGH_PO, kit.combined_library(), "tt")
+    measured = {t: currents[REFERENCE] / currents[t] for t in TEMPERATURES}
+    expected = {t: model.resistance(LENGTH_UM, t) / model.resistance(LENGTH_UM, REFERENCE) for t in TEMPERATURES}
+    temperature, error = worst(measured, expected)
+    body = model.resistance(LENGTH_UM, REFERENCE) - model.head
+    assert abs(error) <= HIGH_PO_TOLERANCE, (
+        f"R(T)/R(27) misses the card by {error:+.2%} at {temperature} C "
+        f"(tc1 {model.tc1:.4g}, tc2 {model.tc2:.4g}, tnom {model.tnom:g}, head {model.head:.1f} Ohm, "
+        f"body {body / 1e3:.2f} kOhm at {REFERENCE} C): {figures(currents, measured, expected, 'card with head')}"
     )
 
 

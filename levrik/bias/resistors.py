@@ -36,16 +36,17 @@ class ResistorModel:
 
 # Figures of the subcircuits sky130_fd_pr__res_high_po and res_xhigh_po in the kit's combined library
 # (continuous/models_resistors.spice, parameters_res_nom.spice)
-HIGH_PO = ResistorModel("res_high_po", 0.69, 325.0, 0.69 - 0.001, 0.247, 345.8312 / (0.69 - 0.001 + 0.1558),
-                        0.514e-3, 0.122e-5, 30.0, True)
 XHIGH_PO_LENGTH_OFFSET = -0.0592
 
 
 @functools.cache
 def model(name):
-    """The resistor model of a kind. res_xhigh_po's card TC, which ngspice drops, is read from the kit's card."""
-    if name == HIGH_PO.name:
-        return HIGH_PO
+    """The resistor model of a kind, with the body TC read from the kit's card. ngspice applies res_high_po's
+    card and drops res_xhigh_po's."""
+    if name == "res_high_po":
+        tc1, tc2, tnom = kit.high_po_card_tc()
+        return ResistorModel(name, 0.69, 325.0, 0.69 - 0.001, 0.247, 345.8312 / (0.69 - 0.001 + 0.1558),
+                             tc1, tc2, tnom, True)
     if name == "res_xhigh_po":
         tc1, tc2, tnom = kit.xhigh_po_card_tc("tt")
         return ResistorModel(name, 0.69, 2000.0, 0.69 - 0.056, XHIGH_PO_LENGTH_OFFSET,

@@ -1,10 +1,10 @@
-"""A row of res_xhigh_po units from a pattern, each resistor's units in series head to head, in a p-tap ring."""
+"""A row of poly resistor units from a pattern, each resistor's units in series head to head, in a p-tap ring."""
 
 from dataclasses import dataclass
 
 from .. import tech
-from ..devices.res_xhigh_po import HEAD, draw_markers, draw_unit
-from ..devices.res_xhigh_po import check as check_unit
+from ..devices.poly_resistor import HEAD, draw_markers, draw_unit
+from ..devices.poly_resistor import check as check_unit
 from ..draw import Canvas, Drawn, RequestError, microns
 from . import guard_ring, patterns
 
@@ -33,8 +33,8 @@ class Strap:
         return self.side == other.side and self.first < other.first and other.last < self.last
 
 
-def check(w, l, pattern):
-    w_nm, l_nm = check_unit(w, l)
+def check(kind, w, l, pattern):
+    w_nm, l_nm = check_unit(kind, w, l)
     parsed = patterns.read(pattern)
     if len(parsed.rows) > 1:
         raise RequestError(f"pattern {pattern!r} has {len(parsed.rows)} rows, and a resistor array has one row")
@@ -100,11 +100,11 @@ def plan_straps(columns_of):
     return straps
 
 
-def ring_hole(canvas):
+def ring_hole(canvas, kind):
     """The smallest ring hole that keeps every layer of the array its rule's distance from the ring's tap."""
     return guard_ring.hole_around(canvas, {
         "poly": tech.RESISTOR_TO_DIFF, "li": tech.LI_SPACE, "met1": tech.MET1_SPACE, "met2": 0,
-        "npc": tech.NPC_ENCLOSURE, "psdm": tech.IMPLANT_ENCLOSURE, "urpm": 0})
+        "npc": tech.NPC_ENCLOSURE, "psdm": tech.IMPLANT_ENCLOSURE, tech.RESISTOR_MARKERS[kind]: 0})
 
 
 def upright(canvas, x):
@@ -114,12 +114,12 @@ def upright(canvas, x):
     return box
 
 
-def resistor_array(w, l, pattern, name=None):
-    """Units of res_xhigh_po w by l um in one row as pattern, a dummy at each end, each resistor in series."""
-    w_nm, l_nm, parsed = check(w, l, pattern)
+def resistor_array(w, l, pattern, kind="res_xhigh_po", name=None):
+    """Units of a poly resistor kind, w by l um, in one row as pattern, a dummy at each end, each resistor in series."""
+    w_nm, l_nm, parsed = check(kind, w, l, pattern)
     letters = parsed.rows[0]
-    model = tech.RESISTOR_MODELS[w_nm]
-    name = name or f"res_array_w{microns(w_nm).replace('.', 'p')}_l{microns(l_nm).replace('.', 'p')}_{pattern.lower()}"
+    model = tech.RESISTOR_MODELS[kind][w_nm]
+    name = name or f"{kind}_array_w{microns(w_nm).replace('.', 'p')}_l{microns(l_nm).replace('.', 'p')}_{pattern.lower()}"
     canvas = Canvas(name)
     pitch = w_nm + UNIT_SPACE
     count = len(letters) + 2
@@ -129,7 +129,7 @@ def resistor_array(w, l, pattern, name=None):
     for column in range(count):
         drawn = draw_unit(upright(canvas, column * pitch), w_nm, l_nm)
         heads.append({"bottom": drawn["P"], "top": drawn["M"]})
-    draw_markers(upright(canvas, 0), -HEAD, l_nm + HEAD, 0, (count - 1) * pitch + w_nm)
+    draw_markers(upright(canvas, 0), kind, -HEAD, l_nm + HEAD, 0, (count - 1) * pitch + w_nm)
 
     # Straps
     columns_of = chains(letters)
@@ -151,7 +151,7 @@ def resistor_array(w, l, pattern, name=None):
         canvas.box(strap.metal, xs[0] - past, y - RUN // 2, xs[1] + past, y + RUN // 2)
 
     # Ring, with the implant filling its hole, and the dummies' heads tied to it
-    hole = ring_hole(canvas)
+    hole = ring_hole(canvas, kind)
     canvas.box("psdm", hole.left, hole.bottom, hole.right, hole.top)
     ring = guard_ring.draw(canvas, "p", hole)
     for column, edge in ((0, hole.left), (count - 1, hole.right)):
@@ -172,7 +172,7 @@ def resistor_array(w, l, pattern, name=None):
     for port, (x, y) in terminals.items():
         canvas.label("met1", port, x, y)
 
-    parameters = {"w": w_nm, "l": l_nm, "pattern": pattern, "pitch": pitch}
+    parameters = {"kind": kind, "w": w_nm, "l": l_nm, "pattern": pattern, "pitch": pitch}
     return Drawn(name, canvas.layout, canvas.cell, ports, subcircuit(name, model, l_nm, columns_of, ports), parameters,
                  terminals)
 

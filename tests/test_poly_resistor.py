@@ -3,28 +3,29 @@ import math
 import klayout.db as db
 import pytest
 
-from levrik.devices import res_xhigh_po
+from levrik.devices import poly_resistor, res_high_po, res_xhigh_po
 from levrik.draw import RequestError
 from gds_files import read_back
 
 # GDS layer and datatype, written out here so that the test does not read them from the code under test
 POLY, POLYRES, LICON, TAP, MET1, MET1_LABEL = (66, 20), (66, 13), (66, 44), (65, 44), (68, 20), (68, 5)
+URPM, RPM, NPC, PSDM = (79, 20), (86, 20), (95, 20), (94, 20)
 
-MODELS = {
-    0.35: "sky130_fd_pr__res_xhigh_po_0p35",
-    0.69: "sky130_fd_pr__res_xhigh_po_0p69",
-    1.41: "sky130_fd_pr__res_xhigh_po_1p41",
-    2.85: "sky130_fd_pr__res_xhigh_po_2p85",
-    5.73: "sky130_fd_pr__res_xhigh_po_5p73",
-}
+WIDTHS = {0.35: "0p35", 0.69: "0p69", 1.41: "1p41", 2.85: "2p85", 5.73: "5p73"}
+GENERATORS = {"res_xhigh_po": res_xhigh_po, "res_high_po": res_high_po}
+MARKERS = {"res_xhigh_po": URPM, "res_high_po": RPM}
+
+
+def model(kind, w):
+    return f"sky130_fd_pr__{kind}_{WIDTHS[w]}"
 
 
 # Refusals
 REFUSED = [
     ({"l": 0.505}, r"minimum length of 0\.51 um"),
-    ({"w": 0.70}, r"w = 0\.7 um has no res_xhigh_po model"),
-    ({"w": 0.68}, r"w = 0\.68 um has no res_xhigh_po model"),
-    ({"w": 1.415}, r"w = 1\.415 um has no res_xhigh_po model"),
+    ({"w": 0.70}, r"w = 0\.7 um has no KIND model"),
+    ({"w": 0.68}, r"w = 0\.68 um has no KIND model"),
+    ({"w": 1.415}, r"w = 1\.415 um has no KIND model"),
     ({"w": 0.6901}, r"off the 5 nm grid"),
     ({"l": 10.0025}, r"off the 5 nm grid"),
     ({"w": "0.69"}, r"w must be a number of um"),
@@ -37,16 +38,23 @@ REFUSED = [
 ]
 
 
+@pytest.mark.parametrize("kind", GENERATORS)
 @pytest.mark.parametrize("change, message", REFUSED, ids=[repr(change) for change, _ in REFUSED])
-def test_refuses(change, message):
+def test_refuses(kind, change, message):
     request = {"w": 0.69, "l": 10, **change}
-    with pytest.raises(RequestError, match=message):
-        res_xhigh_po(**request)
+    with pytest.raises(RequestError, match=message.replace("KIND", kind)):
+        GENERATORS[kind](**request)
 
 
+@pytest.mark.parametrize("kind", GENERATORS)
 @pytest.mark.parametrize("w, l", [(0.35, 0.51), (0.69, 0.515), (5.73, 0.51)])
-def test_accepts_the_limits(w, l):
-    assert res_xhigh_po(w, l).parameters["l"] == round(l * 1000)
+def test_accepts_the_limits(kind, w, l):
+    assert GENERATORS[kind](w, l).parameters["l"] == round(l * 1000)
+
+
+def test_refuses_other_kinds():
+    with pytest.raises(RequestError, match=r"no poly resistor kind 'res_generic_po'"):
+        poly_resistor.draw("res_generic_po", 0.69, 10)
 
 
 # Netlist writer
@@ -57,11 +65,12 @@ def instance_line(spice):
     return lines[0].split(), lines[1].split()
 
 
-@pytest.mark.parametrize("w", sorted(MODELS))
-def test_netlist(w):
-    header, words = instance_line(res_xhigh_po(w, 12.5, name="unit").spice)
+@pytest.mark.parametrize("kind", GENERATORS)
+@pytest.mark.parametrize("w", sorted(WIDTHS))
+def test_netlist(kind, w):
+    header, words = instance_line(GENERATORS[kind](w, 12.5, name="unit").spice)
     assert header == [".subckt", "unit", "P", "M", "B"]
-    assert words == ["XR1", "P", "M", "B", MODELS[w], "l=12.5"]
+    assert words == ["XR1", "P", "M", "B", model(kind, w), "l=12.5"]
 
 
 def test_netlist_without_tap_keeps_bulk_port():
@@ -70,8 +79,9 @@ def test_netlist_without_tap_keeps_bulk_port():
     assert words[1:4] == ["P", "M", "B"]
 
 
-def test_default_name():
+def test_default_names():
     assert res_xhigh_po(1.41, 20).name == "res_xhigh_po_w1p41_l20"
+    assert res_high_po(0.69, 7.5).name == "res_high_po_w0p69_l7p5"
 
 
 # Drawn body, read back from the GDS
@@ -85,9 +95,10 @@ def labels(layout, cell):
     return sorted(shape.text.string for shape in cell.shapes(layout.layer(*MET1_LABEL)).each(db.Shapes.STexts))
 
 
+@pytest.mark.parametrize("kind", GENERATORS)
 @pytest.mark.parametrize("w, l", [(0.35, 0.51), (0.69, 10), (1.41, 20), (2.85, 7.255), (5.73, 33.3)])
-def test_body_length_from_gds(run_folder, w, l):
-    layout, cell = read_back(res_xhigh_po(w, l), run_folder)
+def test_body_length_from_gds(run_folder, kind, w, l):
+    layout, cell = read_back(GENERATORS[kind](w, l), run_folder)
     marker = region(layout, cell, POLYRES)
     assert marker.count() == 1 and marker.is_box()
     body = marker.bbox()
@@ -113,3 +124,20 @@ def test_without_tap(run_folder):
     layout, cell = read_back(res_xhigh_po(0.69, 10, tap=False), run_folder)
     assert labels(layout, cell) == ["M", "P"]
     assert region(layout, cell, TAP).is_empty()
+
+
+# Implant markers
+@pytest.mark.parametrize("kind, other", [("res_xhigh_po", "res_high_po"), ("res_high_po", "res_xhigh_po")])
+def test_marker_of_its_kind(run_folder, kind, other):
+    layout, cell = read_back(GENERATORS[kind](0.69, 10), run_folder)
+    assert region(layout, cell, MARKERS[other]).is_empty()
+    marker = region(layout, cell, MARKERS[kind])
+    assert marker.count() == 1 and marker.is_box()
+    # rpm.3 and rpm.1a: 0.2 um past the poly at each end, and 1.27 um across a 0.69 um body
+    poly = region(layout, cell, POLY).interacting(region(layout, cell, POLYRES)).bbox()
+    box = marker.bbox()
+    assert (poly.left - box.left, box.right - poly.right) == (200, 200)
+    assert box.height() == 1270 and box.bottom <= poly.bottom - 200 and box.top >= poly.top + 200
+    # rpm.5 and rpm.4
+    for implant, enclosure in ((NPC, 95), (PSDM, 110)):
+        assert poly.enlarged(enclosure, enclosure).inside(region(layout, cell, implant).bbox())

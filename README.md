@@ -1,12 +1,13 @@
 # Levrik
 
 Levrik is a Python library that draws matched layout for the SKY130 5 V devices
-(nfet_g5v0d10v5, pfet_g5v0d10v5 and the res_xhigh_po poly resistor) with
+(nfet_g5v0d10v5, pfet_g5v0d10v5 and the res_xhigh_po and res_high_po poly
+resistors) with
 klayout.db, and from those pieces the bias block of a multichannel detector
 front end. Every layout is drawn by our own code, every schematic is plain SPICE,
 and nothing of the kit's PCells or macros is copied.
 
-Today the library has the three device generators, the generators of matched
+Today the library has the four device generators, the generators of matched
 groups (mirrors, differential pairs, unit-resistor arrays and their guard
 rings), the matched router of the mirrors and pairs, and the placement, ring
 and route checks that judge a drawn group from its GDS. The bias block follows
@@ -40,13 +41,25 @@ extraction.
 | `nfet_g5v0d10v5` | w per finger, l, nf, dummies per side (0 to 2), gate side, tap | D G S B |
 | `pfet_g5v0d10v5` | w per finger, l, nf, dummies per side (0 to 2), gate side, tap | D G S B |
 | `res_xhigh_po` | width (0.35, 0.69, 1.41, 2.85 or 5.73 um), body length, tap | P M B |
+| `res_high_po` | width (0.35, 0.69, 1.41, 2.85 or 5.73 um), body length, tap | P M B |
 
 Each returns the drawn cell and a SPICE subcircuit written from its parameters,
 so that LVS compares two independent descriptions. Each cell draws its own bulk
 tap strip labelled B on met1, and `tap=False` leaves it out. A request off the
 5 nm grid, under a minimum, over the 20 um gate length where the model bins end,
 with no fingers or with a resistor width that has no model is refused with a
-message naming the limit.
+message naming the limit. The two poly resistors are drawn by one step and
+differ only in their implant marker, URPM for the 2 kohm/sq res_xhigh_po and
+RPM for the 325 ohm/sq res_high_po, whose temperature coefficient ngspice
+applies. The bias core's resistor is res_high_po.
+
+```
+from levrik.devices import res_high_po
+
+drawn = res_high_po(w=0.69, l=20)
+drawn.write_gds("res_high_po_w0p69_l20.gds")
+drawn.write_spice("res_high_po_w0p69_l20.spice")
+```
 
 ## Group generators
 
@@ -54,7 +67,7 @@ message naming the limit.
 |---|---|---|
 | `mirror` | device, w per finger, l, pattern, fingers a unit (even, 2 by default), dummies at each row end (0 to 4, 2 by default), cascode | a drain a device (DA, DB, ...), G, GC when cascoded, S, B |
 | `pair` | device, w per finger, l, pattern of two devices, fingers a unit, dummies at each row end | DA DB GA GB S B |
-| `resistor_array` | unit width (a res_xhigh_po model width), unit body length, one-row pattern | PA MA for each resistor (PB MB, ...), B |
+| `resistor_array` | unit width (a model width), unit body length, one-row pattern, kind (res_xhigh_po by default, or res_high_po) | PA MA for each resistor (PB MB, ...), B |
 | `guard_ring` | kind (`p` or `n`), hole width and height, net (B by default) | the net |
 
 A group is drawn as units from a pattern string such as `ABBA` or `ABBA/BAAB`,
@@ -69,6 +82,8 @@ terminal with as many squares on each layer and cuts of each kind as every
 other column that feeds as many fingers, and gives the end source columns
 twice an inner column's resistance. `guard_ring` draws a ring alone around an
 empty hole, and its netlist is an empty subcircuit with the net as its one port.
+Such a ring holds no device for LVS to compare, so the signed-off library has
+its rings only inside the group cells.
 The design note "Matched groups" explains units, patterns, wiring, the
 router and its report, cascodes, resistor arrays and rings, and lists the
 library's group cells with the area that routing costs.
@@ -133,7 +148,15 @@ of a run gives the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN
 means that everything that failed is on the pending list.
 
 The library configuration extracts the five routed groups with wire
-resistance, and the route report's tests read that extraction.
+resistance, and the route report's tests read that extraction. It extracts the
+resistor cells with wire resistance too, and the resistor bench holds each
+drawn resistor within 1 % of its schematic value at the library's corners.
+Magic puts the resistance of each head's contacts and li between the port and
+the kit's device, whose model already has a head resistance of its own, so every
+drawn resistor reads a little high. In the library run that added res_high_po
+the excess was 0.0005 to 0.85 %. The largest is on the short, wide
+`res_high_po_w1p41_l10`, where Magic puts 10.8 ohm at each end of a
+2.6 kohm resistor.
 
 The limits are the locked files `signoff/library.limits.toml` and
 `signoff/bias.limits.toml`, which are never edited here.
@@ -149,7 +172,7 @@ must report the placement rejected. `ring_dropped` leaves the ring out of
 | Path | Contents |
 |---|---|
 | `levrik/tech.py` | GDS layers, the grid, the rule values we draw to and the kit's wiring resistances |
-| `levrik/devices/` | one generator a device |
+| `levrik/devices/` | one generator a device, and the drawing step that both poly resistors share |
 | `levrik/groups/` | pattern strings, mirrors, differential pairs, resistor arrays and guard rings |
 | `levrik/route.py` | the matched router of the mirror and pair groups, and its route report |
 | `levrik/check/` | the placement, ring and route checks and the floorplan reader |
