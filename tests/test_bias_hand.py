@@ -70,6 +70,25 @@ def test_width_for_overdrive():
 
 
 # The block's sizes
+@pytest.mark.parametrize("kind, w, model", [
+    ("res_high_po", 0.69, "sky130_fd_pr__res_high_po_0p69"),
+    ("res_xhigh_po", 5.73, "sky130_fd_pr__res_xhigh_po_5p73"),
+    ("nfet", 4.0, "sky130_fd_pr__nfet_g5v0d10v5"),
+])
+def test_kit_model_names(kind, w, model):
+    assert netlist.model(hand.Device("unit", "core", kind, w, 20.0, 1, ("a", "b", "VSS"), "")) == model
+
+
+@pytest.mark.parametrize("kind, w, message", [
+    ("res_high_po", 0.70, r"w = 0\.7 um has no res_high_po model"),
+    ("res_high_po", 0.68, r"w = 0\.68 um has no res_high_po model"),
+    ("nokit", 0.69, r"no kit model for kind 'nokit'"),
+])
+def test_kit_model_refused(kind, w, message):
+    with pytest.raises(netlist.NetlistError, match=message):
+        netlist.model(hand.Device("unit", "core", kind, w, 20.0, 1, ("a", "b", "VSS"), ""))
+
+
 def test_block_sizes(block):
     names = [item.name for item in block.devices]
     assert len(names) == len(set(names))

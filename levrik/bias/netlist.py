@@ -1,9 +1,10 @@
 """SPICE lines for the bias block's sized devices, on the kit's 5 V transistors and poly resistors."""
 
+from levrik import tech
 from levrik.bias import device, resistors
 
-MODELS = {"nfet": "sky130_fd_pr__nfet_g5v0d10v5", "pfet": "sky130_fd_pr__pfet_g5v0d10v5"}
-RESISTOR_KINDS = ("res_high_po", "res_xhigh_po")
+MODELS = {"nfet": tech.NFET_MODEL, "pfet": tech.PFET_MODEL}
+RESISTOR_KINDS = tuple(tech.RESISTOR_MODELS)
 
 
 class NetlistError(ValueError):
@@ -14,7 +15,11 @@ def model(item):
     if item.kind in MODELS:
         return MODELS[item.kind]
     if item.kind in RESISTOR_KINDS:
-        return f"sky130_fd_pr__{item.kind}_{item.w:.2f}".replace(".", "p")
+        models = tech.RESISTOR_MODELS[item.kind]
+        width = round(item.w * 1000)
+        if width not in models:
+            raise NetlistError(f"{item.name}: w = {item.w} um has no {item.kind} model")
+        return models[width]
     raise NetlistError(f"{item.name}: no kit model for kind {item.kind!r}")
 
 
