@@ -2,9 +2,9 @@ PYTHON_BASE ?= $(or $(PYTHON_EXE),python3)
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all cells check test study signoff signoff-library signoff-bias clean
+.PHONY: all cells schematic check test study signoff signoff-library signoff-bias clean
 
-all: cells
+all: cells schematic
 
 $(VENV)/done: pyproject.toml
 	$(PYTHON_BASE) -m venv --system-site-packages $(VENV)
@@ -13,6 +13,12 @@ $(VENV)/done: pyproject.toml
 
 cells: $(VENV)/done
 	$(PYTHON) -m levrik.library --to build
+
+# The bias block's netlist, from the hand analysis' sizing
+schematic: build/spice/levrik_bias.spice
+
+build/spice/levrik_bias.spice: $(VENV)/done $(wildcard levrik/bias/*.py levrik/bias/*.toml)
+	$(PYTHON) -m levrik.bias.schematic $@
 
 # Placement and ring checks of every group cell that has a floorplan file, and the route check of the
 # transistor groups among them
@@ -42,7 +48,7 @@ signoff: signoff-library signoff-bias
 signoff-library: cells
 	signoff run signoff/library.toml
 
-signoff-bias:
+signoff-bias: schematic
 	signoff run signoff/bias.toml
 
 clean:

@@ -5,9 +5,11 @@ The bias block is a self-biased current reference on the kit's 5 V devices, with
 a start-up circuit, a current distribution and three identical channel slices.
 Each slice sinks 2 uA and rebuilds the four bias voltages of its channel's
 folded-cascode amplifier. The pins, budgets and floorplan are those of the
-architecture plan (Bias block). The block exists so far as sized devices in
-``levrik/bias/hand.py``. Its schematic, benches and layout come with the next
-steps of the plan, and these notes hold the rules that they must keep.
+architecture plan (Bias block). ``python -m levrik.bias.schematic``, which
+``make`` runs, writes the block's schematic into
+``build/spice/levrik_bias.spice`` from the sizing in ``levrik/bias/hand.py``,
+and ``signoff run signoff/bias.toml`` judges every row that has a bench on
+that schematic. The layout comes with step 5 of the plan.
 
 Circuit
 -------
@@ -29,10 +31,32 @@ reference current is the sum of two currents with opposite temperature slopes.
 
 The weights of the two currents are set by the feed share and by R2, which the
 hand analysis chooses for the least worst temperature deviation over the five
-corners. The multiplier's branches hold one VGS and two VDSAT each. M3's drain
-holds two VGS, M3's and M4's, under its PMOS leg, which is still well inside
-3.0 V. The core keeps 0.12 V over VDSAT in every device at 3.0 V and -40 C, where
-the stacked core of the plan could not fit its PMOS cascode.
+corners. The multiplier's branches hold one VGS and two VDSAT each, and M2's
+branch adds the VDSAT of its lower cascode. M3's drain holds two VGS, M3's and
+M4's, under its PMOS leg, which is still well inside 3.0 V. The core keeps
+0.12 V over VDSAT in every device at 3.0 V and -40 C, where the stacked core of
+the plan could not fit its PMOS cascode.
+
+M2 and M4 sit under NMOS cascodes, because the supply's swing would otherwise
+land on them. Without them, M2's drain sat 4.3 V above its source at 5.5 V, and
+the first schematic's core current rose by 4.8 to 5.9 % from 3.0 to 5.5 V,
+with the sinks following by 2.6 to 5.4 %, against the supply row's 2 %. Two
+effects add up there. M2's output conductance shifts its VGS by a few mV, which
+the 65 mV across R1 turns into percent. And the kit's 5 V NMOS multiplies
+impact ionisation steeply with VDS. At 1 uA and 27 C its substrate current is
+0.016 % of the drain current at 2.5 V, 0.12 % at 3 V and 1.7 % at 4 V, and in M2
+or its cascode that current is added to the PMOS mirror's side. So M2 has two
+cascodes. The lower one, ``core_m2c`` on ``core_nc``, holds M2's VDS, and the
+upper one, ``core_m2h`` on ``core_nh``, takes the rest of the swing. M4 has an
+upper cascode, ``core_m4c``, on ``core_nh`` too. At tt and 5.5 V none of the
+three sees more than 2.4 V from -40 to 125 C. ``core_nc`` is a narrow diode fed by a copy of the mirror with
+no cascode, and ``core_nh`` sits on three stacked copies of M1 fed the same
+way. Below about 3.5 V that stack runs out of supply, and the two upper
+cascodes then act as closed switches while M2, M4 and the lower cascode stay
+saturated. These supply figures come from exploratory sweeps of the block
+(DC sweeps of VDD at -40, 27 and 125 C in all five corners, by a script that
+we did not keep), and the device figures from a DC sweep of one nfet of 16/4 um
+at tt.
 
 ================  ===============================================================
 Part              Devices and their purpose
@@ -44,7 +68,10 @@ Core              ``core_m1``, ``core_m2`` and ``core_r1`` form the multiplier
                   feeds the multiplier's share into it.
 Cascode bias      ``bias_n1`` and ``bias_p1`` set the core's PMOS cascode gate,
                   ``bias_n2`` and ``bias_p2`` the distribution's. Each leg is fed
-                  by a copy of M1 with no cascode.
+                  by a copy of M1 with no cascode. ``bias_p3`` and ``bias_n3``
+                  set M2's lower cascode gate, and ``bias_p4`` with ``bias_n4``
+                  to ``bias_n6`` the upper cascodes' gate, each leg fed by a
+                  copy of the PMOS mirror with no cascode.
 Start-up          ``startup_leak1`` to ``startup_leak24`` hold the enable high
                   while the core is off. ``startup_sense``, a copy of M1, pulls it
                   low once the core carries current. While the enable is high,
@@ -60,7 +87,8 @@ Channel slice     ``sliceN_mn`` under ``sliceN_mnc`` takes the channel's current
                   ``sliceN_pd`` under ``sliceN_pdc``, which sets VBP.
                   ``sliceN_nb`` feeds the VBPC diode ``sliceN_pb``, and
                   ``sliceN_pn`` copies that leg into the VBNC diode
-                  ``sliceN_nbc``.
+                  ``sliceN_nbc``, which stands on the resistor
+                  ``sliceN_rb``.
 Resistor          R1 and R2, 7 and 67 units of res_high_po, 0.69 by 20 um each
 ================  ===============================================================
 
@@ -71,10 +99,30 @@ leak stack is its only draw. Our ngspice run of the stack at ff, -40 C and 5.5 V
 its worst case, gave 0.297 uA (``tests/test_bias_hand.py``), under the 0.5 uA of
 design review R6.
 
+The start-up pulls the NMOS cascode gates up as well. While it injects, the
+mirror's gate is low and the two PMOS copies that feed ``core_nc`` and
+``core_nh`` conduct hard.
+
 In the slices, every leg that sets a cascode gate is fed from a copy with no
 cascode (design review B2). With VBNC at 0 V the input cascode blocks, VBN rises,
 ``sliceN_nb`` conducts hard and pulls VBPC down, and ``sliceN_pn`` then lifts
 VBNC. The VBP leg is cascoded, since no cascode gate hangs on it.
+``schematic.check`` refuses a sizing in which a cascode gate's leg is fed
+through a cascode, and ``tests/test_bias_schematic.py`` holds the block to it.
+
+VBNC is the gate of the slice's NMOS cascodes and of the amplifier's load
+cascode. The devices under it want VBNC high when cold, where the mirror's
+VDSAT is small but the cascode's VGS is large. The amplifier's cascode wants it
+low when hot, where its output, one VGS of the input device above VSS, has
+fallen from 0.83 to 0.62 V. A plain diode moves the wrong way, since its VGS
+rises with temperature in strong inversion, and with the first sizing the
+replica's NMOS cascode lost its saturation at 125 C in every corner. So the
+VBNC diode ``sliceN_nbc`` is a copy of the NMOS cascode standing on a
+res_high_po resistor, ``sliceN_rb``, and VBNC less the cascode's VGS is then
+close to the resistor's drop, 0.3 V at 2 uA, at every temperature. The slice's
+NMOS mirrors run at 0.15 V of overdrive and its NMOS cascodes at 0.1 V, so that
+the amplifier's source and cascode both fit under its output with room to
+spare.
 
 Sizes
 -----
@@ -87,6 +135,7 @@ Sizes                                       Rule
 ==========================================  =====================================
 core_m1, core_m2 (4/4 um, K 4)              moderate inversion at 1 uA, K of 4
                                             for about 75 mV across R1
+core_m2c, core_m2h (4 units of 4/4 um)      as M2
 core_r1 (7 units)                           1 uA in the multiplier at tt, 27 C
 core_r2 (67 units)                          2 uA into the distribution at tt, 27 C
 core_mf (2.8/4 um)                          feed share of 0.7, least worst
@@ -98,15 +147,25 @@ core_m3 (8/4 um), core_m4 (16/4 um)         moderate inversion, and a low VGS of
 bias_p1, bias_p2 (16 um long)               0.12 V over VDSAT for the device under
                                             each cascode, at 3.0 V and -40 C in
                                             the corner that leaves least
+bias_n3 (16 um long)                        0.12 V over VDSAT for M2 at 3.0 V and
+                                            -40 C in the corner that leaves least
+bias_n4 to bias_n6 (4/4 um)                 copies of M1, three VGS for the upper
+                                            cascodes
 dist_pd, dist_p1 to 3 (16 um long)          0.35 V overdrive at 2 uA and at least
                                             200 um2, away from the core's gate (R4)
-sliceN_mn, _ms, _mp, _nb (20 um long)       0.35 V overdrive and at least 100 um2,
+sliceN_mn, _ms, _mp, _nb (20 um long)       0.15 V overdrive and at least 100 um2,
                                             at the models' longest gate for the
                                             mismatch budget
-cascodes (4 um long)                        0.2 V overdrive at 2 uA
+NMOS cascodes of the slices (4 um long)     0.1 V overdrive at 2 uA
+PMOS cascodes (4 um long)                   0.2 V overdrive at 2 uA
 sliceN_pd (8 um long)                       0.3 V overdrive at 2 uA
-sliceN_pb, sliceN_nbc (16 um long)          0.15 V over VDSAT for the device under
-                                            the cascode at 3.0 V and -40 C
+sliceN_pb (16 um long)                      0.15 V over VDSAT for the PMOS source
+                                            at 3.0 V and -40 C
+sliceN_nbc, sliceN_rb (15 units)            a copy of the NMOS cascode, over the
+                                            resistor that gives the largest least
+                                            margin of the NMOS devices under VBNC
+                                            and of the amplifier's cascode, at
+                                            -40, 27 and 125 C and every corner
 startup_leak (24 x 0.42/20 um)              leak under 0.3 uA at 5.5 V and any
                                             corner
 startup_sense (8/4 um)                      twice M1, so that the core's current
@@ -115,21 +174,33 @@ startup_sense (8/4 um)                      twice M1, so that the core's current
 
 The figures that ``python -m levrik.bias.hand`` printed for these sizes follow.
 The devices' parameters come from ``python -m levrik.bias.fit`` and the mismatch
-coefficients from ``python -m levrik.bias.mismatch``.
+coefficients from ``python -m levrik.bias.mismatch``. The hand model has no
+supply term once M2 and M4 are cascoded, so its change from 3.0 to 5.5 V reads
+zero. The supply bench gives the real figure.
 
 =================================================  ============================
 Figure                                             Hand analysis
 =================================================  ============================
-Sink current at tt, 27 C, 3.3 V                    2.007 uA
-Multiplier current, M2 gm at tt, 27 C              1.012 uA, 16.53 uS
-Worst deviation over -40 to 125 C                  -1.44 % (sf, 5.5 V)
-Largest change from 3.0 to 5.5 V                   +0.63 % (sf, 125 C)
-Least VDS - VDSAT at 3.0 V, -40 C                  0.120 V (sf and fs, core_mp1)
-Channel sigma/mean                                 0.729 %
-Supply current                                     31.4 uA at tt, 27 C, 3.3 V,
-                                                   at most 34.2 uA at 5.5 V
-Resistor body                                      1480 um of res_high_po
+Sink current at tt, 27 C, 3.3 V                    2.000 uA
+Multiplier current, M2 gm at tt, 27 C              1.003 uA, 16.38 uS
+Worst deviation over -40 to 125 C                  -1.28 % (sf, 5.5 V)
+Least VDS - VDSAT at 3.0 V, -40 C                  0.120 V (fs, core_m2), 0.121 V
+                                                   (sf, core_mp1)
+Channel sigma/mean                                 0.669 %
+Supply current                                     33.3 uA at tt, 27 C, 3.3 V,
+                                                   at most 36.4 uA at 5.5 V
+Resistor body                                      1480 um of res_high_po in the
+                                                   core, 300 um in each slice
 =================================================  ============================
+
+The block as built
+------------------
+
+``python -m levrik.bias.parts`` writes these tables from the same sizing, and a
+test holds them to it. The nets of a resistor are its two ends, and a
+transistor's are its drain, gate and source. Its body is on VSS or VDD.
+
+.. include:: bias_parts.rst
 
 Matching
 --------
@@ -151,9 +222,13 @@ pfet    10/10         12.685             11.55 to 14.07      12.0 (estimated)
 
 The sizing uses the larger area's figure of each device, 8.215 and 12.685 mV um.
 Both agree with the kit within their intervals. With them the distribution
-output gives 0.441 % and each slice mirror 0.410 %, 0.729 % in all. At 16 um the
-slice's NMOS came to about 0.5 % each, and only a longer gate lowers a device's
-share in strong inversion, so they run at 20 um, the longest the models have.
+output gives 0.441 % and each slice mirror 0.356 %, 0.669 % in all. At 16 um and
+0.35 V of overdrive the slice's NMOS came to about 0.5 % each, and only a longer
+gate lowers a device's share in strong inversion, so they run at 20 um, the
+longest the models have. Their overdrive then fell from 0.35 to 0.15 V for the
+replica's headroom. In strong inversion that leaves a device's share where it
+was, since the width grows with the square of the fall, and the step into
+moderate inversion took it from 0.410 to 0.356 %.
 
 The amplifier it biases
 -----------------------
@@ -178,18 +253,22 @@ the state the replica copies.
 Replica bench
 -------------
 
-The ``replica`` bench hangs one replica on each channel's four pins. It is built
-of kit devices of the amplifier's sizes, which ``hand.amplifier_devices`` gives.
+The ``replica`` bench (``benches/replica.sp``) hangs one replica on each
+channel's four pins. It is built of kit devices of the amplifier's sizes, which
+``hand.amplifier_devices`` gives, and a test holds the deck's sizes to them.
 
-==============  ===============================  ================================
-Device          Size                             Stated current
-==============  ===============================  ================================
-PMOS source     two units of ``sliceN_pd``       twice the sink current
-PMOS cascode    one unit of ``sliceN_pdc``       the sink current
-NMOS cascode    one unit of ``sliceN_msc``       the sink current
-NMOS source     one unit of ``sliceN_ms``        the sink current
-Input device    nfet 20/2 um, gate on output     the difference, one sink current
-==============  ===============================  ================================
+==============  ====================================  =============================
+Device          Size                                  Stated current
+==============  ====================================  =============================
+PMOS source     two units of ``sliceN_pd``, 11.18/8   twice the sink current
+PMOS cascode    one unit of ``sliceN_pdc``, 11.29/4   the sink current
+NMOS cascode    one unit of ``sliceN_msc``, 9.97/4    the sink current
+NMOS source     one unit of ``sliceN_ms``, 29.16/20   the sink current
+Input device    nfet 20/2, gate on the output         the difference, one sink
+                                                      current
+==============  ====================================  =============================
+
+Sizes are W/L in um.
 
 The bench prints the least VDS - VDSAT over the replica's five devices
 (``replica.sat_margin_mv``, row ``replica_headroom``, at least 50 mV) and the
@@ -201,6 +280,51 @@ sink current times their stated ratios (``replica.current_err_pct``, row
 A slice whose VBPC sits 0.4 V too high at 3.0 V and -40 C drives the replica's
 PMOS source out of saturation, and the headroom row fails even though every sink
 current is right.
+
+Sign-off on the schematic
+-------------------------
+
+Until the layout exists, ``signoff run signoff/bias.toml`` judges each row on
+the schematic as the item ROW/schematic. These are the worst figures of the run
+in ``/work/main`` on the sizing of this page, 40 s of sign-off. Each row holds
+at the five corners and at the temperatures and supplies that the
+specification gives it.
+
+==================  =================  ==========  =============================
+Row                 Worst figure       Limit       Where
+==================  =================  ==========  =============================
+sink_nominal        1.918 uA           1.8 to 2.2  tt, 27 C, 3.3 V
+tempco              1.107 %            15          ff, 5.5 V
+tempco_card         1.107 %            15          ff, 5.5 V, no res_xhigh_po
+supply              0.550 %            2           sf, -40 C
+idd                 35.40 uA           50          ss, 125 C, 5.5 V
+replica_headroom    117.99 mV          at least    sf, 125 C, 3.0 V
+                                       50
+replica_current     1.720 %            10          fs, 125 C, 5.5 V
+hand_current        +7.21 %            -10 to 10   tt, 27 C, 3.3 V
+hand_gm             +2.30 %            -10 to 10   tt, 27 C, 3.3 V
+==================  =================  ==========  =============================
+
+The sink bench also prints the operating point at tt, 27 C and 3.3 V.
+
+==============  ========  ===========  ========
+Net             V         Net          V
+==============  ========  ===========  ========
+core_ng         0.913     dist_pg      1.956
+core_pg         2.152     dist_pc      1.395
+core_pc         1.703     dist_a0      2.757
+core_nc         1.410     startup_en   0.0025
+core_nh         3.283     VBN1         0.940
+core_r1         0.0651    VBNC1        1.302
+core_r2         0.857     VBP1         2.004
+                          VBPC1        1.462
+==============  ========  ===========  ========
+
+The block draws 31.12 uA from VDD there. At 3.3 V the upper cascodes' stack
+has run out of supply, and ``core_nh`` sits 17 mV under VDD. The hand analysis
+puts the sink at 2.000 uA against ngspice's 1.918 uA, because it reads M2's
+current 7 % high. A few units fewer in R2 would centre the sink, and we left R2
+as the hand analysis sized it.
 
 Sink value
 ----------

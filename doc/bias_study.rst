@@ -10,10 +10,13 @@ row and of the headroom.
 The choice
 ----------
 
-We chose the summed currents. Its worst temperature deviation is -1.16 % (ss,
-5.5 V) against the row's 15 %, and its least VDS - VDSAT at 3.0 V and -40 C is
-0.126 V (ff, ``dist_pd``) over the five corners. It needs no primitive besides
-res_high_po. Both figures come from ``make study``, which runs
+We chose the summed currents. Its worst temperature deviation is -1.01 % (ff,
+3.0 V) against the row's 15 %, and its least VDS - VDSAT at 3.0 V and -40 C is
+0.119 V (ff, ``dist_pd``) over the five corners. It needs no primitive besides
+res_high_po. These figures are for the core as the block has it now, with M2
+and M4 under NMOS cascodes for the supply row (see the bias block design notes,
+Circuit). The two upper cascodes and the PMOS that feeds their gate's stack
+run as switches at 3.0 V, and the study leaves them out of the headroom. Both figures come from ``make study``, which runs
 ``python -m levrik.bias.study --feed`` and keeps its decks and logs in
 ``build/bias/study``. ``python -m levrik.bias.study --reuse`` prints the same
 tables again from those logs.
@@ -31,12 +34,12 @@ stacked_xhigh_card     +22.56      fs, 5.5 V     0.051        sf, mp1      160
 stacked_high           -6.86       sf, 3.0 V     -0.477       fs, mp1      1360
 isolated               -4.98       ff, 3.0 V     -0.022       fs, mc1      1040
 isolated_wide          -7.45       sf, 3.0 V     0.072        fs, mc1      1000
-summed                 -1.16       ss, 5.5 V     0.126        ff, dist_pd  1480
+summed                 -1.01       ff, 3.0 V     0.119        ff, dist_pd  1480
 =====================  ==========  ============  ===========  ===========  ========
 
 The core's supply current, with its cascode bias and, for the summed core, the
-distribution diode, was 5.54 to 6.74 uA at tt, 27 C and 3.0 V, and at most
-9.07 uA (summed) at 5.5 V.
+distribution diode, was 5.54 to 7.62 uA at tt, 27 C and 3.0 V, and at most
+11.03 uA (summed) at 5.5 V.
 
 How the study runs
 ------------------
@@ -83,7 +86,7 @@ The figures are these.
   (15 % less the worst deviation, as a share of 15 %) and the headroom (as a
   share of the design's 0.12 V). A design is as good as its worse world. The
   largest of these wins among the designs that hold both. The summed core's is
-  0.92.
+  0.93.
 
 Each candidate
 --------------
@@ -156,11 +159,11 @@ summed
 ======  =================  =================  ==========  ========  =========
 Corner  Tempco at 3.0 V %  Tempco at 5.5 V %  Headroom V  Device    Output uA
 ======  =================  =================  ==========  ========  =========
-tt      -0.96              -1.07              0.133       dist_pd   1.936
-ss      -0.75              -1.16              0.141       dist_pd   2.002
-ff      -1.06              -1.03              0.126       dist_pd   1.870
-sf      -0.87              -1.09              0.136       dist_pd   1.872
-fs      -1.14              -1.14              0.130       dist_pd   2.003
+tt      -0.82              -0.81              0.126       dist_pd   1.917
+ss      -0.62              -0.61              0.134       dist_pd   1.984
+ff      -1.01              -0.99              0.119       dist_pd   1.853
+sf      -0.80              -0.79              0.129       dist_pd   1.855
+fs      -0.84              -0.83              0.123       dist_pd   1.980
 ======  =================  =================  ==========  ========  =========
 
 The hand analysis against the study
@@ -181,14 +184,14 @@ stacked_xhigh_card  +21.85      fs, 5.5 V    0.008       sf, core_mp1
 stacked_high        -6.87       sf, 3.0 V    -0.173      fs, core_mc1
 isolated            -5.85       sf, 3.0 V    0.034       fs, core_mc1
 isolated_wide       -6.62       sf, 3.0 V    0.072       fs, core_mc1
-summed              -1.44       sf, 5.5 V    0.120       tt, core_mp1
+summed              -1.28       sf, 5.5 V    0.120       fs, core_m2
 ==================  ==========  ===========  ==========  =============
 
 ``tests/test_bias_hand.py`` holds the chosen core's hand figures to ngspice
 within 10 %, the hand rows' limit, at tt and 3.3 V, at 27 and 125 C. The same
 comparison run through ``study.measure`` read the hand analysis' multiplier
-current +5.19 % and +4.73 % off at 27 and 125 C, M2's gm +0.57 % and -0.11 %,
-and the output +3.54 % and +4.66 %.
+current +7.19 % and +5.85 % off at 27 and 125 C, M2's gm +2.30 % and +0.88 %,
+and the output +4.30 % and +5.19 %.
 
 The feed share
 --------------
@@ -200,16 +203,16 @@ for 2 uA at each step, and ``make study`` prints the search.
 =====  ======================
 Feed   Worst tempco, hand %
 =====  ======================
-0.3    -9.22
-0.4    -6.80
-0.5    -4.61
-0.6    -2.36
-0.7    -1.44
-0.8    -3.19
-0.9    +5.03
-1.0    +7.30
-1.1    +9.57
-1.2    +11.87
+0.3    -9.27
+0.4    -7.00
+0.5    -4.67
+0.6    -2.43
+0.7    -1.28
+0.8    -3.03
+0.9    +4.68
+1.0    +6.96
+1.1    +9.26
+1.2    +11.49
 =====  ======================
 
 What the study leaves out
@@ -218,6 +221,6 @@ What the study leaves out
 The cores stand alone, held in their running state by nodesets, so the study
 says nothing about start-up or a second stable state. The start-up benches of
 the next steps cover those. The study's headroom covers the core and, for the
-summed core, the distribution diode. The hand analysis alone gives the slices'
-headroom so far, 0.15 V over VDSAT at 3.0 V and -40 C in every corner. The five
-corners leave the resistors typical, as signoff does.
+summed core, the distribution diode. The slices' headroom is judged on the
+whole block's schematic by the replica bench (see the bias block design
+notes). The five corners leave the resistors typical, as signoff does.

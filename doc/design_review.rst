@@ -242,11 +242,13 @@ until it exists.
        distribution alike, is fed from a copy with no cascode, which conducts
        hard in the stuck state. The stored stuck state holds every cascode
        gate of the block on its blocking side.
-     - Step 4: the block schematic feeds every cascode-gate leg from a copy
-       with no cascode, and the start-up benches run ``startup_stuck`` and
-       dcsweep from the stored stuck state. A slice whose cascode-bias leg is
-       fed through a cascode is kept as a case that must fail both. Listed as
-       pending until then.
+     - In part. The block schematic feeds every cascode-gate leg from a copy
+       with no cascode. ``schematic.check`` refuses a sizing that does not,
+       and ``tests/test_bias_schematic.py`` holds the block to it and shows
+       ``slice1_pn`` refused once it is fed through a cascode of its own. The
+       start-up benches that run ``startup_stuck`` and dcsweep from the stored
+       stuck state, with the slice case that must fail both, come later in
+       step 4 and are listed as pending.
    * - B3
      - Under a layout fault only nets labelled in the top cell can be probed,
        and the top cell labels only pins. The start-up bench's running-state
@@ -261,11 +263,15 @@ until it exists.
        benches a layout fault runs read only those names. The opened gate is
        the start-up's NMOS injector or its NMOS enable, so 0 V on it means no
        injection.
-     - Step 4: the block schematic gives the core's gate and cascode-gate
-       nets fixed names that the benches read, and the start-up injects
-       through an NMOS. Step 5 labels the nets in the top cell, and a test of
-       its own shows that the faulty block prints 50 for both ramps, besides
-       the ``[[fault]]`` entries. Listed as pending until then.
+     - In part. The block schematic gives the core's gate and cascode-gate
+       nets, the resistors' tops and the distribution diode fixed names
+       (``schematic.PROBES``), and the benches read only those, the pins and
+       their own sources. ``tests/test_bias_schematic.py`` shows that every
+       device on the start-up's enable is an NMOS to VSS and that the
+       injector pulls the mirror's gate. Step 5 labels the nets in the top
+       cell, and a test of its own shows that the faulty block prints 50 for
+       both ramps, besides the ``[[fault]]`` entries. Listed as pending until
+       then.
    * - B4
      - A step 4 deck would read the core and distribution branch currents and
        M2's gm as ``@m...[id]`` and ``[gm]`` on schematic devices. Extraction
@@ -275,9 +281,15 @@ until it exists.
      - Supply and hand are command benches. They find devices in the netlist
        by their terminal nets and sum over units and fingers, or take the core
        current from the voltage across the labelled resistor.
-     - Step 4, block schematic and benches: the device lookup run on the
-       schematic netlist flattened and renumbered as extraction does it.
-       Listed as pending until then.
+     - Covered. ``supply`` and ``hand`` are commands of
+       ``python -m levrik.bias.benches`` that find M2 and the distribution
+       diode by their terminal nets and sum over what they find.
+       ``tests/test_bias_commands.py`` runs both on the schematic and on a
+       copy written as Magic's extraction writes it, with the devices
+       renumbered in a shuffled order, half the transistors turned round,
+       the inner nets renamed, every terminal on a pin or probe net moved
+       onto a piece of its own, and dummies added. The figures agree within
+       0.01 points.
 
 The same reviewer measured two figures that the plan records with the third
 round. ngspice does apply the TC of res_high_po, and 100 um of 0.69 um reads

@@ -1,5 +1,6 @@
 """Hand analysis of the bias block: core currents, M2's gm, headroom and the size of every device."""
 
+import functools
 import math
 from dataclasses import dataclass, field, replace
 from typing import ClassVar
@@ -125,6 +126,22 @@ def pmos_leg(mirror, cascode, current, bias, vdd, temp):
     return source, gate
 
 
+def nmos_cascode_source(cascode, current, gate, temp):
+    """Source node of an NMOS cascode with its gate at gate, carrying current, its body on VSS."""
+    source = gate - cascode.vgs(current, 1.0, temp)
+    for _ in range(4):
+        source = gate - cascode.vgs(current, 1.0, temp, vsb=max(source, 0.0))
+    return source
+
+
+def stack_voltage(device, current, temp, count=3):
+    """Top of a stack of diode-connected NMOS copies, their bodies on VSS."""
+    top = 0.0
+    for _ in range(count):
+        top += device.diode(current, temp, vsb=top)
+    return top
+
+
 def pmos_mirror(w, l, drains, rule):
     """The core's low-voltage cascoded PMOS mirror: a main device and a cascode for each leg, the leg numbered
     from 1 in the order of its drain net."""
@@ -222,6 +239,10 @@ class Stacked:
         return Point(current, current, gm2, nodes, saturation)
 
 
+# The upper cascodes' gate sits on three stacked copies of M1
+STACK_NETS = ("core_nh", "bias_s1", "bias_s2", "VSS")
+
+
 @dataclass(frozen=True)
 class Summed:
     """A cascoded beta multiplier (M1, M2 of K units over R1) whose current rises with temperature, and a
@@ -248,10 +269,15 @@ class Summed:
     ldc: float = 4.0
     wdb: float = 2.0
     ldb: float = 16.0
+    wn: float = 1.0
+    ln: float = 16.0
     resistor: str = "res_high_po"
     unit_length: float = UNIT_LENGTH
     OUTPUT: ClassVar[str] = "core_m4"
     BRANCH: ClassVar[str] = "core_m1"
+    # The upper cascodes and the source of their gate's stack run as switches below about 3.5 V, so the headroom
+    # at 3.0 V leaves them out
+    SWITCHES: ClassVar[tuple] = ("core_m2h", "core_m4c", "bias_p4")
 
     @property
     def body_length(self):
@@ -265,16 +291,22 @@ class Summed:
         return [
             Device("core_m1", "core", "nfet", self.w1, self.l1, 1, ("core_ng", "core_ng", "VSS", "VSS"),
                    "multiplier's gate near moderate inversion"),
-            Device("core_m2", "core", "nfet", self.w1, self.l1, self.k, ("core_pg", "core_ng", "core_r1", "VSS"),
+            Device("core_m2", "core", "nfet", self.w1, self.l1, self.k, ("core_n1", "core_ng", "core_r1", "VSS"),
                    "K units of M1"),
+            Device("core_m2c", "core", "nfet", self.w1, self.l1, self.k, ("core_n2", "core_nc", "core_n1", "VSS"),
+                   "as M2, holds its VDS"),
+            Device("core_m2h", "core", "nfet", self.w1, self.l1, self.k, ("core_pg", "core_nh", "core_n2", "VSS"),
+                   "as M2, takes the supply's swing"),
             Device("core_r1", "resistor", self.resistor, resistors.model(self.resistor).width, self.unit_length,
                    self.units1, ("core_r1", "VSS", "VSS"), "multiplier current at tt, 27 C and 3.3 V"),
             *pmos_mirror(self.wp, self.lp, ("core_ng", "core_pg", "core_y"),
                          "about 0.15 V overdrive at 1 uA, L of 3 um or more"),
             Device("core_m3", "core", "nfet", self.w3, self.l3, 1, ("core_y", "core_r2", "VSS", "VSS"),
                    "VGS across R2"),
-            Device("core_m4", "core", "nfet", self.w4, self.l4, 1, ("dist_pg", "core_y", "core_r2", "VSS"),
+            Device("core_m4", "core", "nfet", self.w4, self.l4, 1, ("core_n4", "core_y", "core_r2", "VSS"),
                    "follower headroom"),
+            Device("core_m4c", "core", "nfet", self.w4, self.l4, 1, ("dist_pg", "core_nh", "core_n4", "VSS"),
+                   "as M4, takes the supply's swing"),
             Device("core_r2", "resistor", self.resistor, resistors.model(self.resistor).width, self.unit_length,
                    self.units2, ("core_r2", "VSS", "VSS"), "sink current at tt, 27 C and 3.3 V"),
             Device("core_mf", "core", "nfet", round(self.w1 * self.feed, 2), self.l1, 1,
@@ -287,6 +319,15 @@ class Summed:
                    "copy of M1 with no cascode"),
             Device("bias_p2", "cascode_bias", "pfet", self.wdb, self.ldb, 1, ("dist_pc", "dist_pc", "VDD", "VDD"),
                    "distribution headroom"),
+            Device("bias_p3", "cascode_bias", "pfet", self.wp, self.lp, 1, ("core_nc", "core_pg", "VDD", "VDD"),
+                   "copy of the core's mirror with no cascode"),
+            Device("bias_n3", "cascode_bias", "nfet", self.wn, self.ln, 1, ("core_nc", "core_nc", "VSS", "VSS"),
+                   "VDS of M2"),
+            Device("bias_p4", "cascode_bias", "pfet", self.wp, self.lp, 1, ("core_nh", "core_pg", "VDD", "VDD"),
+                   "copy of the core's mirror with no cascode"),
+            *[Device(f"bias_n{index + 4}", "cascode_bias", "nfet", self.w1, self.l1, 1, (top, top, bottom, "VSS"),
+                     "three VGS for the upper cascodes")
+              for index, (top, bottom) in enumerate(zip(STACK_NETS, STACK_NETS[1:]))],
             Device("dist_pd", "distribution", "pfet", self.wd, self.ld, 1, ("dist_a0", "dist_pg", "VDD", "VDD"),
                    "0.35 V overdrive and the mismatch budget"),
             Device("dist_pdc", "distribution", "pfet", self.wdc, self.ldc, 1, ("dist_pg", "dist_pc", "dist_a0", "VDD"),
@@ -298,6 +339,8 @@ class Summed:
         m1 = Mos("nfet", self.w1, self.l1, corner, table)
         mp = Mos("pfet", self.wp, self.lp, corner, table)
         diode = Mos("pfet", self.wb, self.lb, corner, table)
+        cascode = Mos("nfet", self.w1 * self.k, self.l1, corner, table)
+        cascode_diode = Mos("nfet", self.wn, self.ln, corner, table)
         r1 = self.resistances(temp)[0]
 
         def state(current):
@@ -305,8 +348,9 @@ class Summed:
             bias = vdd - diode.diode(current, temp)
             source_p, pgate = pmos_leg(mp, mp, current, bias, vdd, temp)
             source = current * r1
-            return gate - source - m1.vgs(current / self.k, pgate - source, temp, source), (gate, bias, source_p,
-                                                                                             pgate, source)
+            drain = nmos_cascode_source(cascode, current, cascode_diode.diode(current, temp), temp)
+            return gate - source - m1.vgs(current / self.k, drain - source, temp, source), (gate, bias, source_p,
+                                                                                            pgate, source)
 
         current = stable_root(lambda i: state(i)[0])
         if current is None:
@@ -322,10 +366,19 @@ class Summed:
         dist = Mos("pfet", self.wd, self.ld, corner, table)
         dist_cascode = Mos("pfet", self.wdc, self.ldc, corner, table)
         dist_diode = Mos("pfet", self.wdb, self.ldb, corner, table)
+        cascode = Mos("nfet", self.w1 * self.k, self.l1, corner, table)
+        cascode_diode = Mos("nfet", self.wn, self.ln, corner, table)
         r2 = self.resistances(temp)[1]
         current, (gate, bias, source_p, pgate, source) = self.multiplier(corner, temp, vdd, table)
+
+        # M2 under its two cascodes. The upper one, and M4's, run as switches below about 3.5 V, where the
+        # stack that biases them runs out of supply.
+        lower_gate = cascode_diode.diode(current, temp)
+        drain = nmos_cascode_source(cascode, current, lower_gate, temp)
+        upper_gate = min(stack_voltage(m1, current, temp), vdd)
+        middle = min(nmos_cascode_source(cascode, current, upper_gate, temp), pgate)
         vgs2 = gate - source
-        gm2 = self.k * m1.gm(vgs2, pgate - source, temp, source)
+        gm2 = self.k * m1.gm(vgs2, drain - source, temp, source)
 
         # VGS-referenced branch and the sum
         dist_bias = vdd - dist_diode.diode(current, temp)
@@ -335,14 +388,17 @@ class Summed:
             fed = feed.current(gate, x, temp)
             output = x / r2 + fed
             dist_source, dist_gate = pmos_leg(dist, dist_cascode, output, dist_bias, vdd, temp)
-            follower = x + m4.vgs(output, dist_gate - x, temp, x)
+            follower_drain = min(nmos_cascode_source(m4, output, upper_gate, temp), dist_gate)
+            follower = x + m4.vgs(output, follower_drain - x, temp, x)
         nodes = {"core_ng": gate, "core_pg": pgate, "core_pc": bias, "core_a1": source_p, "core_a2": source_p,
                  "core_a3": source_p, "core_r1": source, "core_r2": x, "core_y": follower, "dist_pg": dist_gate,
-                 "dist_pc": dist_bias, "dist_a0": dist_source}
+                 "dist_pc": dist_bias, "dist_a0": dist_source, "core_nc": lower_gate, "core_nh": upper_gate,
+                 "core_n1": drain, "core_n2": middle, "core_n4": follower_drain}
         pmos_vgs = vdd - pgate
         saturation = {
             "core_m1": (gate, m1.vdsat(gate, temp)),
-            "core_m2": (pgate - source, m1.vdsat(vgs2, temp, source)),
+            "core_m2": (drain - source, m1.vdsat(vgs2, temp, source)),
+            "core_m2c": (middle - drain, cascode.vdsat(lower_gate - drain, temp, drain)),
             "core_mp1": (vdd - source_p, mp.vdsat(pmos_vgs, temp)),
             "core_mc1": (source_p - gate, mp.vdsat(source_p - bias, temp, vdd - source_p)),
             "core_mp2": (vdd - source_p, mp.vdsat(pmos_vgs, temp)),
@@ -350,7 +406,7 @@ class Summed:
             "core_mp3": (vdd - source_p, mp.vdsat(pmos_vgs, temp)),
             "core_mc3": (source_p - follower, mp.vdsat(source_p - bias, temp, vdd - source_p)),
             "core_m3": (follower, m3.vdsat(x, temp)),
-            "core_m4": (dist_gate - x, m4.vdsat(follower - x, temp, x)),
+            "core_m4": (follower_drain - x, m4.vdsat(follower - x, temp, x)),
             "core_mf": (x, feed.vdsat(gate, temp)),
             "dist_pd": (vdd - dist_source, dist.vdsat(vdd - dist_gate, temp)),
             "dist_pdc": (dist_source - dist_gate, dist_cascode.vdsat(dist_source - dist_bias, temp,
@@ -524,22 +580,28 @@ def size_stacked(w1, l1, k, resistor="res_high_po", isolated=False, card=False, 
     return balance_bias_diode(core, table)
 
 
-def balance_bias_diode(core, table=None):
-    """The core's cascode bias diode at the width that gives the largest least VDS - VDSAT over the core at the
-    headroom point, where the mirror and its cascode share what the two stacked VGS leave."""
-    def least(log_width):
-        candidate = replace(core, wb=round(math.exp(log_width), 2))
-        return min(candidate.solve(corner, HEADROOM_C, HEADROOM_VDD, table).least_margin()[1] for corner in CORNERS)
-
-    low, high = math.log(0.42), math.log(40.0)
+def best_width(least, low=0.42, high=40.0):
+    """Width in 0.01 um that gives the largest value of least, a function of width with one peak, by a golden
+    section search over the log of the width."""
+    low, high = math.log(low), math.log(high)
     ratio = (math.sqrt(5) - 1) / 2
     for _ in range(25):
         left, right = high - ratio * (high - low), low + ratio * (high - low)
-        if least(left) < least(right):
+        if least(round(math.exp(left), 2)) < least(round(math.exp(right), 2)):
             low = left
         else:
             high = right
-    return replace(core, wb=round(math.exp((low + high) / 2), 2))
+    return round(math.exp((low + high) / 2), 2)
+
+
+def balance_bias_diode(core, table=None):
+    """The core's cascode bias diode at the width that gives the largest least VDS - VDSAT over the core at the
+    headroom point, where the mirror and its cascode share what the two stacked VGS leave."""
+    def least(width):
+        candidate = replace(core, wb=width)
+        return min(candidate.solve(corner, HEADROOM_C, HEADROOM_VDD, table).least_margin()[1] for corner in CORNERS)
+
+    return replace(core, wb=best_width(least))
 
 
 # The summed core's fixed choices: the multiplier carries half the sink current, and its feed share is the one that
@@ -565,6 +627,7 @@ def size_summed(feed=FEED, target=SINK, table=None, bias=True, distribution=None
     if not bias:
         return core
     core = size_bias_diode(core, "wb", "core_mp1", table)
+    core = size_bias_diode(core, "wn", "core_m2", table)
     return size_bias_diode(core, "wdb", "dist_pd", table)
 
 
@@ -580,6 +643,16 @@ PMOS_SOURCE_LENGTH = 8.0
 SLICE_AREA = 100.0
 DISTRIBUTION_AREA = 200.0
 SLICE_MARGIN = 0.15
+# The slice's NMOS mirrors and cascodes run at a low overdrive, so that the amplifier's NMOS source and cascode both
+# fit under its output in reset, which one VGS of its input device sets and which falls as the chip warms
+SLICE_OVERDRIVE = 0.15
+NMOS_CASCODE_OVERDRIVE = 0.1
+VBNC_DIODE_LENGTH = CASCODE_LENGTH
+VBNC_UNITS_MOST = 40
+SLICE_TEMPERATURES = (HEADROOM_C, NOMINAL_C, 125)
+VBNC_MARGINS = ("slice_mn", "slice_mnc", "slice_ms", "slice_msc", "slice_mp", "slice_mpc", "amp_ncascode")
+# The input device of the channel's amplifier, W and L in um
+AMPLIFIER_INPUT = (20.0, 2.0)
 # Leak of the start-up's pull-up stack: 24 PMOS of 0.42/20 um in series with their gates on VSS
 LEAK_UNITS = 24
 LEAK_WIDTH = 0.42
@@ -598,18 +671,20 @@ class Slice:
     wpb: float
     wd: float
     wdc: float
+    vbnc_units: int = 0
 
     def point(self, corner, temp, vdd, current=SINK, table=None):
         """VDS and VDSAT of the slice's devices with the sink pin at 1.2 V."""
         mirror = Mos("nfet", self.wn, MIRROR_LENGTH, corner, table)
         cascode = Mos("nfet", self.wnc, CASCODE_LENGTH, corner, table)
-        ncbias = Mos("nfet", self.wnb, BIAS_LENGTH, corner, table)
+        ncbias = Mos("nfet", self.wnb, VBNC_DIODE_LENGTH, corner, table)
         psource = Mos("pfet", self.wp, PMOS_SOURCE_LENGTH, corner, table)
         pcascode = Mos("pfet", self.wpc, CASCODE_LENGTH, corner, table)
         pcbias = Mos("pfet", self.wpb, BIAS_LENGTH, corner, table)
 
         vbn = mirror.diode(current, temp)
-        vbnc = ncbias.diode(current, temp)
+        offset = current * self.vbnc_units * resistors.model("res_high_po").resistance(UNIT_LENGTH, temp)
+        vbnc = offset + ncbias.diode(current, temp, vsb=offset)
         vbpc = vdd - pcbias.diode(current, temp)
         # Low-voltage cascodes: the mirror's drain sits one cascode VGS below the cascode gate
         drain = vbnc - cascode.vgs(current, 1.0, temp)
@@ -618,6 +693,8 @@ class Slice:
         psource_drain, vbp = pmos_leg(psource, pcascode, current, vbpc, vdd, temp)
         mirror_vdsat = mirror.vdsat(vbn, temp)
         cascode_vdsat = cascode.vdsat(vbnc - drain, temp, drain)
+        # The amplifier in reset: its output sits one VGS of the input device up, which carries one sink current
+        output = Mos("nfet", *AMPLIFIER_INPUT, corner, table).diode(current, temp)
         return {
             "nodes": {"VBN": vbn, "VBNC": vbnc, "VBP": vbp, "VBPC": vbpc},
             "saturation": {
@@ -631,6 +708,9 @@ class Slice:
                 "slice_pdc": (psource_drain - vbp, pcascode.vdsat(psource_drain - vbpc, temp, vdd - psource_drain)),
                 "slice_nb": (vbpc, mirror_vdsat),
                 "slice_pn": (vdd - vbnc, pcbias.vdsat(vdd - vbpc, temp)),
+                "amp_pcascode": (psource_drain - output, pcascode.vdsat(psource_drain - vbpc, temp,
+                                                                         vdd - psource_drain)),
+                "amp_ncascode": (output - drain, cascode_vdsat),
             },
         }
 
@@ -640,26 +720,34 @@ class Slice:
 
 
 def size_slice(coefficients=None, table=None):
-    """Mirror devices for the overdrive and area of the plan, cascodes for a low VDSAT, and the two cascode bias
-    diodes for the margin of the devices under the cascodes at -40 C in every corner."""
-    wn = max(width_for_overdrive("nfet", MIRROR_LENGTH, SINK, MIRROR_OVERDRIVE, table=table),
+    """Mirror devices for the overdrive and area of the plan, cascodes for a low VDSAT, the VBNC diode for the
+    largest least margin of the NMOS devices under it and of the amplifier's NMOS cascode over the corners and
+    temperatures, and the VBPC diode for the margin of the PMOS source at -40 C in every corner."""
+    wn = max(width_for_overdrive("nfet", MIRROR_LENGTH, SINK, SLICE_OVERDRIVE, table=table),
              SLICE_AREA / MIRROR_LENGTH)
     wd = max(width_for_overdrive("pfet", DISTRIBUTION_LENGTH, SINK, MIRROR_OVERDRIVE, table=table),
              DISTRIBUTION_AREA / DISTRIBUTION_LENGTH)
-    sizes = Slice(round(wn, 2), width_for_overdrive("nfet", CASCODE_LENGTH, SINK, CASCODE_OVERDRIVE, table=table),
-                  1.0, width_for_overdrive("pfet", PMOS_SOURCE_LENGTH, SINK, PMOS_SOURCE_OVERDRIVE, table=table),
-                  width_for_overdrive("pfet", CASCODE_LENGTH, SINK, CASCODE_OVERDRIVE, table=table), 1.0, round(wd, 2),
-                  width_for_overdrive("pfet", CASCODE_LENGTH, SINK, CASCODE_OVERDRIVE, table=table))
+    pcascode = width_for_overdrive("pfet", CASCODE_LENGTH, SINK, CASCODE_OVERDRIVE, table=table)
+    sizes = Slice(round(wn, 2),
+                  width_for_overdrive("nfet", CASCODE_LENGTH, SINK, NMOS_CASCODE_OVERDRIVE, table=table), 1.0,
+                  width_for_overdrive("pfet", PMOS_SOURCE_LENGTH, SINK, PMOS_SOURCE_OVERDRIVE, table=table),
+                  pcascode, 1.0, round(wd, 2), pcascode)
 
-    def least(width_field, device_name):
-        def margin(width):
-            candidate = replace(sizes, **{width_field: width})
-            return -min(candidate.margins(corner, HEADROOM_C, HEADROOM_VDD, table)[device_name] for corner in CORNERS)
-        return margin
+    def nmos_least(units):
+        candidate = replace(sizes, vbnc_units=units)
+        return min(min(candidate.margins(corner, temp, HEADROOM_VDD, table)[name] for name in VBNC_MARGINS)
+                   for corner in CORNERS for temp in SLICE_TEMPERATURES)
 
-    # A narrower bias diode gives a larger margin, so the negated margin rises with width
-    sizes = replace(sizes, wnb=solve_width(least("wnb", "slice_mn"), -SLICE_MARGIN))
-    sizes = replace(sizes, wpb=solve_width(least("wpb", "slice_pd"), -SLICE_MARGIN))
+    def pmos_least(width):
+        candidate = replace(sizes, wpb=width)
+        # A narrower bias diode gives a larger margin, so the negated margin rises with width
+        return -min(candidate.margins(corner, HEADROOM_C, HEADROOM_VDD, table)["slice_pd"] for corner in CORNERS)
+
+    # VBNC is a copy of the NMOS cascode over a resistor, so that VBNC less the cascode's VGS stays near I R
+    # while the VDSAT under it rises and the amplifier's output falls with temperature
+    sizes = replace(sizes, wnb=sizes.wnc)
+    sizes = replace(sizes, vbnc_units=max(range(1, VBNC_UNITS_MOST + 1), key=nmos_least))
+    sizes = replace(sizes, wpb=solve_width(pmos_least, -SLICE_MARGIN))
     return sizes
 
 
@@ -669,9 +757,9 @@ def slice_devices(sizes, index):
     n, b, p = MIRROR_LENGTH, BIAS_LENGTH, CASCODE_LENGTH
     return [
         Device(f"{name}_mn", name, "nfet", sizes.wn, n, 1, (f"{name}_n1", pins["VBN"], "VSS", "VSS"),
-               "0.35 V overdrive, 100 um2 for matching"),
+               "0.15 V overdrive, 100 um2 for matching"),
         Device(f"{name}_mnc", name, "nfet", sizes.wnc, p, 1, (pins["VBN"], pins["VBNC"], f"{name}_n1", "VSS"),
-               "0.2 V overdrive"),
+               "0.1 V overdrive"),
         Device(f"{name}_ms", name, "nfet", sizes.wn, n, 1, (f"{name}_n2", pins["VBN"], "VSS", "VSS"), "as the input"),
         Device(f"{name}_msc", name, "nfet", sizes.wnc, p, 1, (pins["SINK"], pins["VBNC"], f"{name}_n2", "VSS"),
                "as the input cascode"),
@@ -688,8 +776,10 @@ def slice_devices(sizes, index):
                "margin of the PMOS source at -40 C"),
         Device(f"{name}_pn", name, "pfet", sizes.wpb, b, 1, (pins["VBNC"], pins["VBPC"], "VDD", "VDD"),
                "copy of the VBPC diode with no cascode"),
-        Device(f"{name}_nbc", name, "nfet", sizes.wnb, b, 1, (pins["VBNC"], pins["VBNC"], "VSS", "VSS"),
-               "margin of the input mirror at -40 C"),
+        Device(f"{name}_nbc", name, "nfet", sizes.wnb, VBNC_DIODE_LENGTH, 1,
+               (pins["VBNC"], pins["VBNC"], f"{name}_r", "VSS"), "copy of the NMOS cascode"),
+        Device(f"{name}_rb", name, "res_high_po", resistors.model("res_high_po").width, UNIT_LENGTH,
+               sizes.vbnc_units, (f"{name}_r", "VSS", "VSS"), "margins under VBNC and of the amplifier's cascode"),
     ]
 
 
@@ -747,20 +837,32 @@ def amplifier_devices(sizes):
                "one unit of the sink's cascode"),
         Device("amp_nsource", "amplifier", "nfet", sizes.wn, MIRROR_LENGTH, 1, ("load", "VBN", "VSS", "VSS"),
                "one unit of the sink"),
-        Device("amp_input", "amplifier", "nfet", 20.0, 2.0, 1, ("fold", "out", "VSS", "VSS"),
+        Device("amp_input", "amplifier", "nfet", *AMPLIFIER_INPUT, 1, ("fold", "out", "VSS", "VSS"),
                "input device, gate on the output as in reset"),
     ]
 
 
 def supply_current(block, corner, temp, vdd, table=None):
-    """Current into VDD: the core's five PMOS legs, the distribution diode and outputs, three legs a slice, and
+    """Current into VDD: the core's seven PMOS legs, the distribution diode and outputs, three legs a slice, and
     the start-up's leak at its most."""
     point = block.core.solve(corner, temp, vdd, table)
-    return 5 * point.branch + (1 + CHANNELS) * point.output + 3 * CHANNELS * point.output + LEAK_MOST
+    return 7 * point.branch + (1 + CHANNELS) * point.output + 3 * CHANNELS * point.output + LEAK_MOST
 
 
 def size(table=None, coefficients=None):
-    """Every device of the block, sized from the specification's figures and the plan's budgets."""
+    """Every device of the block, sized from the specification's figures and the plan's budgets. The sizing
+    from the committed fit and coefficients takes about 25 s, so it is made once a process."""
+    if table is None and coefficients is None:
+        return committed_size()
+    return size_from(table, coefficients)
+
+
+@functools.cache
+def committed_size():
+    return size_from(None, None)
+
+
+def size_from(table, coefficients):
     coefficients = coefficients or mismatch.read_coefficients()
     sizes = size_slice(coefficients, table)
     core = size_summed(table=table, distribution=sizes)
@@ -823,8 +925,9 @@ def main():
     (corner, temp), current = block.figures["supply"]
     print(f"supply current {block.figures['supply_nominal'] * 1e6:.1f} uA at tt, 27 C, 3.3 V and at most "
           f"{current * 1e6:.1f} uA at {corner}, {temp} C, 5.5 V")
-    print(f"resistor body {core.body_length:g} um of res_high_po, {core.units1} and {core.units2} units of "
-          f"{core.unit_length:g} um")
+    units = block.slice.vbnc_units
+    print(f"resistor body {core.body_length:g} um of res_high_po in the core, {core.units1} and {core.units2} units "
+          f"of {core.unit_length:g} um, and {units * UNIT_LENGTH:g} um ({units} units) in each slice")
 
 
 if __name__ == "__main__":

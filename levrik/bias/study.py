@@ -92,7 +92,7 @@ def deck(candidate, corner, vdd, table=None):
                   f'echo "row {temp} $&output $&branch $&supply"']
         if temp == hand.HEADROOM_C:
             for item in devices:
-                if item.kind not in device.DEVICES:
+                if item.kind not in device.DEVICES or item.name in getattr(core, "SWITCHES", ()):
                     continue
                 unit = netlist.unit_names(item)[0][1:]
                 lines += [f"let vds = abs({probe(unit, 'vds', item.kind)})",

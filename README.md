@@ -28,7 +28,8 @@ bash .ci/test
 Both install what they need, the Debian packages and a Python environment in
 `build/venv`. While working, `make` draws every library cell into `build/gds`,
 writes its netlist into `build/spice` and a route report for each mirror and
-pair into `build/routes`. `make check` runs the placement, ring and route
+pair into `build/routes`, and writes the bias block's schematic into
+`build/spice/levrik_bias.spice`. `make check` runs the placement, ring and route
 checks on the group cells, and `make signoff` runs both sign-off
 configurations. `make test` runs the tests, after signoff's extraction of the
 library, since one test compares the route report with Magic's resistance
@@ -130,9 +131,11 @@ of the block from that data.
 | `python -m levrik.bias.fit` | `levrik/bias/devices.toml`, the compact model's parameters of both 5 V devices at the five corners |
 | `python -m levrik.bias.mismatch` | `levrik/bias/mismatch.toml`, the threshold mismatch coefficients from a two-device Monte Carlo |
 | `python -m levrik.bias.hand` | every device of the block with the rule that set its size, and the hand analysis' figures |
+| `python -m levrik.bias.schematic` | `build/spice/levrik_bias.spice`, the block's schematic from that sizing (`make` runs it) |
+| `python -m levrik.bias.parts` | `doc/bias_parts.rst`, the design notes' device tables from the same sizing |
 | `make study` | the core study, each candidate core over the five corners, -40 to 125 C and 3.0 and 5.5 V |
 
-The study takes about 20 minutes on two cores and runs outside CI. One of its
+The study takes about 7 minutes on two cores and runs outside CI. One of its
 points runs in the tests, where the hand analysis is compared with ngspice. The
 design notes "Bias block design notes" and "Bias block core study" give the
 circuit, the rule behind each size and the study's figures.
@@ -158,6 +161,14 @@ the excess was 0.0005 to 0.85 %. The largest is on the short, wide
 `res_high_po_w1p41_l10`, where Magic puts 10.8 ohm at each end of a
 2.6 kohm resistor.
 
+The bias block has no layout yet, so signoff judges each of its rows on the
+schematic, as the item ROW/schematic, and the rows themselves stay on the
+pending list until step 5. Its benches are in `benches/`: `sink`, `tempco` and
+`replica` are plain ngspice decks, and `supply`, `hand` and `tempco_card` are
+commands of `python -m levrik.bias.benches`. The commands find the block's
+devices by their terminal nets, since extraction renumbers them, and read only
+the pins, the probe nets of `levrik/bias/schematic.py` and their own sources.
+
 The limits are the locked files `signoff/library.limits.toml` and
 `signoff/bias.limits.toml`, which are never edited here.
 
@@ -176,7 +187,7 @@ must report the placement rejected. `ring_dropped` leaves the ring out of
 | `levrik/groups/` | pattern strings, mirrors, differential pairs, resistor arrays and guard rings |
 | `levrik/route.py` | the matched router of the mirror and pair groups, and its route report |
 | `levrik/check/` | the placement, ring and route checks and the floorplan reader |
-| `levrik/bias/` | the bias block's device fit, mismatch coefficients, hand analysis, sizing and core study |
+| `levrik/bias/` | the bias block's device fit, mismatch coefficients, hand analysis, sizing, core study, schematic and command benches |
 | `floorplan/` | one floorplan file for each group cell |
 | `levrik/library.py` | the library cells that sign-off judges, and the command that draws them |
 | `benches/` | ngspice decks for sign-off |
