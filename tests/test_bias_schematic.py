@@ -8,7 +8,6 @@ from levrik import tech
 from levrik.bias import hand, netlist, parts, schematic
 
 ROOT = Path(__file__).resolve().parent.parent
-RAILS = {"VDD", "VSS"}
 KIT_MODELS = {tech.NFET_MODEL: "nfet", tech.PFET_MODEL: "pfet"} | {
     name: kind for kind, widths in tech.RESISTOR_MODELS.items() for name in widths.values()}
 
@@ -64,7 +63,7 @@ def test_three_identical_slices(block):
         def net(name):
             if name.startswith(f"slice{index}_"):
                 return name.removeprefix(f"slice{index}_")
-            return name.removesuffix(str(index)) if name not in RAILS else name
+            return name.removesuffix(str(index)) if name not in schematic.RAILS else name
         return sorted((item.name.removeprefix(f"slice{index}_"), item.kind, item.w, item.l, item.units,
                        tuple(net(name) for name in item.nets))
                       for item in block.devices if item.part == f"slice{index}")
@@ -88,7 +87,8 @@ def test_cascode_gates_are_listed(block):
     # start-up's leak stack with its gates on VSS, the core's M2 over R1 and its follower M4 over R2
     loop = {"core_m2", "core_m4"}
     off_rails = {item.name: item.nets[1] for item in transistors(block.devices)
-                 if item.nets[2] not in RAILS and item.nets[1] not in RAILS and item.nets[1] != item.nets[0]}
+                 if item.nets[2] not in schematic.RAILS and item.nets[1] not in schematic.RAILS
+                 and item.nets[1] != item.nets[0]}
     assert {name: gate for name, gate in off_rails.items() if name not in loop
             and gate not in schematic.CASCODE_GATES} == {}
     assert set(schematic.CASCODE_GATES) <= set(off_rails.values())

@@ -687,9 +687,7 @@ class Slice:
         vbnc = offset + ncbias.diode(current, temp, vsb=offset)
         vbpc = vdd - pcbias.diode(current, temp)
         # Low-voltage cascodes: the mirror's drain sits one cascode VGS below the cascode gate
-        drain = vbnc - cascode.vgs(current, 1.0, temp)
-        for _ in range(4):
-            drain = vbnc - cascode.vgs(current, 1.0, temp, max(drain, 0.0))
+        drain = nmos_cascode_source(cascode, current, vbnc, temp)
         psource_drain, vbp = pmos_leg(psource, pcascode, current, vbpc, vdd, temp)
         mirror_vdsat = mirror.vdsat(vbn, temp)
         cascode_vdsat = cascode.vdsat(vbnc - drain, temp, drain)

@@ -33,8 +33,8 @@ def table(rows):
 
 
 def text(block):
-    lines = [".. Written by python -m levrik.bias.parts from the hand analysis' sizing. Edit the sizing, not this file.",
-             ""]
+    lines = [".. Written by python -m levrik.bias.parts from the hand analysis' sizing. Edit the sizing, not this "
+             "file.", ""]
     for part in schematic.PARTS:
         members = [item for item in block.devices if item.part == part]
         # The start-up's leak stack is one row: 24 equal devices in series
