@@ -171,8 +171,7 @@ def runs(block, tmp_path_factory):
             for name in ("supply", "hand") for kind in ("schematic", "extracted")}
     jobs[("ammeters",)] = (spice.run, folder / "ammeters", "ammeters", ammeter_deck(text, block))
     jobs[("difference",)] = (spice.run, folder / "difference", "difference", difference_deck(text, block))
-    with pytest.MonkeyPatch.context() as patch, concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-        patch.setattr(hand, "size", lambda: block)
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
         futures = {key: pool.submit(*job, **({"vdd": HIGH_VDD} if key[0] == "supply" else {}))
                    for key, job in jobs.items()}
         results = {key: future.result() for key, future in futures.items()}

@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parents[2]
 TEMPCO_BENCH = ROOT / "benches" / "tempco.sp"
 VARIABLES = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_PROCESS", "SIGNOFF_TEMP", "SIGNOFF_VDD")
 SWEEP = (3.0, 5.5, 0.1)
-SWEEP_POINTS = 26
+SWEEP_POINTS = round((SWEEP[1] - SWEEP[0]) / SWEEP[2]) + 1
 XHIGH_PO = "sky130_fd_pr__res_xhigh_po_"
 CHANNELS = tuple(range(1, hand.CHANNELS + 1))
 # Terminal count and whether the last positional word is the model, by element letter

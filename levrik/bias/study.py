@@ -273,6 +273,32 @@ def corner_lines(runs):
     return lines
 
 
+def measure(core, corner, vdd, temperatures, folder, table=None):
+    """{temp: (output, branch, gm of M2)} of one core from ngspice, summing M2's gm over its units."""
+    m2 = next(item for item in core.devices() if item.name == "core_m2")
+    output, branch = core.OUTPUT, core.BRANCH
+    gm = " + ".join(probe(unit[1:], "gm", "nfet") for unit in netlist.unit_names(m2))
+    lines = circuit(f"* hand check: core at {corner}, {vdd} V", core, corner, vdd, table) + [".control"]
+    for temp in temperatures:
+        lines += [f"option temp={temp}", "op", f"let output = {probe(output, 'id', 'nfet')}",
+                  f"let branch = {probe(branch, 'id', 'nfet')}", f"let gm = {gm}",
+                  f'echo "point {temp} $&output $&branch $&gm"']
+    lines += [".endc", ".end"]
+    text = spice.run(folder, "measure", "\n".join(lines) + "\n")
+    points = {}
+    for line in text.splitlines():
+        match = re.match(r"^point (-?\d+) (\S+) (\S+) (\S+)\s*$", line)
+        if match:
+            try:
+                points[int(match.group(1))] = tuple(float(value) for value in match.group(2, 3, 4))
+            except ValueError:
+                raise StudyError(f"can't read {line!r}") from None
+    missing = [temp for temp in temperatures if temp not in points]
+    if missing:
+        raise StudyError(f"no point at {', '.join(map(str, missing))} C")
+    return points
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m levrik.bias.study")
     parser.add_argument("--only", nargs="*", help="candidate keys to run")
@@ -326,29 +352,3 @@ def main(argv=None):
 
 if __name__ == "__main__":
     sys.exit(main())
-
-
-def measure(core, corner, vdd, temperatures, folder, table=None):
-    """{temp: (output, branch, gm of M2)} of one core from ngspice, summing M2's gm over its units."""
-    m2 = next(item for item in core.devices() if item.name == "core_m2")
-    output, branch = core.OUTPUT, core.BRANCH
-    gm = " + ".join(probe(unit[1:], "gm", "nfet") for unit in netlist.unit_names(m2))
-    lines = circuit(f"* hand check: core at {corner}, {vdd} V", core, corner, vdd, table) + [".control"]
-    for temp in temperatures:
-        lines += [f"option temp={temp}", "op", f"let output = {probe(output, 'id', 'nfet')}",
-                  f"let branch = {probe(branch, 'id', 'nfet')}", f"let gm = {gm}",
-                  f'echo "point {temp} $&output $&branch $&gm"']
-    lines += [".endc", ".end"]
-    text = spice.run(folder, "measure", "\n".join(lines) + "\n")
-    points = {}
-    for line in text.splitlines():
-        match = re.match(r"^point (-?\d+) (\S+) (\S+) (\S+)\s*$", line)
-        if match:
-            try:
-                points[int(match.group(1))] = tuple(float(value) for value in match.group(2, 3, 4))
-            except ValueError:
-                raise StudyError(f"can't read {line!r}") from None
-    missing = [temp for temp in temperatures if temp not in points]
-    if missing:
-        raise StudyError(f"no point at {', '.join(map(str, missing))} C")
-    return points
