@@ -281,6 +281,25 @@ A slice whose VBPC sits 0.4 V too high at 3.0 V and -40 C drives the replica's
 PMOS source out of saturation, and the headroom row fails even though every sink
 current is right.
 
+Mismatch bench
+--------------
+
+The ``mc`` bench (``benches/mc.sp``) holds each SINK pin at 1.2 V, as the sink
+bench does, and names the kit's ``tt_mm`` section. That line makes signoff run it
+with the mismatch models, once for each of the ``mismatch`` row's 40 samples and
+at tt only. Each run prints the three sink currents and ``channel_var``, their
+unbiased variance over the three channels divided by their mean squared. The row
+holds the mean over the runs to 0.015 squared, and its goal shows the square root
+against 1.5 %. A systematic offset between channels raises the figure as much as
+random mismatch does.
+
+``signoff sim signoff/bias.toml mc --schematic --samples 40 -j 2`` on the sizing
+of this page gave a mean ``channel_var`` of 4.738e-5, or 0.688 % as sigma/mean,
+against the hand analysis' 0.669 %. The 40 runs took 7 s on two cores. The bench's
+test draws 24 samples of its own, which read 0.711 %, and holds them to the hand's
+figure within their sampling spread and a further 10 % for the hand's device
+model.
+
 Sign-off on the schematic
 -------------------------
 

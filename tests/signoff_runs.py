@@ -1,3 +1,5 @@
+import re
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from levrik.bias import spice
@@ -5,16 +7,31 @@ from levrik.bias import spice
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def header(corner="tt", temp=27, vdd=3.3):
-    """The models, temperature and supply that signoff puts ahead of every bench."""
-    return f"{spice.models(corner)}\n.temp {temp}\n.param vdd={vdd}\n"
+# A deck's own line for the kit's library, which signoff replaces with its header
+KIT_LIBRARY = re.compile(r"^[ \t]*\.lib[ \t]+\S*sky130\.lib\.spice[ \t]+\S+[ \t]*$", re.IGNORECASE | re.MULTILINE)
 
 
-def deck(bench, cells, corner="tt", temp=27, vdd=3.3):
+def header(corner="tt", temp=27, vdd=3.3, seed=None):
+    """The models, temperature and supply that signoff puts ahead of every bench. A seed draws one mismatch
+    sample from the corner's mismatch section."""
+    models = spice.models(corner, mismatch=seed is not None)
+    if seed is not None:
+        models += f"\n.option seed={seed}"
+    return f"{models}\n.temp {temp}\n.param vdd={vdd}\n"
+
+
+def deck(bench, cells, corner="tt", temp=27, vdd=3.3, seed=None):
     """A bench deck of benches/ as signoff runs it: its title, the header, the cells' netlist, then the rest of
-    the deck."""
+    the deck less its own kit library line."""
     title, body = (ROOT / "benches" / bench).read_text().split("\n", 1)
-    return f"{title}\n{header(corner, temp, vdd)}{cells}\n{body}"
+    return f"{title}\n{header(corner, temp, vdd, seed)}{cells}\n{KIT_LIBRARY.sub('', body)}"
+
+
+def simulate(folder, decks):
+    """{name: output} of decks run two at a time, each in a folder of its own."""
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        outputs = pool.map(lambda name: spice.run(folder / name, name, decks[name]), decks)
+        return dict(zip(decks, outputs))
 
 
 def command_environment(folder, netlist, corner="tt", temp=27, vdd=3.3):
