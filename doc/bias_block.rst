@@ -334,6 +334,57 @@ channel's sink between 1.8 and 2.2 uA there, with the SINK pin at 1.2 V. The
 other rows are ratios, so without it a block that sinks 1.2 uA everywhere would
 pass.
 
+Supply rejection and noise
+--------------------------
+
+The two stretch rows print and gate nothing. Bench ``psrr`` puts a unit AC
+ripple on VDD and reads each sink current at 100 kHz, which is the one point
+of its sweep. Bench ``noise`` reads channel 1's sink current through a
+current-controlled source and integrates its noise from 100 Hz to 10 MHz. Both
+hold each SINK pin at 1.2 V, and a channel under 1 uA leaves the figures
+unprinted. The figures below come from ``signoff sim signoff/bias.toml psrr
+--schematic`` and ``... noise --schematic``, each also run with ``--at
+vdd=5.5``, on the sizing of this page. The three channels read the same to
+six digits.
+
+=======  ===================  ===================  ================  ================
+Corner   PSRR 3.3 V (dB)      PSRR 5.5 V (dB)      Noise 3.3 V (nA)  Noise 5.5 V (nA)
+=======  ===================  ===================  ================  ================
+tt       20.01                20.47                3.088             3.068
+ss       20.10                21.14                3.103             3.087
+ff       19.82                19.78                3.071             3.048
+sf       15.23                19.97                3.075             3.069
+fs       23.88                20.94                3.093             3.064
+=======  ===================  ===================  ================  ================
+
+Both rows miss, PSRR by 16 to 25 dB against its 40 dB and noise by half again
+over its 2 nA. An AC sweep at tt and 3.3 V, from a deck we did not keep, puts
+the sink's ripple at 0.48 nA per volt of VDD at 1 Hz (62 dB). Above about
+1 kHz it rises at 20 dB per decade to 58 nA/V at 100 kHz. There ``core_ng``
+carries 3.1 mV and VBN1 2.7 mV per volt of ripple, so the ripple reaches the
+NMOS gate lines through capacitance, and the sink turns it into current.
+
+The noise is white thermal noise up to 10 MHz. A copy of the noise bench that
+also kept each source's share (not kept either) gives the sink device
+``slice1_ms`` 1.94 nA at tt and 3.3 V, then ``slice1_nb``, ``slice1_msc``,
+``slice1_mn`` and ``core_m1`` between 0.85 and 1.05 nA each. The sink device
+alone nearly uses the budget, so the row needs a sink of lower gm, not only
+quieter bias lines.
+
+The kit gives a fully-on ``nfet_g5v0d10v5`` negative thermal noise, and
+``.noise`` then reads low. It does not happen in this block. In that copy of
+the bench, every source's noise density was finite and none was negative at
+each of the 101 frequencies, at the five corners and at 3.3 and 5.5 V. At 3.3 V
+the upper cascodes run with a VGS of 1.34 to 1.46 V. ``core_m2h`` still has
+0.15 to 0.37 V of VDS against a VDSAT near 0.09 V, and ``core_m4c`` has 0.04 to
+0.20 V against 0.11 to 0.16 V. They add 0.009 to 0.016 nA per device, and the
+total moves by under 1 % from 3.3 to 5.5 V. A lone switch of W 4 or 16 um at
+tt, carrying 2 uA from 1.2 V through 600 kohm, showed the negative density only
+with L of 1 um or less and its gate at 3.3 V. At L 2 and 4 um it stayed
+positive, and every device of this block has L of 4 um or more. The bench
+itself does not look at each source, so a short switch in a later version could
+still read low unseen.
+
 Start-up benches
 ----------------
 

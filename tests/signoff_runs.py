@@ -1,3 +1,4 @@
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from levrik.bias import spice
@@ -25,3 +26,10 @@ def command_environment(folder, netlist, corner="tt", temp=27, vdd=3.3):
     return {"SIGNOFF_HEADER": str(folder / "header.spice"), "SIGNOFF_NETLIST": str(netlist),
             "SIGNOFF_DIR": str(folder), "SIGNOFF_CORNER": corner, "SIGNOFF_PROCESS": corner,
             "SIGNOFF_TEMP": str(temp), "SIGNOFF_VDD": str(vdd), "SIGNOFF_SEED": ""}
+
+
+def simulate(folder, decks):
+    """{name: output} of decks run two at a time, each in a folder of its own."""
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        outputs = pool.map(lambda name: spice.run(folder / name, name, decks[name]), decks)
+        return dict(zip(decks, outputs))

@@ -6,7 +6,7 @@ import pytest
 
 from levrik.bias import hand, netlist, schematic, spice
 from conftest import ROOT
-from signoff_runs import deck, header
+from signoff_runs import deck, header, simulate
 
 CASES = ROOT / "tests" / "cases" / "bias_benches"
 REPLICA = (ROOT / "benches" / "replica.sp").read_text()
@@ -39,13 +39,6 @@ def replica_instances(text):
         instances.append(Instance(match.group(1).lower(), int(match.group(2)), match.group(3), tuple(words[:4]),
                                   words[4], {name: float(value) for name, value in parameters.items()}))
     return instances
-
-
-def simulate(folder, decks):
-    """{name: output} of decks run two at a time, each in a folder of its own."""
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        outputs = pool.map(lambda name: spice.run(folder / name, name, decks[name]), decks)
-        return dict(zip(decks, outputs))
 
 
 # Raw replica figures

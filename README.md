@@ -163,11 +163,12 @@ the excess was 0.0005 to 0.85 %. The largest is on the short, wide
 
 The bias block has no layout yet, so signoff judges each of its rows on the
 schematic, as the item ROW/schematic, and the rows themselves stay on the
-pending list until step 5. Its benches are in `benches/`: `sink`, `tempco` and
-`replica` are plain ngspice decks, and `supply`, `hand` and `tempco_card` are
-commands of `python -m levrik.bias.benches`. The commands find the block's
-devices by their terminal nets, since extraction renumbers them, and read only
-the pins, the probe nets of `levrik/bias/schematic.py` and their own sources.
+pending list until step 5. Its benches are in `benches/`: `sink`, `tempco`,
+`replica`, `psrr` and `noise` are plain ngspice decks, and `supply`, `hand` and
+`tempco_card` are commands of `python -m levrik.bias.benches`. The commands
+find the block's devices by their terminal nets, since extraction renumbers
+them, and read only the pins, the probe nets of `levrik/bias/schematic.py` and
+their own sources.
 
 The limits are the locked files `signoff/library.limits.toml` and
 `signoff/bias.limits.toml`, which are never edited here.
