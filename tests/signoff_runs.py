@@ -1,6 +1,6 @@
 from pathlib import Path
 
-from levrik.bias import spice
+from levrik.bias import benches, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -25,3 +25,12 @@ def command_environment(folder, netlist, corner="tt", temp=27, vdd=3.3):
     return {"SIGNOFF_HEADER": str(folder / "header.spice"), "SIGNOFF_NETLIST": str(netlist),
             "SIGNOFF_DIR": str(folder), "SIGNOFF_CORNER": corner, "SIGNOFF_PROCESS": corner,
             "SIGNOFF_TEMP": str(temp), "SIGNOFF_VDD": str(vdd), "SIGNOFF_SEED": ""}
+
+
+def figures_of(name, folder, netlist, **conditions):
+    """{figure: [values]} of one command called without main's printing, so that two can run at once."""
+    run = benches.settings(command_environment(folder, netlist, **conditions))
+    figures = {}
+    for key, value in benches.COMMANDS[name](run):
+        figures.setdefault(key, []).append(value)
+    return figures

@@ -9,7 +9,7 @@ import pytest
 from levrik.bias import benches, hand, resistors, schematic, spice
 from levrik.bias.netlist import unit_names
 from conftest import ROOT
-from signoff_runs import command_environment, deck as bench_deck, header
+from signoff_runs import command_environment, deck as bench_deck, figures_of, header
 
 CASES = ROOT / "tests" / "cases" / "bias_commands"
 NFET, PFET = "sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5"
@@ -85,15 +85,6 @@ def command(name, folder, netlist, **conditions):
         status = benches.main([name], command_environment(folder, netlist, **conditions))
     assert status == 0, f"{name} on {netlist} exited with {status}"
     return read_figures(printed.getvalue())
-
-
-def figures_of(name, folder, netlist, **conditions):
-    """{figure: [values]} of one command called without main's printing, so that two can run at once."""
-    run = benches.settings(command_environment(folder, netlist, **conditions))
-    figures = {}
-    for key, value in benches.COMMANDS[name](run):
-        figures.setdefault(key, []).append(value)
-    return figures
 
 
 def bench_lines(vss="0"):
