@@ -2,7 +2,7 @@ PYTHON_BASE ?= $(or $(PYTHON_EXE),python3)
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all cells schematic check test study signoff signoff-library signoff-bias clean
+.PHONY: all cells schematic check test study signoff signoff-library signoff-bias crossings clean
 
 all: cells schematic
 
@@ -50,6 +50,34 @@ signoff-library: cells
 
 signoff-bias: schematic
 	signoff run signoff/bias.toml
+
+# The crossings run, outside CI: the steady-state benches of the bias block on its schematic, at the corners
+# of signoff/crossings.toml, two ngspice runs at a time
+CROSSINGS := ss_cold ff_hot sf_cold sf_hot fs_cold fs_hot \
+	ss_res_high ss_res_low ff_res_high ff_res_low sf_res_high sf_res_low fs_res_high fs_res_low
+# signoff refuses the tempco deck under a corner that is not at 27 C, since the deck takes its 27 C reference
+# itself. Its sweep spans -40 to 125 C at any corner, so the cold and hot crossings take it at ss, ff, sf and fs.
+TEMPCO_CROSSINGS := ss ff sf fs $(filter %_res_high %_res_low,$(CROSSINGS))
+comma := ,
+empty :=
+space := $(empty) $(empty)
+listed = $(subst $(space),$(comma),$(strip $(1)))
+CROSSING_SIM := OMP_NUM_THREADS=1 signoff sim signoff/crossings.toml --schematic -j 2
+
+# Every bench runs even when one misses a row. The sink bench's only row, sink_nominal, binds at tt alone, and
+# --corner moves it to the crossings, where the sink current is a figure and not a bar. So its verdict does not
+# fail the target, but a missing value does, since the row then reads "not measured".
+crossings: schematic
+	@mkdir -p build/crossings
+	@echo "crossings run on commit $$(git rev-parse --short HEAD), $$(date)"
+	@status=0; \
+	$(CROSSING_SIM) replica supply --out build/crossings/rows --corner $(call listed,$(CROSSINGS)) || status=1; \
+	$(CROSSING_SIM) tempco --out build/crossings/tempco --corner $(call listed,$(TEMPCO_CROSSINGS)) || status=1; \
+	$(CROSSING_SIM) sink --out build/crossings/sink --corner $(call listed,$(CROSSINGS)) > build/crossings/sink.log; \
+	[ $$? -le 1 ] || status=1; \
+	cat build/crossings/sink.log; \
+	grep -Eq '^row sink_nominal, (met|missed) ' build/crossings/sink.log || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build spec
