@@ -326,6 +326,83 @@ puts the sink at 2.000 uA against ngspice's 1.918 uA, because it reads M2's
 current 7 % high. A few units fewer in R2 would centre the sink, and we left R2
 as the hand analysis sized it.
 
+Crossings
+---------
+
+The five corners of the specification hold the transistors at 27 C and 3.3 V
+with typical resistors, and each row adds its own temperatures and supplies.
+The crossings run takes the steady-state benches beyond them, outside CI: the
+transistors at their extremes cold and hot, and res_high_po at its high and low
+corners against ss, ff, sf and fs (design review R7). ``signoff/crossings.toml``
+includes the bias sign-off whole, so it runs the same benches, rows and limits,
+and adds fourteen corners to the five. ``make crossings`` runs the sink,
+replica, supply and tempco benches on the schematic at those corners. CI never
+calls it.
+
+A row with ``at`` takes its temperatures and supplies from there, not from the
+corner. At a crossing of the transistors alone, the replica, supply and idd rows
+therefore run the same points as at the five corners, and the table gives their
+figures at the crossing's own temperature, at 3.0 V and also at 5.5 V where the
+row asks for it. The corner's temperature and supply set only the sink bench's
+point. signoff gave no tempco value under a corner away from 27 C ("the deck
+ran at 27 C, not -40 C: take out its own temperature"), because the deck takes
+its 27 C reference itself. The bench sweeps -40 to 125 C at any corner, so those
+crossings take the tempco figure of ss, ff, sf or fs, which is the same run. The
+resistor crossings sit at 27 C and 3.3 V, and there every row gives its worst
+over its whole range. The worst points were 125 C and 3.0 V for the headroom,
+125 C and 5.5 V for the replica current and the supply current, and -40 C for
+the supply row.
+
+These figures come from ``make crossings`` on commit 9f9d407, run on Tue Dec 22
+02:22:12 UTC 2026 in 2 min 4 s with two ngspice runs at a time (98 s for the
+replica and supply benches, 23 s for tempco and 2 s for sink), in
+``build/crossings``.
+
+=============  ========  ========  ========  ========  ========  ========  ========
+Crossing       Sink      Headroom  Replica   Supply    Idd       Tempco    Rows
+               (uA)      (mV)      current   (%)       (uA)      (%)
+                                   (%)
+=============  ========  ========  ========  ========  ========  ========  ========
+Limit          none      min 50    max 10    max 2     max 50    max 15
+ss, -40 C      1.973     168.4     1.04      0.48      31.8      0.71      met
+ff, 125 C      1.833     122.3     1.69      0.38      33.2      1.11      met
+sf, -40 C      1.847     158.3     1.00      0.55      30.1      0.90      met
+sf, 125 C      1.839     118.0     1.32      0.38      33.5      0.90      met
+fs, -40 C      1.973     173.3     1.34      0.47      31.8      0.93      met
+fs, 125 C      1.963     131.8     1.72      0.29      35.1      0.93      met
+ss, res high   1.705     130.3     1.47      0.51      30.1      1.69      met
+ss, res low    2.399     124.2     1.18      0.44      43.6      1.45      met
+ff, res high   1.593     125.2     1.83      0.58      28.3      2.04      met
+ff, res low    2.239     118.9     1.51      0.50      40.7      1.19      met
+sf, res high   1.594     120.8     1.44      0.59      28.4      1.86      met
+sf, res low    2.244     114.7     1.17      0.50      41.1      1.38      met
+fs, res high   1.703     134.7     1.87      0.50      29.9      1.87      met
+fs, res low    2.392     128.3     1.53      0.43      43.1      1.26      met
+=============  ========  ========  ========  ========  ========  ========  ========
+
+Every row holds at every crossing, and none is unmet. The block runs at each of
+them, with ``startup_en`` at 3.3 mV or less. The sink column is the sink
+bench's current at the crossing's own point (3.0 V at the cold and hot
+crossings, 27 C and 3.3 V at the resistor's), where the three channels agree.
+
+The resistor corner moves the sink current most. Over the five corners at 27 C
+and 3.3 V it spans 1.853 to 1.984 uA, and the resistor's corners take it from
+1.593 uA (ff, res high) to 2.399 uA (ss, res low), -14 and +21 % at each
+process, a little more than the inverse of res_high_po's sheet resistance, which
+the kit moves from 325 to 370 and 277 ohm per square. Row ``sink_nominal``
+holds the sink at tt alone, so this spread is recorded and not judged. It
+reaches each amplifier as its bias current, and it sets the least margin of the
+idd row, 43.55 uA at ss, res low, 125 C and 5.5 V, against 35.40 uA over the
+five corners.
+
+``signoff sim`` judges ``sink_nominal`` at whatever corners ``--corner`` names,
+and there it reads missed at 8 of the 14 crossings. The target does not fail
+on that verdict, since the row binds at tt only, but it fails on a sink run
+that gives no value, for the row then reads "not measured". The hand bench
+(rows held at tt only) and tempco_card (which scales nothing in this block and
+prints the tempco figure) are not in the run. The start-up, stuck and
+zero-current benches are not written yet, and this run has none of them.
+
 Sink value
 ----------
 

@@ -134,8 +134,9 @@ of the block from that data.
 | `python -m levrik.bias.schematic` | `build/spice/levrik_bias.spice`, the block's schematic from that sizing (`make` runs it) |
 | `python -m levrik.bias.parts` | `doc/bias_parts.rst`, the design notes' device tables from the same sizing |
 | `make study` | the core study, each candidate core over the five corners, -40 to 125 C and 3.0 and 5.5 V |
+| `make crossings` | the block's sink, replica, supply and tempco benches on its schematic at the transistor and resistor crossings of `signoff/crossings.toml` |
 
-The study takes about 7 minutes on two cores and runs outside CI. One of its
+The study takes about 7 minutes on two cores and the crossings about 2 minutes, and both run outside CI. One of its
 points runs in the tests, where the hand analysis is compared with ngspice. The
 design notes "Bias block design notes" and "Bias block core study" give the
 circuit, the rule behind each size and the study's figures.
