@@ -9,6 +9,8 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # A deck's own line for the kit's library, which signoff replaces with its header
 KIT_LIBRARY = re.compile(r"^[ \t]*\.lib[ \t]+\S*sky130\.lib\.spice[ \t]+\S+[ \t]*$", re.IGNORECASE | re.MULTILINE)
+# An include of a file beside the deck, which signoff reads from the deck's folder
+OWN_INCLUDE = re.compile(r"^([ \t]*\.include[ \t]+)(?![/$])(\S+)", re.IGNORECASE | re.MULTILINE)
 
 
 def header(corner="tt", temp=27, vdd=3.3, seed=None):
@@ -22,9 +24,10 @@ def header(corner="tt", temp=27, vdd=3.3, seed=None):
 
 def deck(bench, cells, corner="tt", temp=27, vdd=3.3, seed=None):
     """A bench deck of benches/ as signoff runs it: its title, the header, the cells' netlist, then the rest of
-    the deck less its own kit library line."""
+    the deck less its own kit library line, and with the files that it includes from beside it found there."""
     title, body = (ROOT / "benches" / bench).read_text().split("\n", 1)
-    return f"{title}\n{header(corner, temp, vdd, seed)}{cells}\n{KIT_LIBRARY.sub('', body)}"
+    body = OWN_INCLUDE.sub(lambda match: f"{match[1]}{ROOT / 'benches' / match[2]}", KIT_LIBRARY.sub("", body))
+    return f"{title}\n{header(corner, temp, vdd, seed)}{cells}\n{body}"
 
 
 def simulate(folder, decks):

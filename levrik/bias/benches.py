@@ -9,7 +9,7 @@ from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from levrik import kit, tech
-from levrik.bias import hand, resistors, schematic, spice
+from levrik.bias import hand, resistors, schematic, spice, stuck, t90
 
 CELL = schematic.CELL
 ROOT = Path(__file__).resolve().parents[2]
@@ -17,6 +17,11 @@ TEMPCO_BENCH = ROOT / "benches" / "tempco.sp"
 VARIABLES = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_PROCESS", "SIGNOFF_TEMP", "SIGNOFF_VDD")
 SWEEP = (3.0, 5.5, 0.1)
 SWEEP_POINTS = round((SWEEP[1] - SWEEP[0]) / SWEEP[2]) + 1
+# The zero-current check sweeps VDD up from 0 and back down in these steps, and reads the sweeps at the supplies of
+# the stored zero-current states
+ZERO_SWEEP_TOP = 5.5
+ZERO_SWEEP_STEP = 0.25
+STUCK_SETTLE = 200e-6
 XHIGH_PO = "sky130_fd_pr__res_xhigh_po_"
 CHANNELS = tuple(range(1, hand.CHANNELS + 1))
 # Terminal count and whether the last positional word is the model, by element letter
@@ -323,7 +328,90 @@ def tempco_card(run):
     return figures
 
 
-COMMANDS = {"supply": supply, "hand": hand_check, "tempco_card": tempco_card}
+# Start-up from the zero-current state
+def sink_vectors(names=("sink1", "sink2", "sink3")):
+    return [f"let {name} = -i(vsink{index})" for index, name in enumerate(names, 1)]
+
+
+def running_state():
+    """Control lines that solve the running-state operating point and write it for the t90 script."""
+    return ["op", *sink_vectors(t90.RUNNING), f"wrdata running.txt {' '.join(t90.RUNNING)}"]
+
+
+def figures_or_none(name, values, running):
+    if values is None:
+        print(f"{name} unprinted: a running state is under {t90.RUNNING_LEAST * 1e6:g} uA: "
+              + ", ".join(f"{value:.4g} A" for value in running), file=sys.stderr)
+        return []
+    return [(name, value) for value in values]
+
+
+def startup_stuck(run):
+    """t90 of every sink from the stored zero-current state at the run's supply, set by .ic without uic."""
+    read(run.netlist)
+    state = stuck.at(stuck.read(), run.vdd)
+    body = [f".include {stuck.SETTINGS}", stuck.initial_conditions(state), ".control", "set wr_singlescale",
+            "set wr_vecnames", *running_state(), "tran 0.1u 50u 0 0.5u", "let supply = v(vdd)", *sink_vectors(),
+            f"wrdata stuck.txt supply {' '.join(t90.SINKS)}", ".endc"]
+    spice.run(run.folder, "startup_stuck", deck("startup_stuck: sinks from the zero-current state", run, body))
+    running = t90.read_running(run.folder / "running.txt")
+    return figures_or_none("t90_stuck_us", t90.figures(*t90.read_trace(run.folder / "stuck.txt"), running), running)
+
+
+def dcsweep(run):
+    """Each sink over DC sweeps of VDD up from 0 and back down, and at the end of a transient from the stored
+    zero-current state at each stored supply, as a share of its running state at that supply."""
+    read(run.netlist)
+    states = stuck.read()
+    supplies = [supply for supply in sorted(states) if supply >= min(hand.SUPPLIES) - 1e-6]
+    first = states[supplies[0]]
+    parameters = [" ".join([".param"] + [f"stuck_{net.lower()}={first[net]:.6g}" for net in stuck.NETS])]
+    body = [f".include {stuck.SETTINGS}", stuck.initial_conditions(first, parameters=True), ".control"]
+    for step, supply in enumerate(supplies):
+        state = states[supply]
+        body += [f"alterparam vdd={supply:g}"] + [f"alterparam stuck_{net.lower()}={state[net]:.6g}"
+                                                   for net in stuck.NETS]
+        body += ["reset", "op"] + sink_vectors()
+        body += [f'echo "running{index}_{step} = $&sink{index}"' for index in CHANNELS]
+        body += [f"tran 10u {STUCK_SETTLE:g}"] + sink_vectors()
+        body += [line for index in CHANNELS for line in (f"let level = sink{index}[length(time) - 1]",
+                                                          f'echo "stuck{index}_{step} = $&level"')]
+    points = round(ZERO_SWEEP_TOP / ZERO_SWEEP_STEP)
+    for direction, sweep in (("up", f"0 {ZERO_SWEEP_TOP:g} {ZERO_SWEEP_STEP:g}"),
+                             ("down", f"{ZERO_SWEEP_TOP:g} 0 -{ZERO_SWEEP_STEP:g}")):
+        body += [f"dc vdd {sweep}"] + sink_vectors()
+        for step, supply in enumerate(supplies):
+            point = round(supply / ZERO_SWEEP_STEP) if direction == "up" else points - round(supply / ZERO_SWEEP_STEP)
+            body += [f"let level = v(vdd)[{point}]", f'echo "{direction}_vdd_{step} = $&level"']
+            body += [line for index in CHANNELS for line in (f"let level = sink{index}[{point}]",
+                                                              f'echo "{direction}{index}_{step} = $&level"')]
+    body.append(".endc")
+    output = spice.run(run.folder, "dcsweep", deck("dcsweep: sinks from the zero-current state and over VDD sweeps",
+                                                   run, body, parameters=parameters))
+    kinds = ("running", "stuck", "up", "down")
+    names = [f"{kind}{index}_{step}" for kind in kinds for index in CHANNELS for step in range(len(supplies))]
+    names += [f"{direction}_vdd_{step}" for direction in ("up", "down") for step in range(len(supplies))]
+    printed = spice.values(output, names)
+    found = {name: single(printed, name) for name in names}
+    for direction in ("up", "down"):
+        for step, supply in enumerate(supplies):
+            if abs(found[f"{direction}_vdd_{step}"] - supply) > 1e-6:
+                raise BenchError(f"the {direction} sweep reads VDD {found[f'{direction}_vdd_{step}']:g} V "
+                                 f"where it should stand at {supply:g} V")
+    running = [found[f"running{index}_{step}"] for index in CHANNELS for step in range(len(supplies))]
+    if min(running) < t90.RUNNING_LEAST:
+        print(f"min_ratio unprinted: a running state is under {t90.RUNNING_LEAST * 1e6:g} uA, "
+              f"{min(running):.4g} A", file=sys.stderr)
+        return []
+    ratios = {kind: {index: [found[f"{kind}{index}_{step}"] / found[f"running{index}_{step}"]
+                             for step in range(len(supplies))] for index in CHANNELS} for kind in kinds[1:]}
+    figures = [("min_ratio", min(min(ratios[kind][index]) for kind in ratios)) for index in CHANNELS]
+    return figures + [(f"{kind}_ratio", min(min(channel) for channel in channels.values()))
+                      for kind, channels in ratios.items()]
+
+
+COMMANDS = {"supply": supply, "hand": hand_check, "tempco_card": tempco_card, "startup_stuck": startup_stuck,
+            "dcsweep": dcsweep}
 
 
 def main(argv=None, environment=None):
@@ -332,7 +420,8 @@ def main(argv=None, environment=None):
     args = parser.parse_args(argv)
     try:
         figures = COMMANDS[args.command](settings(os.environ if environment is None else environment))
-    except (BenchError, spice.SimulationError, hand.SizingError, kit.KitError, OSError) as error:
+    except (BenchError, spice.SimulationError, hand.SizingError, kit.KitError, stuck.StateError,
+            t90.TraceError, OSError) as error:
         print(f"{args.command}: {error}", file=sys.stderr)
         return 1
     for name, value in figures:
