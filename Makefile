@@ -58,6 +58,9 @@ CROSSINGS := ss_cold ff_hot sf_cold sf_hot fs_cold fs_hot \
 # signoff refuses the tempco deck under a corner that is not at 27 C, since the deck takes its 27 C reference
 # itself. Its sweep spans -40 to 125 C at any corner, so the cold and hot crossings take it at ss, ff, sf and fs.
 TEMPCO_CROSSINGS := ss ff sf fs $(filter %_res_high %_res_low,$(CROSSINGS))
+# The start-up and zero-current rows take their temperatures and supplies from the rows, so at a crossing of the
+# transistors alone they would run the points of the five corners again. They run at the resistor crossings.
+START_CROSSINGS := $(filter %_res_high %_res_low,$(CROSSINGS))
 comma := ,
 empty :=
 space := $(empty) $(empty)
@@ -73,6 +76,8 @@ crossings: schematic
 	@status=0; \
 	$(CROSSING_SIM) replica supply --out build/crossings/rows --corner $(call listed,$(CROSSINGS)) || status=1; \
 	$(CROSSING_SIM) tempco --out build/crossings/tempco --corner $(call listed,$(TEMPCO_CROSSINGS)) || status=1; \
+	$(CROSSING_SIM) startup startup_stuck dcsweep --out build/crossings/start \
+	    --corner $(call listed,$(START_CROSSINGS)) || status=1; \
 	$(CROSSING_SIM) sink --out build/crossings/sink --corner $(call listed,$(CROSSINGS)) > build/crossings/sink.log; \
 	[ $$? -le 1 ] || status=1; \
 	cat build/crossings/sink.log; \
