@@ -109,6 +109,18 @@ def test_a_slice_leg_fed_through_a_cascode_is_found(block):
         schematic.check(devices)
 
 
+def test_a_slice_leg_fed_from_its_vbp_leg_is_refused(block):
+    # Design review B2 as the review wrote it: VBNC's diode fed by a copy of the VBP leg's PMOS. That copy has its
+    # source on VDD, but its gate VBP1 comes from a leg that VBNC1 itself cascodes, so it is off in the stuck state.
+    # The case tests/cases/bias_blocks/slice1_vbp_copy.spice sticks in the start-up benches.
+    pn = next(item for item in block.devices if item.name == "slice1_pn")
+    pd = next(item for item in block.devices if item.name == "slice1_pd")
+    devices = [replace(item, w=pd.w, l=pd.l, nets=("VBNC1", "VBP1", "VDD", "VDD")) if item is pn else item
+               for item in block.devices]
+    with pytest.raises(schematic.SchematicError, match="VBNC1"):
+        schematic.check(devices)
+
+
 def test_startup_injects_through_nmos(block):
     enabled = [item for item in transistors(block.devices) if item.nets[1] == "startup_en"]
     assert {item.name for item in enabled} == {"startup_inject", "startup_cascode", "startup_distribution"}
