@@ -305,9 +305,10 @@ Sign-off on the schematic
 
 Until the layout exists, ``signoff run signoff/bias.toml`` judges each row on
 the schematic as the item ROW/schematic. These are the worst figures of the run
-in ``/work/main`` on the sizing of this page, 40 s of sign-off. Each row holds
-at the five corners and at the temperatures and supplies that the
-specification gives it.
+in ``/work/main`` on commit ad1698c, whose sizing is that of this page. Its spec
+check took 70 s with every core of an eight-core machine. Each row holds at the
+five corners and at the temperatures and supplies that the specification gives
+it, and the mismatch row at tt over 40 samples.
 
 ==================  =================  ==========  =============================
 Row                 Worst figure       Limit       Where
@@ -317,12 +318,25 @@ tempco              1.107 %            15          ff, 5.5 V
 tempco_card         1.107 %            15          ff, 5.5 V, no res_xhigh_po
 supply              0.550 %            2           sf, -40 C
 idd                 35.40 uA           50          ss, 125 C, 5.5 V
+startup_fast        11.13 us           20          ss, 125 C, 3.0 V
+startup_slow        0 us               20          every point
+startup_stuck       4.09 us            20          sf, -40 C, 3.0 V
+no_zero_state       0.9996             at least    sf, 27 C
+                                       0.9
+mismatch            4.738e-5           2.25e-4     tt, mean of 40 samples
+                    (0.688 %)          (1.5 %)
 replica_headroom    117.99 mV          at least    sf, 125 C, 3.0 V
                                        50
 replica_current     1.720 %            10          fs, 125 C, 5.5 V
 hand_current        +7.21 %            -10 to 10   tt, 27 C, 3.3 V
 hand_gm             +2.30 %            -10 to 10   tt, 27 C, 3.3 V
+psrr (stretch)      15.23 dB           at least    sf, 3.3 V, missed
+                                       40
+noise (stretch)     3.103 nA           2           ss, 3.3 V, missed
 ==================  =================  ==========  =============================
+
+The mismatch row's goal, the square root against 1.5 %, reads ``spec.mismatch``,
+which signoff measures only on the layout, so it stays open until then.
 
 The sink bench also prints the operating point at tt, 27 C and 3.3 V.
 
@@ -481,23 +495,136 @@ positive, and every device of this block has L of 4 um or more. The bench
 itself does not look at each source, so a short switch in a later version could
 still read low unseen.
 
-Start-up benches
-----------------
+Start-up
+--------
 
-The ``dcsweep`` bench solves, besides the running-state operating point and the
-sweeps of VDD up from 0 V and back down, an operating point from the
-zero-current state (every core node at VSS or VDD by ``.nodeset``, chosen to hold
-the core off) at each VDD from 3.0 to 5.5 V in 0.25 V steps, and takes the least
-of all of them in ``min_ratio``. Sweeps alone start each step from the previous
-solution, so a second stable state at 5.5 V and -40 C would never be visited.
+The start-up rows are judged by the ``startup`` deck (``benches/startup.sp``)
+and its post script, ``python -m levrik.bias.t90``. The deck first solves the
+running state, an operating point at the run's corner, temperature and VDD
+from a ``.nodeset`` of the probe nets and the slice pins at their running
+values. It then ramps VDD from 0 V in 1 us and runs 50 us past the ramp, and
+does the same with a 1 ms ramp. A pulse source whose level stays at 0 V sets a
+breakpoint every 0.5 us after each ramp, so the time step is held short only in
+the 50 us that t90 reads. For each channel the post script takes the time from
+the end of the ramp until the sink last rises through 90 % of its running
+state. It reads 0 when the sink is already above at the end of the ramp and 50
+when it is not above 50 us later, and it prints nothing when a running state is
+under 1 uA. It reads each trace through a 1, 2, 1 average of neighbouring
+samples, which takes out an alternation from step to step (design review C3)
+and moves a sharp step by two samples at most.
 
-The ``startup_stuck`` bench runs at the temperatures and supplies of the start-up
-rows (-40, 27 and 125 C, 3.0 and 5.5 V) at every corner, not only at the corner's
-own conditions.
+Every start-up, stuck-state and zero-current run takes its settings from
+``benches/startup_settings.spice``. It sets gear integration, ``rshunt`` of
+1e12 ohm so that an open gate is pulled to VSS, and abstol of 10 pA and vntol of
+10 uV. With ngspice's defaults of 1 pA and 1 uV the 1 ms ramp at 125 C took up
+to 8,000 steps in its first 100 us, where every current is leakage, and one run
+took 45 s. The file also holds the ``.nodeset`` of the running state. Each
+PMOS-side net is written against VDD there, so one set serves every supply.
 
-The loop of M3 and M4 has its dominant pole at M3's drain. Its stability in a
-transient has not been looked at yet, and the start-up benches are the first runs
-that will show it.
+The zero-current state
+~~~~~~~~~~~~~~~~~~~~~~
+
+``python -m levrik.bias.stuck`` solves the block's zero-current state on a copy
+of the schematic whose ``startup_en`` a 0 V source holds at VSS, so that no
+start-up device conducts (design review C2). VDD rises in 1 ms, which does not
+kick the core on through its capacitances, and the state is read 300 us later,
+at tt and 27 C. It is kept in ``tests/cases/bias_stuck/states.toml`` at each
+VDD from 3.0 to 5.5 V in 0.25 V steps, as the voltages of the output pins and
+the probe nets and the three sink currents. Every cascode gate sits on its
+blocking side there.
+
+=========  =====  =====  =======  =======  =======  =======  ======  ========
+VDD (V)    core   core   core_pc  dist_pc  VBPC1    core_nc  VBNC1   Sinks
+           _ng    _pg                                                   (pA)
+=========  =====  =====  =======  =======  =======  =======  ======  ========
+3.0        0.086  2.754  2.813    2.810    2.755    0.108    0.063   3.59
+5.5        0.154  5.019  5.134    5.128    5.033    0.198    0.113   3.61
+=========  =====  =====  =======  =======  =======  =======  ======  ========
+
+The voltages are in V. The ``startup_stuck`` command starts from the state at
+its run's VDD, set by ``.ic`` without ``uic``, and reads t90 over 50 us as the
+startup deck does, from the running state solved beside it. The ``.ic`` names
+only pins and probe nets, which survive extraction. The state's enable is at VSS,
+so the start-up first has to lift it through its leak stack.
+
+The ``dcsweep`` command solves the running state at each of those eleven
+supplies, sweeps VDD from 0 to 5.5 V and back down in 0.25 V steps, and runs a
+200 us transient from the stored state at each supply. ``min_ratio`` is the
+least sink of each channel, at each supply of 3.0 V and above, over the two
+sweeps and the transients' ends, divided by its running state at that supply.
+The command also prints the least ratio of each kind, ``up_ratio``,
+``down_ratio`` and ``stuck_ratio``. An operating point from a ``.nodeset`` of
+the stuck state would not do, since ngspice converged to the running state from
+there even on a block with no start-up (design review C1).
+
+Results on the schematic
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The signoff run named under "Sign-off on the schematic" gave these worst
+figures. Each row runs at the five corners and at -40, 27 and 125 C, the
+start-up rows at 3.0 and 5.5 V as well.
+
+================  ==========  ======  ==============================
+Row               Worst       Limit   Where
+================  ==========  ======  ==============================
+startup_fast      11.13 us    20 us   ss, 125 C, 3.0 V
+startup_slow      0 us        20 us   every point
+startup_stuck     4.09 us     20 us   sf, -40 C, 3.0 V
+no_zero_state     0.9996      0.9     sf, 27 C
+================  ==========  ======  ==============================
+
+On the 1 ms ramp every channel was above 90 % of its running state before the
+ramp ended. On the 1 us ramp the sinks overshoot to as much as 3.4 times their
+running state (sf, -40 C, 3.0 V) while the core comes up, and from 20 us after
+the ramp every run stays within 0.03 % of its running state, so the loop of M3
+and M4 settles without ringing. These two figures come from the run folders of
+the same signoff run.
+
+We also ran the startup deck once at ss, -40 C and 3.0 V with ngspice's
+trapezoidal method in place of gear. From 12 us on, the sinks alternated between
+95.1 and 104.9 % of their running state from step to step, and t90 read
+8.14 us (8.15 us without the post script's average) against 8.23 us with gear.
+The review saw the alternation reach 15 % with the step held at 100 ns (design
+review C3). With our breakpoints every 0.5 us it stayed above 90 %.
+
+Blocks that must fail
+~~~~~~~~~~~~~~~~~~~~~
+
+``tests/cases/bias_blocks`` holds copies of the block's schematic with one
+change each, and ``tests/test_bias_startup.py`` runs the benches on them at
+the points below. The copies are of the schematic of commit 4fb6ecc, whose
+sizing this page describes.
+
+================  ===========================================  ================  ============================
+Block             Change                                       Point             Printed
+================  ===========================================  ================  ============================
+no_startup        last leak device's drain off ``startup_en``  tt, 27 C, 3.0 V   50 on both ramps and from
+                                                                                 the stuck state,
+                                                                                 ``min_ratio`` 1.9e-6
+gate_sensing      the sense and both cascode pull-downs        fs, -40 C, 3.0 V  50 on both ramps and from
+                  replaced by a PMOS copy of the mirror on                       the stuck state,
+                  ``core_pg`` that stops the injector once                       ``min_ratio`` 1.8e-6
+                  the gate has fallen (design review R3)
+slice_cascode     ``slice1_pn`` the cascode of a new PMOS on   tt, 27 C, 3.0 V   nothing: channel 1 has no
+                  VBP1 (design review B2)                                        running state, 1.2e-11 A
+slice1_vbp_copy   ``slice1_pn`` a copy of ``slice1_pd`` on     tt, 27 C, 3.0 V   50 from the stuck state and
+                  VBP1 (design review B2)                                        ``min_ratio`` 7.5e-5 in
+                                                                                 channel 1, channels 2 and 3
+                                                                                 start in 3.93 us
+slice3_vbp_copy   the same in slice 3                          tt, 27 C, 3.0 V   the same in channel 3
+injector_open     ``startup_inject``'s gate on a net of its    tt, 27 C, 3.0 V   50 on both ramps
+                  own                                          tt, 27 C, 5.5 V   8.71 us and 0
+================  ===========================================  ================  ============================
+
+``min_ratio`` is read at 27 C or -40 C over the supplies of 3.0 to 5.5 V. In
+every case that sticks, the DC sweeps still read 0.9998 or more, and only the
+transients from the stored state find the block stuck, which is design review
+C1's failing case. The block with the injector's gate open still starts at 5.5 V,
+where the cascode pull-downs alone start the core (design review C4), so its
+test runs at 3.0 V. ``schematic.check`` refuses ``slice_cascode`` but passes
+``slice1_vbp_copy``, whose feeding device has its source on VDD, and that
+miss is listed. The same test file runs the block itself at tt, 27 C and
+3.0 V, where it passes every start-up row.
 
 Rows of our own
 ---------------
@@ -512,6 +639,7 @@ replica_headroom  replica.sat_margin_mv                 min 50 mV   yes
 replica_current   replica.current_err_pct               max 10 %    yes
 ================  ====================================  ==========  ==========
 
-All of them stand in the pending list until the block and its benches exist.
+Each is met on the schematic and stands in the pending list until the block's
+layout exists.
 The chosen core has no res_xhigh_po body, so ``tempco_card`` will find none to
 scale and print the tempco row's figure.

@@ -5,7 +5,8 @@ The first round of review, of the plan before any design work, found R1 to R9,
 and a further reading of the plan and the specification found D1 and D2. The
 second round, the review of the groups, checks and router (steps 2 and 3),
 found G1 to G4. The third round, the review of the bias block at schematic
-level (step 4), found B1 to B4. This table keeps each finding, what was done
+level (step 4), found B1 to B4, and the fourth, of the bias block as built and
+the layout plan (steps 4 and 5), found C1 to C4. This table keeps each finding, what was done
 about it and the test or run that covers it. A test that belongs to a later
 step of the plan is named with that step, and the pending list carries it
 until it exists.
@@ -44,9 +45,14 @@ until it exists.
        same corner, temperature and VDD, print 50 for a channel that is not up
        50 us after the ramp, and print nothing below 1 uA. Benches set
        ``rshunt``.
-     - Step 4: the t90 post script's tests (flat 1 pA fails, a crossing at 25 us
-       reads 25, above at the ramp's end reads 0), a core with no start-up in
-       ``tests/cases`` that fails, and both start-up fault entries in step 5.
+     - ``tests/test_bias_startup.py`` tests the t90 post script
+       (``levrik/bias/t90.py``): a flat 1 pA trace reads 50, a crossing at
+       25 us reads 25, a trace above 90 % at the ramp's end reads 0, and a
+       missing or garbled file fails. The block with no start-up,
+       ``tests/cases/bias_blocks/no_startup.spice``, reads 50 on both ramps
+       and from the stuck state at tt, 27 C, 3.0 V, and 1.9e-6 as
+       ``min_ratio``. Both start-up fault entries come with the layout in
+       step 5.
    * - R3
      - The cascode bias makes a second zero-current state. A start-up that
        senses the core's gate voltage left the core at 30 pA at fs, -40 C, 3.0 V
@@ -54,8 +60,14 @@ until it exists.
      - critical
      - The start-up senses core current and pulls the cascode gates to their
        running side while it injects, sized at fs, -40 C, 3.0 V, 1 us ramp.
-     - Step 4: ``startup_stuck`` from the stuck state by ``.ic``, and the
-       startup bench at sf and fs, -40 C, 3.0 V, both ramps.
+     - ``startup_stuck`` from the stored stuck state by ``.ic`` and the
+       startup bench run at every corner, sf and fs among them, at -40, 27 and
+       125 C and 3.0 and 5.5 V, on both ramps. On the schematic the worst
+       figures are 11.13 us (ss, 125 C, 3.0 V, 1 us ramp), 0 us on the 1 ms
+       ramp, and 4.09 us from the stuck state (sf, -40 C, 3.0 V). A start-up
+       that senses the mirror's gate voltage, kept as
+       ``tests/cases/bias_blocks/gate_sensing.spice``, reads 50 from the stuck
+       state at fs, -40 C, 3.0 V.
    * - R4
      - With the kit's threshold coefficients the mismatch budget did not close.
        A distribution hung on the core's PMOS gate gave 2.34 % in 40 samples.
@@ -88,11 +100,15 @@ until it exists.
      - minor
      - PMOS lengths stay at 3 um or more. The hand code computes the supply
        figure at all five corners, and crossings run at sf and fs.
-     - Step 4: the hand analysis gives the core's change from 3.0 to 5.5 V at
-       the five corners, +0.63 % at most, with every PMOS at 4 um or more. The
-       supply bench at ss, -40 and 125 C on the schematic and a unit test of
-       the PMOS output conductance at the chosen length come with the block's
-       schematic and benches.
+     - The hand analysis gives the core's change from 3.0 to 5.5 V at the
+       five corners, +0.63 % at most, with every PMOS at 4 um or more, and the
+       supply row holds at 0.55 % on the schematic at every corner.
+       ``tests/test_pmos_output.py`` runs a core mirror leg at 4 and 2 um over
+       the five corners, and the supply command on the block and on a copy
+       with the core's mirror at 2 um. Only ss at 2 um breaks the row (22.96 %
+       at -40 C), and the cause is substrate current at the PMOS cascode's
+       drain, not the mirror device's output conductance. The crossings run
+       (``make crossings``) holds every row at sf and fs cold and hot.
    * - R8
      - The placement checker found devices by drain net only, so a resistor
        array had none and a swap of its units went unseen.
@@ -133,8 +149,9 @@ until it exists.
      - dcsweep also solves operating points from the zero-current state at each
        VDD from 3.0 to 5.5 V and takes them into ``min_ratio``.
        ``startup_stuck`` runs at -40, 27 and 125 C and 3.0 and 5.5 V.
-     - Step 4: the dcsweep and startup_stuck benches. Listed as pending until
-       then.
+     - The dcsweep bench solves each zero-current point in time from the
+       stored state (design review C1), and ``startup_stuck`` runs at -40, 27
+       and 125 C and 3.0 and 5.5 V. Both hold on the schematic.
    * - G1
      - A slice's NMOS mirror sits in its own p-tap ring on VSS inside the
        slice's p-tap ring on VSS. With the mirror's ring dropped, the ring check
@@ -227,10 +244,13 @@ until it exists.
        starts from it by ``.ic`` without ``uic``, and dcsweep uses it as the
        ``.nodeset`` of its zero-current operating points at every VDD from
        3.0 to 5.5 V in 0.25 V steps.
-     - Step 4, start-up benches: ``startup_stuck`` and the dcsweep operating
-       points from the stored stuck state, and the gate-sensing start-up of R3
-       kept as a case that must fail ``startup_stuck`` and ``no_zero_state``.
-       Listed as pending until then.
+     - Covered, with the stuck state solved as C2 has it.
+       ``tests/cases/bias_stuck/states.toml`` holds it at every VDD from 3.0 to
+       5.5 V in 0.25 V steps. ``startup_stuck`` starts from it by ``.ic``
+       without ``uic``, and dcsweep runs a 200 us transient from it at each of
+       those supplies. The gate-sensing start-up of R3,
+       ``tests/cases/bias_blocks/gate_sensing.spice``, reads 50 in
+       ``startup_stuck`` and 1.9e-6 as ``min_ratio`` at fs and -40 C.
    * - B2
      - A slice takes VBNC from a diode fed by its local VBP leg, and that
        leg's NMOS sink is cascoded by VBNC itself. With VBNC at 0 V at
@@ -242,13 +262,18 @@ until it exists.
        distribution alike, is fed from a copy with no cascode, which conducts
        hard in the stuck state. The stored stuck state holds every cascode
        gate of the block on its blocking side.
-     - In part. The block schematic feeds every cascode-gate leg from a copy
-       with no cascode. ``schematic.check`` refuses a sizing that does not,
-       and ``tests/test_bias_schematic.py`` holds the block to it and shows
-       ``slice1_pn`` refused once it is fed through a cascode of its own. The
-       start-up benches that run ``startup_stuck`` and dcsweep from the stored
-       stuck state, with the slice case that must fail both, come later in
-       step 4 and are listed as pending.
+     - The block schematic feeds every cascode-gate leg from a copy with no
+       cascode. ``schematic.check`` refuses a sizing that does not, and
+       ``tests/test_bias_schematic.py`` shows ``slice1_pn`` refused once it is
+       fed through a cascode of its own. The start-up benches judge three
+       slice cases failing in ``tests/test_bias_startup.py``. The case fed
+       through a cascode has no running state in its first channel, so every
+       start-up and zero-current figure goes unprinted and the rows stay
+       unmeasured. The review's own case, VBNC's diode fed by a PMOS copy on
+       VBP, reads 50 in ``startup_stuck`` and 7.5e-5 as ``min_ratio`` in the
+       slice it is drawn in, slice 1 or slice 3, and the other channels start.
+       ``schematic.check`` passes that case, since the copy's source is on
+       VDD, and its test is listed as a known miss.
    * - B3
      - Under a layout fault only nets labelled in the top cell can be probed,
        and the top cell labels only pins. The start-up bench's running-state
@@ -268,9 +293,12 @@ until it exists.
        (``schematic.PROBES``), and the benches read only those, the pins and
        their own sources. ``tests/test_bias_schematic.py`` shows that every
        device on the start-up's enable is an NMOS to VSS and that the
-       injector pulls the mirror's gate. Step 5 labels the nets in the top
-       cell, and a test of its own shows that the faulty block prints 50 for
-       both ramps, besides the ``[[fault]]`` entries. Listed as pending until
+       injector pulls the mirror's gate. The start-up benches read only the
+       pins and those nets. ``tests/test_bias_startup.py`` runs the startup
+       bench on a schematic copy with the injector's gate open,
+       ``tests/cases/bias_blocks/injector_open.spice``, and it prints 50 for
+       both ramps at tt, 27 C, 3.0 V. Step 5 labels the nets in the top cell
+       and plants the same opening in the layout. Listed as pending until
        then.
    * - B4
      - A step 4 deck would read the core and distribution branch currents and
@@ -290,6 +318,63 @@ until it exists.
        the inner nets renamed, every terminal on a pin or probe net moved
        onto a piece of its own, and dummies added. The figures agree within
        0.01 points.
+
+   * - C1
+     - The zero-current check could not fail. A copy of the block with its
+       leak stack cut off ``startup_en`` stays at 3.6 pA in every sink after a
+       1 us ramp, yet its DC sweeps follow the running branch, and operating
+       points from a ``.nodeset`` of the stuck state converge to the running
+       state, so ``min_ratio`` read 1.00.
+     - major
+     - Each zero-current point is solved in time, as a 200 us transient from
+       the stored stuck state by ``.ic`` without ``uic``, read at its end. The
+       DC sweeps stay.
+     - The dcsweep command (``python -m levrik.bias.benches dcsweep``) runs
+       those transients at every VDD from 3.0 to 5.5 V in 0.25 V steps beside
+       the sweeps up and down. On ``tests/cases/bias_blocks/no_startup.spice``
+       at tt and 27 C the sweeps still read 1.00 and the transients
+       1.9e-6, so ``min_ratio`` fails. The block itself reads 0.9996 at
+       worst.
+   * - C2
+     - The stored stuck state, solved with only the injector removed, was not
+       blocking. The enable stayed high, the cascode pull-downs conducted, and
+       ``core_pc`` and ``dist_pc`` sat at 0.198 and 0.094 V at tt, 27 C and
+       3.0 V.
+     - major
+     - The stuck state is solved with ``startup_en`` held at VSS, at each VDD
+       that a bench starts from.
+     - ``python -m levrik.bias.stuck`` solves it on a copy of the schematic
+       whose enable a 0 V source holds at VSS, by a 1 ms ramp and 300 us more
+       at tt and 27 C. ``tests/test_bias_startup.py`` holds every stored
+       state with ``core_pc``, ``dist_pc`` and each VBPC within 0.6 V of VDD,
+       ``core_nc``, ``core_nh`` and each VBNC under 0.6 V and every sink under
+       1 nA, and solves the 3.0 V state again to compare it within 20 mV. The
+       stored sinks sit at 3.6 pA.
+   * - C3
+     - With ngspice's trapezoidal method the sink alternated between 1.665 and
+       2.282 uA from step to step at ss, -40 C, 3.0 V, so every other sample
+       lay under 90 % and t90 read 50 on a running block.
+     - major
+     - Every start-up, stuck and fault deck sets ``method=gear``.
+     - ``benches/startup_settings.spice``, which the startup deck and the
+       stuck-state and zero-current commands include, sets gear and
+       ``rshunt``, and a test checks it. The t90 post script also reads a
+       trace through a 1, 2, 1 average of neighbouring samples, and a test
+       with a trace alternating by 15 % around 95 % of its running state reads
+       the time it settled. The startup deck run once with the trapezoidal
+       method at ss, -40 C, 3.0 V alternated between 95.1 and 104.9 % of the
+       running state and read 8.14 us, against 8.23 us with gear (the bias
+       block design notes, Start-up).
+   * - C4
+     - With only the injector's gate at 0 V the cascode pull-downs still start
+       the core at 5.5 V, so the gate-open fault reads 8.7 us there.
+     - minor
+     - The fault stays the injector's gate. Its test runs at 3.0 V and 27 C.
+     - ``tests/cases/bias_blocks/injector_open.spice`` prints 50 for both
+       ramps at tt, 27 C and 3.0 V in ``tests/test_bias_startup.py``. At
+       5.5 V it reads 8.71 us on the 1 us ramp and 0 on the 1 ms ramp, as the
+       review found. The two ``[[fault]]`` entries come with the layout in
+       step 5.
 
 The same reviewer measured two figures that the plan records with the third
 round. ngspice does apply the TC of res_high_po, and 100 um of 0.69 um reads

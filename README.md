@@ -133,8 +133,9 @@ of the block from that data.
 | `python -m levrik.bias.hand` | every device of the block with the rule that set its size, and the hand analysis' figures |
 | `python -m levrik.bias.schematic` | `build/spice/levrik_bias.spice`, the block's schematic from that sizing (`make` runs it) |
 | `python -m levrik.bias.parts` | `doc/bias_parts.rst`, the design notes' device tables from the same sizing |
+| `python -m levrik.bias.stuck` | `tests/cases/bias_stuck/states.toml`, the block's zero-current state at each VDD from 3.0 to 5.5 V, solved with the start-up's enable held at VSS |
 | `make study` | the core study, each candidate core over the five corners, -40 to 125 C and 3.0 and 5.5 V |
-| `make crossings` | the block's sink, replica, supply and tempco benches on its schematic at the transistor and resistor crossings of `signoff/crossings.toml` |
+| `make crossings` | the block's sink, replica, supply and tempco benches on its schematic at the transistor and resistor crossings of `signoff/crossings.toml`, and its start-up, stuck-state and zero-current benches at the resistor crossings |
 
 The study takes about 7 minutes on two cores and the crossings about 2 minutes, and both run outside CI. One of its
 points runs in the tests, where the hand analysis is compared with ngspice. The
@@ -165,11 +166,16 @@ the excess was 0.0005 to 0.85 %. The largest is on the short, wide
 The bias block has no layout yet, so signoff judges each of its rows on the
 schematic, as the item ROW/schematic, and the rows themselves stay on the
 pending list until step 5. Its benches are in `benches/`: `sink`, `tempco`,
-`replica`, `psrr` and `noise` are plain ngspice decks, and `supply`, `hand` and
-`tempco_card` are commands of `python -m levrik.bias.benches`. The commands
-find the block's devices by their terminal nets, since extraction renumbers
-them, and read only the pins, the probe nets of `levrik/bias/schematic.py` and
-their own sources.
+`replica`, `mc`, `psrr`, `noise` and `startup` are plain ngspice decks, and
+`supply`, `hand`, `tempco_card`, `startup_stuck` and `dcsweep` are commands of
+`python -m levrik.bias.benches`. The startup deck's post script,
+`python -m levrik.bias.t90`, reads each channel's start-up time from its
+transients. `startup_stuck` and `dcsweep` start the block from the stored
+zero-current state of `tests/cases/bias_stuck`. The commands find the block's
+devices by their terminal nets, since extraction renumbers them, and every
+bench reads only the pins, the probe nets of `levrik/bias/schematic.py` and its
+own sources. The main job prints each bench's time, which
+`python -m levrik.run_times` reads from the times of its run folders' files.
 
 The limits are the locked files `signoff/library.limits.toml` and
 `signoff/bias.limits.toml`, which are never edited here.
@@ -189,7 +195,8 @@ must report the placement rejected. `ring_dropped` leaves the ring out of
 | `levrik/groups/` | pattern strings, mirrors, differential pairs, resistor arrays and guard rings |
 | `levrik/route.py` | the matched router of the mirror and pair groups, and its route report |
 | `levrik/check/` | the placement, ring and route checks and the floorplan reader |
-| `levrik/bias/` | the bias block's device fit, mismatch coefficients, hand analysis, sizing, core study, schematic and command benches |
+| `levrik/bias/` | the bias block's device fit, mismatch coefficients, hand analysis, sizing, core study, schematic, command benches, t90 post script and zero-current state |
+| `levrik/run_times.py` | each bench's time in a sign-off run |
 | `floorplan/` | one floorplan file for each group cell |
 | `levrik/library.py` | the library cells that sign-off judges, and the command that draws them |
 | `benches/` | ngspice decks for sign-off |
