@@ -37,6 +37,22 @@ def simulate(folder, decks):
         return dict(zip(decks, outputs))
 
 
+def failures(folder, decks, figures=None):
+    """{name: ngspice's error} of decks run two at a time that must fail, or "no error" for one that ran and
+    printed the figures that figures names for it."""
+    def failure(name):
+        try:
+            output = spice.run(folder / name, name, decks[name])
+            if figures:
+                spice.values(output, figures[name])
+        except spice.SimulationError as error:
+            return str(error)
+        return "no error"
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        return dict(zip(decks, pool.map(failure, decks)))
+
+
 def command_environment(folder, netlist, corner="tt", temp=27, vdd=3.3):
     """The variables with which signoff starts a command bench, with the header written into folder."""
     folder = Path(folder)

@@ -1,12 +1,11 @@
 import math
 import re
-from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
 from levrik.bias import spice
 from conftest import ROOT
-from signoff_runs import deck, simulate
+from signoff_runs import deck, failures, simulate
 
 CASES = ROOT / "tests" / "cases" / "bias_ac"
 PSRR_CELLS = (CASES / "psrr_channels.spice").read_text()
@@ -105,15 +104,6 @@ def test_ac_benches_fail_without_a_live_block(run_folder):
                                     "printed no sink_noise_na")}
     assert all(cases[name][1] != PSRR_CELLS and cases[name][1] != NOISE_CELLS for name in cases)
     figures = {"psrr.sp": ["sink_psrr_100k_db"], "noise.sp": ["sink_noise_na"]}
-
-    def failure(name):
-        bench, cells, _ = cases[name]
-        try:
-            spice.values(spice.run(run_folder / name, name, deck(bench, cells)), figures[bench])
-        except spice.SimulationError as error:
-            return str(error)
-        return "no error"
-
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        reasons = dict(zip(cases, pool.map(failure, cases)))
+    reasons = failures(run_folder, {name: deck(bench, cells) for name, (bench, cells, _) in cases.items()},
+                       {name: figures[bench] for name, (bench, _, _) in cases.items()})
     assert all(cases[name][2] in reason for name, reason in reasons.items()), reasons

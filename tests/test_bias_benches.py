@@ -1,12 +1,11 @@
 import re
-from concurrent.futures import ThreadPoolExecutor
 from typing import NamedTuple
 
 import pytest
 
 from levrik.bias import hand, netlist, schematic, spice
 from conftest import ROOT
-from signoff_runs import deck, header, simulate
+from signoff_runs import deck, failures, header, simulate
 
 CASES = ROOT / "tests" / "cases" / "bias_benches"
 REPLICA = (ROOT / "benches" / "replica.sp").read_text()
@@ -195,15 +194,5 @@ def test_benches_fail_without_a_whole_block(run_folder):
              "tempco_missing": ("tempco.sp", missing, "unknown subckt"),
              "replica_missing": ("replica.sp", missing, "unknown subckt"),
              "replica_short": ("replica.sp", short, "Too many parameters")}
-
-    def failure(name):
-        bench, cells, _ = cases[name]
-        try:
-            spice.run(run_folder / name, name, deck(bench, cells))
-        except spice.SimulationError as error:
-            return str(error)
-        return "no error"
-
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        reasons = dict(zip(cases, pool.map(failure, cases)))
+    reasons = failures(run_folder, {name: deck(bench, cells) for name, (bench, cells, _) in cases.items()})
     assert all(cases[name][2] in reason for name, reason in reasons.items()), reasons

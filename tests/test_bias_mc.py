@@ -1,13 +1,12 @@
 import math
 import statistics
-from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
 from levrik.bias import hand, schematic, spice
 from levrik.bias.mismatch import chi_square_quantile
 from conftest import ROOT
-from signoff_runs import deck, simulate
+from signoff_runs import deck, failures, simulate
 
 CASES = ROOT / "tests" / "cases" / "bias_mc"
 # Seeds of our own, apart from the 1 to 40 that signoff draws, so that the test is a second Monte Carlo. Each
@@ -99,13 +98,6 @@ def test_mc_fails_without_a_whole_block(run_folder):
     cases = {"missing": ("* no levrik_bias here\n", "unknown subckt"),
              "short": (whole.replace(" VBPC3\n", "\n", 1), "Too many parameters")}
 
-    def failure(name):
-        try:
-            spice.run(run_folder / name, name, deck("mc.sp", cases[name][0], seed=STAND_IN_SEED))
-        except spice.SimulationError as error:
-            return str(error)
-        return "no error"
-
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        reasons = dict(zip(cases, pool.map(failure, cases)))
+    reasons = failures(run_folder, {name: deck("mc.sp", cells, seed=STAND_IN_SEED)
+                                    for name, (cells, _) in cases.items()})
     assert all(cases[name][1] in reason for name, reason in reasons.items()), reasons
