@@ -172,6 +172,16 @@ startup_sense (8/4 um)                      twice M1, so that the core's current
                                             overcomes the leak
 ==========================================  =====================================
 
+The PMOS length rule holds more than the output conductance it was written for.
+``tests/test_pmos_output.py`` runs the supply command on a copy of the block
+with the core's mirror and its cascodes at 2 um, W scaled to keep W/L. At ss and
+-40 C the core's branch then moves 22.96 % from 3.0 to 5.5 V, against 0.48 % as
+sized, and only ss breaks the row. Changing one group at a time showed that the
+cascodes carry the effect. The 5/2 um cascode on M1's leg passes 20 nA of
+substrate current at 1.73 V of VDS and 210 nA at 4.1 V, while the mirror
+device under it sees its VDS move by 0.09 V. These per-group runs were made
+with scratch decks that we did not keep.
+
 The figures that ``python -m levrik.bias.hand`` printed for these sizes follow.
 The devices' parameters come from ``python -m levrik.bias.fit`` and the mismatch
 coefficients from ``python -m levrik.bias.mismatch``. The hand model has no
@@ -369,8 +379,9 @@ transistors at their extremes cold and hot, and res_high_po at its high and low
 corners against ss, ff, sf and fs (design review R7). ``signoff/crossings.toml``
 includes the bias sign-off whole, so it runs the same benches, rows and limits,
 and adds fourteen corners to the five. ``make crossings`` runs the sink,
-replica, supply and tempco benches on the schematic at those corners. CI never
-calls it.
+replica, supply and tempco benches on the schematic at those corners, and the
+startup, startup_stuck and dcsweep benches at the eight resistor crossings. CI
+never calls it.
 
 A row with ``at`` takes its temperatures and supplies from there, not from the
 corner. At a crossing of the transistors alone, the replica, supply and idd rows
@@ -386,10 +397,10 @@ over its whole range. The worst points were 125 C and 3.0 V for the headroom,
 125 C and 5.5 V for the replica current and the supply current, and -40 C for
 the supply row.
 
-These figures come from ``make crossings`` on commit 9f9d407, run on Tue Dec 22
-02:22:12 UTC 2026 in 2 min 4 s with two ngspice runs at a time (98 s for the
-replica and supply benches, 23 s for tempco and 2 s for sink), in
-``build/crossings``.
+These figures come from ``make crossings`` on commit 3ca62b8, run on Tue Dec 22
+02:38:26 UTC 2026 in 5 min 16 s with two ngspice runs at a time, in
+``build/crossings``. The steady-state figures are those of the first crossings
+run, on commit 9f9d407, which had no start-up benches.
 
 =============  ========  ========  ========  ========  ========  ========  ========
 Crossing       Sink      Headroom  Replica   Supply    Idd       Tempco    Rows
@@ -433,8 +444,21 @@ and there it reads missed at 8 of the 14 crossings. The target does not fail
 on that verdict, since the row binds at tt only, but it fails on a sink run
 that gives no value, for the row then reads "not measured". The hand bench
 (rows held at tt only) and tempco_card (which scales nothing in this block and
-prints the tempco figure) are not in the run. The start-up, stuck and
-zero-current benches are not written yet, and this run has none of them.
+prints the tempco figure) are not in the run.
+
+The start-up, stuck-state and zero-current rows take their temperatures and
+supplies from the rows, so at a crossing of the transistors alone they would
+repeat the points of the five corners. At the eight resistor crossings they
+held with the worst figures below.
+
+================  ==========  ======  ================================
+Row               Worst       Limit   Where
+================  ==========  ======  ================================
+startup_fast      11.52 us    20 us   ss, res high, 125 C, 3.0 V
+startup_slow      0 us        20 us   every point
+startup_stuck     4.54 us     20 us   sf, res high, -40 C, 3.0 V
+no_zero_state     0.9995      0.9     ff, res high, 125 C
+================  ==========  ======  ================================
 
 Sink value
 ----------

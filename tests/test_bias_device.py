@@ -189,7 +189,7 @@ def test_wrdata_missing(tmp_path):
 
 def test_deck_one_library_and_own_sources():
     text = fit.deck("pfet", "ss", (2, 3))
-    assert len(re.findall(r"^\.lib ", text, re.MULTILINE)) == 1
+    assert text.count(spice.models("ss")) == 1 and text.count("parameters_fet_") == 1
     for index in (1, 2):
         for source in (f"egate{index} g{index} 0 sweep 0 -1", f"vdrain{index} d{index} 0", f"vbulk{index} b{index} 0"):
             assert source in text

@@ -362,8 +362,9 @@ def dcsweep(run):
     """Each sink over DC sweeps of VDD up from 0 and back down, and at the end of a transient from the stored
     zero-current state at each stored supply, as a share of its running state at that supply."""
     read(run.netlist)
-    states = stuck.read()
-    supplies = [supply for supply in sorted(states) if supply >= min(hand.SUPPLIES) - 1e-6]
+    stored = stuck.read()
+    supplies = stuck.SUPPLIES
+    states = {supply: stuck.at(stored, supply) for supply in supplies}
     first = states[supplies[0]]
     parameters = [" ".join([".param"] + [f"stuck_{net.lower()}={first[net]:.6g}" for net in stuck.NETS])]
     body = [f".include {stuck.SETTINGS}", stuck.initial_conditions(first, parameters=True), ".control"]

@@ -137,7 +137,7 @@ of the block from that data.
 | `make study` | the core study, each candidate core over the five corners, -40 to 125 C and 3.0 and 5.5 V |
 | `make crossings` | the block's sink, replica, supply and tempco benches on its schematic at the transistor and resistor crossings of `signoff/crossings.toml`, and its start-up, stuck-state and zero-current benches at the resistor crossings |
 
-The study takes about 7 minutes on two cores and the crossings about 2 minutes, and both run outside CI. One of its
+The study takes about 7 minutes on two cores and the crossings about 5 minutes, and both run outside CI. One of its
 points runs in the tests, where the hand analysis is compared with ngspice. The
 design notes "Bias block design notes" and "Bias block core study" give the
 circuit, the rule behind each size and the study's figures.
