@@ -108,26 +108,38 @@ def file_parameters(text):
     return expressions
 
 
-def section_parameter(library, section, name):
-    """A .param of one .lib section, found in the section or the files it includes, evaluated there."""
+def section(library, name):
+    """The lines of one .lib section, each .include naming its file by the path beside the library."""
     text = Path(library).read_text()
-    found = re.search(rf"^\.lib\s+{section}\s*$(.*?)^\.endl\s+{section}\b", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    found = re.search(rf"^\.lib\s+{name}\s*$(.*?)^\.endl\s+{name}\b", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
     if not found:
-        raise KitError(f"{library} has no section {section}")
-    names, includes = {}, []
+        raise KitError(f"{library} has no section {name}")
+    lines = []
     for line in logical_lines(found.group(1)):
+        words = line.split(None, 1)
+        if words[0].lower() == ".include":
+            path = Path(library).parent / words[1].strip("'\" ")
+            line = f".include {path}"
+        lines.append(line)
+    return lines
+
+
+def section_parameter(library, section_name, name):
+    """A .param of one .lib section, found in the section or the files it includes, evaluated there."""
+    names, includes = {}, []
+    for line in section(library, section_name):
         words = line.split(None, 1)
         if words[0].lower() == ".param":
             key, _, expression = words[1].partition("=")
             names[key.strip().lower()] = evaluate(expression, names)
         elif words[0].lower() == ".include":
-            includes.append(Path(library).parent / words[1].strip("'\" "))
+            includes.append(Path(words[1]))
     for path in includes:
         for line in logical_lines(path.read_text()):
             match = re.match(rf"\.param\s+{name}\s*=\s*(.*)$", line, re.IGNORECASE)
             if match:
                 return evaluate(match.group(1), names)
-    raise KitError(f"no .param {name} in section {section} of {library} or its includes")
+    raise KitError(f"no .param {name} in section {section_name} of {library} or its includes")
 
 
 def xhigh_po_card_tc(section="tt"):

@@ -1,7 +1,7 @@
 import pytest
 
-from levrik.kit import (KitError, card_tc, evaluate, file_parameters, high_po_card_tc, read_card, section_parameter,
-                        xhigh_po_card_tc)
+from levrik.kit import (KitError, card_tc, evaluate, file_parameters, high_po_card_tc, read_card, section,
+                        section_parameter, xhigh_po_card_tc)
 from conftest import ROOT
 
 CASES = ROOT / "tests" / "cases" / "resistor_tc"
@@ -42,6 +42,14 @@ def test_section_parameter():
         section_parameter(CASES / "all.lib", "hh", "rs")
     with pytest.raises(KitError, match="no section ff"):
         section_parameter(CASES / "all.lib", "ff", "rs")
+
+
+def test_section_names_its_includes_beside_the_library():
+    assert section(CASES / "all.lib", "tt") == [".param switch=0", ".param corner_factor=1",
+                                                 f".include {CASES / 'res.spice'}"]
+    assert section(CASES / "all.lib", "hh") == [".param corner_factor=2"]
+    with pytest.raises(KitError, match="no section ff"):
+        section(CASES / "all.lib", "ff")
 
 
 def test_kit_card_at_typical():

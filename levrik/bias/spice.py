@@ -24,21 +24,7 @@ def models(corner, mismatch=False):
     ngspice reads the section's files about ten times faster this way than through .lib."""
     if corner not in ("tt", "ss", "ff", "sf", "fs"):
         raise SimulationError(f"unknown corner {corner!r}")
-    library = kit.combined_library()
-    section = f"{corner}{'_mm' if mismatch else ''}"
-    lines, inside = [], False
-    for line in library.read_text().splitlines():
-        words = line.split()
-        if words[:2] == [".lib", section]:
-            inside = True
-        elif words[:2] == [".endl", section]:
-            return "\n".join(lines)
-        elif inside and words[:1] == [".include"] and len(words) == 2:
-            name = words[1].strip("'\"")
-            lines.append(f".include {library.parent / name}")
-        elif inside and words and not line.startswith("*"):
-            lines.append(line.strip())
-    raise SimulationError(f"{library} has no whole section {section}")
+    return "\n".join(kit.section(kit.combined_library(), f"{corner}{'_mm' if mismatch else ''}"))
 
 
 def run(folder, name, deck, minutes=15):
