@@ -306,9 +306,9 @@ random mismatch does.
 ``signoff sim signoff/bias.toml mc --schematic --samples 40 -j 2`` on the sizing
 of this page gave a mean ``channel_var`` of 4.738e-5, or 0.688 % as sigma/mean,
 against the hand analysis' 0.669 %. The 40 runs took 7 s on two cores. The bench's
-test draws 24 samples of its own, which read 0.711 %, and holds them to the hand's
-figure within their sampling spread and a further 10 % for the hand's device
-model.
+test draws 40 samples of its own on other seeds, which read 0.661 % in a run of
+its function ``mc_runs`` on this sizing, and holds them to the hand's figure
+within their sampling spread and a further 10 % for the hand's device model.
 
 Sign-off on the schematic
 -------------------------

@@ -9,9 +9,9 @@ from conftest import ROOT
 from signoff_runs import deck, failures, simulate
 
 CASES = ROOT / "tests" / "cases" / "bias_mc"
-# Seeds of our own, apart from the 1 to 40 that signoff draws, so that the test is a second Monte Carlo. Each
-# run loads the kit's whole library and takes about 3 s, so 24 runs keep the test near 35 s on two workers
-SEEDS = tuple(range(2101, 2125))
+# Seeds of our own, apart from the 1 to 40 that signoff draws, so that the test is a second Monte Carlo of as
+# many samples as the row's
+SEEDS = tuple(range(2101, 2141))
 STAND_IN_SEED = 2201
 SINK_PIN = 1.2
 # Stand-in currents 2.0, 2.4 and 3.0 uA: in fifths of a uA 10, 12 and 15, mean 37/3, squared deviations
@@ -40,7 +40,7 @@ def sigma_band(hand_figure, runs, model=0.10, confidence=0.999):
     # The mean of the runs' variances estimates sigma^2 with two degrees of freedom a run, so the estimated
     # sigma/mean lies within these chi-square bounds in 999 draws of 1000. We widen them by 10 % either way
     # for the hand's device model, which reads up to 6 % off ngspice in gm at the sink current (the known
-    # misses of test_bias_device). With 24 runs the band is 0.62 to 1.48 times the hand's figure, which a
+    # misses of test_bias_device). With 40 runs the band is 0.68 to 1.39 times the hand's figure, which a
     # factor of 2 either way leaves
     freedom = 2 * runs
     tail = (1 - confidence) / 2
