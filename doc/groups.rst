@@ -75,7 +75,8 @@ rows is mirrored like any row above, so the two cascode rows meet in the middle.
 In the cascode row, neighbouring units of different devices have different
 source nets and cannot share a column. We keep the diffusion whole and put an
 isolating finger between them, with its gate on B so that it stays off. The
-mirror row gets the same finger, so that the columns of both rows line up. In a
+mirror row gets the same finger, so that the columns of both rows line up when
+they have one size. In a
 pattern of several rows, every row gets an isolating finger wherever any row
 needs one, for the same reason, so ``AAB/ABB`` has two in each of its four rows.
 Isolating fingers are ``XDUMMY`` instances in the netlist like the end dummies.
@@ -84,6 +85,33 @@ that track runs out to the ring and is tied to it at both ends. The gate riser
 has to fit between the two source risers on either side of it, which stand one
 column pitch apart, and that takes a gate length of at least 0.51 um. A
 cascoded mirror therefore refuses ``l`` under 0.51 um.
+
+The cascode rows take their own finger width, length and count, ``cascode_w``,
+``cascode_l`` and ``cascode_fingers``, which default to the mirror's. The bias
+block needs them, since its cascodes are 4 um long over mirrors of 16 or 20 um.
+The cascode row keeps the mirror row's pattern, end dummies and isolating
+fingers, and its dummies take the cascode's size. Both rows have isolating
+fingers, so ``cascode_l`` has the same 0.51 um floor as ``l``. The generator
+also refuses a ``cascode_w`` under 0.42 um or off the 5 nm grid, a
+``cascode_l`` over 20 um and an odd ``cascode_fingers``, and it refuses any of
+the three without ``cascode=True``.
+
+Rows of different sizes have different lengths. We centre every row on the axis
+of the longest, with its left end on the grid, so that each row's centre lies
+on the axis or half a grid step right of it, and each matched set keeps its
+centroids on the axis. The tracks span the longest row. When the two rows
+beside a band stand at different column pitches, a mirror drain riser from
+below and a cascode source riser from above can come close in x. Each inner
+net then gets one track for the risers from below and another for the risers
+from above, and a join column past the row ends ties the two, as it ties the
+tracks of a net in several bands. No riser then passes a slot that a riser from
+the other side ends on.
+
+A group has no tap but its ring, and Magic holds every diffusion within 15 um
+of a tap (LU.2 and LU.3). The inner rows of a two-row pattern can lie further
+than that. ``AB/BA`` at W 4 and L 16 um with 5/4 um cascodes of four fingers
+failed both rules in a sign-off run that we made while writing this change, in
+NMOS and in PMOS, so such a group waits for taps between its rows.
 
 Router
 ------
@@ -191,7 +219,9 @@ of it. ``tests/test_route_report.py`` solves Magic's extracted source network
 with 1 A in every finger and compares the devices' mean source potentials. The
 four smaller groups stay within 0.87 %. The cascoded mirror, whose trunk runs
 56 um each way from its axis, spreads 3.6 %, and that case stays on the
-pending list.
+pending list. The cascoded mirror with its 16 um mirror row,
+pfet_cascode_mirror_abcddcba_l16_l4, is 426 um long and spreads 16.1 % in the
+library sign-off run of the change that added it.
 
 Area
 ----
@@ -397,21 +427,24 @@ Library cells
 
 The device library that sign-off judges holds these groups. For a transistor
 group W is the width of one finger, every unit has two fingers and every row
-two dummies at each end. For a resistor array W and L are the width and body
+two dummies at each end. The cascode row of pfet_cascode_mirror_abcddcba_l16_l4
+is the exception, with four fingers a unit, and its W and L are given after the
+mirror row's. For a resistor array W and L are the width and body
 length of one unit, and the row has one dummy unit at each end.
 
-============================  =======================  ======  ======  =========  =====================
-Cell                          Device                   W (um)  L (um)  Pattern    Ports
-============================  =======================  ======  ======  =========  =====================
-nfet_mirror_abba              nfet_g5v0d10v5           2       2       ABBA       DA DB G S B
-pfet_cascode_mirror_abcddcba  pfet_g5v0d10v5, cascode  2       4       ABCDDCBA   DA DB DC DD G GC S B
-nfet_mirror_bab               nfet_g5v0d10v5           2       2       BAB        DA DB G S B
-nfet_pair_abba_baab           nfet_g5v0d10v5           2       1       ABBA/BAAB  DA DB GA GB S B
-pfet_pair_ababbaba            pfet_g5v0d10v5           2       1       ABABBABA   DA DB GA GB S B
-res_array_aaaaaaaa            res_xhigh_po             0.69    10      AAAAAAAA   PA MA B
-res_array_abba                res_xhigh_po             0.69    10      ABBA       PA MA PB MB B
-res_high_po_array_abba        res_high_po              0.69    20      ABBA       PA MA PB MB B
-============================  =======================  ======  ======  =========  =====================
+===================================  =======================  ======  ======  =========  =====================
+Cell                                 Device                   W (um)  L (um)  Pattern    Ports
+===================================  =======================  ======  ======  =========  =====================
+nfet_mirror_abba                     nfet_g5v0d10v5           2       2       ABBA       DA DB G S B
+pfet_cascode_mirror_abcddcba         pfet_g5v0d10v5, cascode  2       4       ABCDDCBA   DA DB DC DD G GC S B
+pfet_cascode_mirror_abcddcba_l16_l4  pfet_g5v0d10v5, cascode  4, 5    16, 4   ABCDDCBA   DA DB DC DD G GC S B
+nfet_mirror_bab                      nfet_g5v0d10v5           2       2       BAB        DA DB G S B
+nfet_pair_abba_baab                  nfet_g5v0d10v5           2       1       ABBA/BAAB  DA DB GA GB S B
+pfet_pair_ababbaba                   pfet_g5v0d10v5           2       1       ABABBABA   DA DB GA GB S B
+res_array_aaaaaaaa                   res_xhigh_po             0.69    10      AAAAAAAA   PA MA B
+res_array_abba                       res_xhigh_po             0.69    10      ABBA       PA MA PB MB B
+res_high_po_array_abba               res_high_po              0.69    20      ABBA       PA MA PB MB B
+===================================  =======================  ======  ======  =========  =====================
 
 The res_high_po array has the unit of the bias core's R1 and R2, 0.69 by
 20 um.

@@ -159,7 +159,7 @@ class Router:
                 if key not in self.branches:
                     self.branches[key] = Branches(column.net, band, lower, [])
                 role = "source" if column.side == "source" else "drain"
-                leaf = Leaf(row_index, drawing.column_centre(index), column.net, role, tuple(fed))
+                leaf = Leaf(row_index, row.column_centre(index), column.net, role, tuple(fed))
                 leaf.insert = role == "source" and leaf.fingers == 1
                 self.branches[key].leaves.append(leaf)
             self.join_dummy_columns(row_index, row)
@@ -193,11 +193,6 @@ class Router:
         """
         drawing = self.drawing
         axis = drawing.axis()
-        row = drawing.rows[0]
-        source_columns = sorted((drawing.column_centre(index) for index, column in enumerate(row.columns)
-                                 if column.side == "source"), key=lambda x: (abs(x - axis), x))
-        active = sorted((drawing.gate_left(index) + drawing.geometry.l // 2 for index, finger in enumerate(row.fingers)
-                         if finger.kind == "active"), key=lambda x: (abs(x - axis), x))
         drains = []
         for net in sorted(self.terminals):
             terminal = self.terminals[net]
@@ -205,11 +200,17 @@ class Router:
             terminal.cuts = SOURCE_CUTS if sources else 1
             terminal.trunk = SOURCE_TRUNK if sources else W2
             if terminal.kind == "crossing":
-                terminal.x = active[0]
+                terminal.x = self.crossing_x()
             elif sources:
                 terminal.x = axis
             else:
                 drains.append(terminal)
+        # Drain tails stand over the source columns of the row whose drains they serve
+        source_columns = []
+        if drains:
+            row = drawing.rows[drains[0].branches[0].leaves[0].row]
+            source_columns = sorted((row.column_centre(index) for index, column in enumerate(row.columns)
+                                     if column.side == "source"), key=lambda x: (abs(x - axis), x))
         best = None
         for order in itertools.permutations(source_columns[:len(drains)]):
             for terminal, x in zip(drains, order):
@@ -222,6 +223,37 @@ class Router:
         if best:
             for terminal, x in zip(drains, best[1]):
                 terminal.x = x
+
+    def crossing_x(self):
+        """x of a crossing over every row: the middle of the bottom row's active gate nearest the axis where that
+        clears the met1 of every row, or else the nearest clear x.
+
+        Over each row and band the met1 stands at the column centres, where strips, risers and pads are at most a
+        riser wide, and at the middles of isolating fingers, where their gates rise.
+        """
+        drawing = self.drawing
+        axis = drawing.axis()
+        taken = set()
+        for row in drawing.rows:
+            taken |= {row.column_centre(index) for index in range(len(row.columns))}
+            taken |= {row.gate_left(index) + row.geometry.l // 2 for index, finger in enumerate(row.fingers)
+                      if finger.kind == "isolating"}
+        clearance = W1 // 2 + tech.MET1_SPACE + CROSSING // 2
+
+        def clear(x):
+            return all(abs(x - other) >= clearance for other in taken)
+
+        row = drawing.rows[0]
+        active = sorted((row.gate_left(index) + row.geometry.l // 2 for index, finger in enumerate(row.fingers)
+                         if finger.kind == "active"), key=lambda x: (abs(x - axis), x))
+        if clear(active[0]):
+            return active[0]
+        left, right = drawing.diffusion_span()
+        for step in range(0, (right - left) // 2, tech.GRID):
+            for x in (axis - step, axis + step):
+                if clear(x):
+                    return x
+        raise AssertionError("no x clears the met1 of every row for the source crossing")
 
     # Padding
     def pad(self):
@@ -290,7 +322,7 @@ class Router:
         mcons reads its centre-to-centre squares there, so we count the same way.
         """
         span = self.insert_span if span is None else span
-        geometry = self.drawing.geometry
+        geometry = self.drawing.rows[leaf.row].geometry
         frame_y = self.drawing.frame(leaf.row).y
         terminal = self.terminals[leaf.net]
         squares = dict.fromkeys(LAYERS, 0.0)
@@ -373,7 +405,7 @@ class Router:
                 return branches
         raise AssertionError(f"leaf at {leaf.x} has no branches")
 
-    def insert_room(self, span):
+    def insert_room(self, span, row):
         """Least distance from the diffusion edge to a source via row that leaves room for an insert of span.
 
         The span is rounded up to 50 nm first. The room moves the via row, which moves the span by a fraction of a
@@ -382,11 +414,11 @@ class Router:
         if not span:
             return 0
         step = 10 * tech.GRID
-        return self.insert_first_mcon() + -(-span // step) * step + REACH + tech.MET1_SPACE
+        return self.insert_first_mcon(row) + -(-span // step) * step + REACH + tech.MET1_SPACE
 
-    def insert_first_mcon(self):
-        geometry = self.drawing.geometry
-        return -geometry.bar_licon[0] + tech.LI_SPACE + LI_REACH
+    @staticmethod
+    def insert_first_mcon(row):
+        return -row.geometry.bar_licon[0] + tech.LI_SPACE + LI_REACH
 
     # Drawing
     def trunk_span(self, branches):
@@ -431,16 +463,16 @@ class Router:
 
     def draw_jumper(self, canvas, frame, row_index, index, strip):
         """A dummy column's met1 strip joins its routed neighbour at the far end, past the path's mcons."""
-        drawing = self.drawing
-        x = drawing.column_centre(index)
+        row = self.drawing.rows[row_index]
+        x = row.column_centre(index)
         other = self.jumpers[(row_index, index)]
-        left, right = sorted((x, drawing.column_centre(other)))
+        left, right = sorted((x, row.column_centre(other)))
         frame.box(canvas, "met1", x - W1 // 2, strip[0], x + W1 // 2, strip[1])
         frame.box(canvas, "met1", left - W1 // 2, strip[1] - tech.MET1_WIDTH, right + W1 // 2, strip[1])
 
     def draw_insert(self, canvas, frame, x, start, via_y):
         """An end column's riser: met1 to the first mcon, li across the span, met1 on from the second to the via."""
-        first = self.insert_first_mcon()
+        first = self.insert_first_mcon(frame.row)
         second = first + self.insert_span
         half = CUT // 2
         riser = W1 // 2

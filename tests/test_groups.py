@@ -4,8 +4,9 @@ from fractions import Fraction
 import klayout.db as db
 import pytest
 
+from levrik import library
 from levrik.draw import RequestError
-from levrik.groups import patterns
+from levrik.groups import mos_group, patterns
 from levrik.groups.mirror import mirror
 from levrik.groups.pair import pair
 from gds_files import read_back
@@ -58,6 +59,20 @@ MIRROR_REFUSED = [
     ({"cascode": 1}, {"cascode": True}, r"cascode must be True or False, not 1"),
     ({"cascode": "yes"}, {"cascode": True}, r"cascode must be True or False, not 'yes'"),
     ({"cascode": None}, {"cascode": False}, r"cascode must be True or False, not None"),
+    ({"cascode": True, "cascode_l": 0.505}, {"cascode": True, "cascode_l": 0.51},
+     r"cascode_l = 0\.505 um is under 0\.51 um, the least length at which an isolating finger"),
+    ({"cascode": True, "cascode_l": 20.005}, {"cascode": True, "cascode_l": 20},
+     r"cascode_l = 20\.005 um is over the maximum length of 20 um"),
+    ({"cascode": True, "cascode_l": 4.0001}, {"cascode": True, "cascode_l": 4}, r"cascode_l = 4\.0001 um is off the 5 nm grid"),
+    ({"cascode": True, "cascode_w": 0.415}, {"cascode": True, "cascode_w": 0.42},
+     r"cascode_w = 0\.415 um is under the minimum width of 0\.42 um"),
+    ({"cascode": True, "cascode_w": 0.4201}, {"cascode": True, "cascode_w": 0.42},
+     r"cascode_w = 0\.4201 um is off the 5 nm grid"),
+    ({"cascode": True, "cascode_fingers": 3}, {"cascode": True, "cascode_fingers": 4},
+     r"cascode_fingers = 3 must be even"),
+    ({"cascode": True, "cascode_fingers": 0}, {"cascode": True, "cascode_fingers": 2},
+     r"cascode_fingers = 0 is under the minimum of 2"),
+    ({"cascode_l": 4}, {"cascode": True, "cascode_l": 4}, r"cascode_l size the cascode rows, and cascode is False"),
 ]
 
 REFUSED = ([(name, *case) for name in GENERATORS for case in COMMON_REFUSED]
@@ -82,6 +97,10 @@ GROUPS = [
     ("mirror", {"device": "pfet_g5v0d10v5", "w": 1, "l": 0.51, "pattern": "ABCDDCBA", "dummies": 1, "cascode": True}),
     ("pair", {"device": "nfet_g5v0d10v5", "w": 1.5, "l": 0.5, "pattern": "ABBA/BAAB", "dummies": 3}),
     ("mirror", {"device": "nfet_g5v0d10v5", "w": 1, "l": 0.6, "pattern": "AAB/ABB", "cascode": True}),
+    ("mirror", {"device": "pfet_g5v0d10v5", "w": 1, "l": 2, "pattern": "ABBA", "cascode": True,
+                "cascode_w": 1.5, "cascode_l": 0.6, "cascode_fingers": 4}),
+    ("mirror", {"device": "nfet_g5v0d10v5", "w": 1, "l": 1, "pattern": "AB/BA", "cascode": True,
+                "cascode_w": 0.6, "cascode_l": 2.005, "cascode_fingers": 2}),
 ]
 group_ids = [f"{name}-{'cascode-' if args.get('cascode') else ''}{args['device'][0]}-{args['pattern']}" for name, args in GROUPS]
 
@@ -89,7 +108,14 @@ group_ids = [f"{name}-{'cascode-' if args.get('cascode') else ''}{args['device']
 def draw(name, args):
     drawn = GENERATORS[name](**args)
     settings = {"fingers": 2, "dummies": 2, "cascode": False, **args}
+    for key in ("w", "l", "fingers"):
+        settings.setdefault(f"cascode_{key}", settings[key])
     return drawn, settings
+
+
+def size_of(settings, cascode_row):
+    prefix = "cascode_" if cascode_row else ""
+    return settings[f"{prefix}w"], settings[f"{prefix}l"]
 
 
 def unit_changes(text):
@@ -109,19 +135,22 @@ def test_subcircuit(name, args):
     assert drawn.ports == [f"D{letter}" for letter in letters] + GATE_PORTS["cascode" if cascode else name] + ["S", "B"]
     assert not re.search(r"\bm\s*=", drawn.spice, re.IGNORECASE)
 
-    # Instances sorted by device and row
+    # Instances sorted by device and row, each at its own row's size. A dummy of a cascoded mirror belongs to the
+    # mirror row when it touches the source S, and to the cascode row otherwise.
     rows = {}
     for words in lines[1:-1]:
-        assert words[5:] == [MODELS[settings["device"]], f"w={settings['w']:g}", f"l={settings['l']:g}"], words
         if words[0].startswith("XDUMMY"):
             rows.setdefault("dummy", []).append(words)
-            continue
-        found = re.fullmatch(r"X(C?)([A-Z])\d+", words[0])
-        assert found, f"instance {words[0]} is neither a device nor a dummy"
-        rows.setdefault(found.group(1) + found.group(2), []).append(words)
+            w, l = size_of(settings, "S" not in (words[1], words[3]))
+        else:
+            found = re.fullmatch(r"X(C?)([A-Z])\d+", words[0])
+            assert found, f"instance {words[0]} is neither a device nor a dummy"
+            rows.setdefault(found.group(1) + found.group(2), []).append(words)
+            w, l = size_of(settings, found.group(1) == "C")
+        assert words[5:] == [MODELS[settings["device"]], f"w={w:g}", f"l={l:g}"], words
     expected = {letter: text.count(letter) * fingers for letter in letters}
     if cascode:
-        expected.update({f"C{letter}": text.count(letter) * fingers for letter in letters})
+        expected.update({f"C{letter}": text.count(letter) * settings["cascode_fingers"] for letter in letters})
     assert {key: len(value) for key, value in rows.items() if key != "dummy"} == expected
 
     # Terminals of the active fingers
@@ -236,13 +265,15 @@ def test_gate_area(name, args, run_folder):
         letter, cascode_row = device[-1], len(device) == 2
         gate = "GC" if cascode_row else "G" if name == "mirror" else f"G{letter}"
         units = text.count(letter)
-        assert len(found) == units * fingers
+        count = units * (settings["cascode_fingers"] if cascode_row else fingers)
+        size = size_of(settings, cascode_row)
+        assert len(found) == count
         assert all(gate_net == gate for gate_net, *_ in found), f"{device} has gates {[entry[0] for entry in found]}"
-        assert all((w, l) == pytest.approx((settings["w"], settings["l"])) for _, _, w, l, _ in found)
+        assert all((w, l) == pytest.approx(size) for _, _, w, l, _ in found)
         if not cascode_row:
             assert all(other == "S" for _, other, *_ in found)
         area = sum(region.area() for *_, region in found) * 1e-6
-        assert area == pytest.approx(units * fingers * settings["w"] * settings["l"], abs=1e-9), device
+        assert area == pytest.approx(count * size[0] * size[1], abs=1e-9), device
 
 
 def test_gate_area_by_hand(run_folder):
@@ -251,6 +282,31 @@ def test_gate_area_by_hand(run_folder):
         devices = extracted_devices(mirror("nfet_g5v0d10v5", 2, 2, text), run_folder)
         areas = {device: sum(region.area() for *_, region in found) * 1e-6 for device, found in devices.items()}
         assert areas == pytest.approx(expected, abs=1e-9)
+
+
+def test_cascode_gate_area_by_hand(run_folder):
+    # ABBA with the mirror at two fingers of 1 x 2 um and the cascode at four of 1.5 x 0.6 um: each mirror device
+    # has 2 x 2 x 1 x 2 = 8 um2, each cascode 2 x 4 x 1.5 x 0.6 = 7.2 um2
+    drawn = mirror("nfet_g5v0d10v5", 1, 2, "ABBA", cascode=True, cascode_w=1.5, cascode_l=0.6, cascode_fingers=4)
+    devices = extracted_devices(drawn, run_folder)
+    areas = {device: sum(region.area() for *_, region in found) * 1e-6 for device, found in devices.items()}
+    assert areas == pytest.approx({"A": 8, "B": 8, "CA": 7.2, "CB": 7.2}, abs=1e-9)
+
+
+def test_library_cascode_of_its_own_size():
+    # Per device two units of two 4/16 um mirror fingers and of four 5/4 um cascode fingers. Each row has two
+    # dummies at each end and six isolating fingers, at its own size.
+    generator, parameters = library.CELLS["pfet_cascode_mirror_abcddcba_l16_l4"]
+    drawn = generator(**parameters, name="pfet_cascode_mirror_abcddcba_l16_l4")
+    counts = {}
+    for words in (line.split() for line in drawn.spice.splitlines() if line.startswith("X")):
+        key = (re.sub(r"\d+$", "", words[0]), words[6], words[7])
+        counts[key] = counts.get(key, 0) + 1
+    mirror_size, cascode_size = ("w=4", "l=16"), ("w=5", "l=4")
+    expected = {(f"X{letter}", *mirror_size): 4 for letter in "ABCD"}
+    expected.update({(f"XC{letter}", *cascode_size): 8 for letter in "ABCD"})
+    expected.update({("XDUMMY", *mirror_size): 10, ("XDUMMY", *cascode_size): 10})
+    assert counts == expected
 
 
 # Terminals
@@ -277,6 +333,37 @@ def test_terminal_labels(name, args, run_folder):
     # The axis is snapped down to the 5 nm grid, so it may lie half a grid step left of the middle
     axis = axes.pop()
     assert 0 <= (diff.left + diff.right) - 2 * axis <= 5
+
+
+@pytest.mark.parametrize("name, args", GROUPS, ids=group_ids)
+def test_rows_share_the_axis(name, args, run_folder):
+    # Every row's diffusion is centred on the gate labels' axis, or half a grid step right of it
+    drawn, _settings = draw(name, args)
+    layout, cell = read_back(drawn, run_folder)
+    rows = [polygon.bbox() for polygon in db.Region(cell.begin_shapes_rec(layout.layer(*DIFF))).merged().each()]
+    (axis, _y) = drawn.terminals["G" if name == "mirror" else "GA"]
+    assert len(rows) == len(args["pattern"].split("/")) * (2 if args.get("cascode") else 1)
+    assert all(0 <= (row.left + row.right) - 2 * axis <= 5 for row in rows), (axis, rows)
+
+
+def test_risers_from_both_sides_of_a_band():
+    # Risers 0.26 um wide need 0.14 um between them: a lower riser at x = 0 ending at y = 1000 and an upper one
+    # from 0.4 um away in x or ending at 1140 clear it, while 0.395 um and 1135 do not
+    drawing = mos_group.Drawing.__new__(mos_group.Drawing)
+    cases = [((400, 1000), True), ((395, 1000), False), ((-395, 1000), False), ((0, 1140), True), ((0, 1135), False),
+             ((395, 1140), True)]
+    for (x, end), clear in cases:
+        drawing.risers = [(1, 0, True, 1000, "MID_A"), (1, x, False, end, "MID_B")]
+        if clear:
+            drawing.check_risers()
+        else:
+            with pytest.raises(AssertionError, match="risers of MID_A at x = 0 and MID_B"):
+                drawing.check_risers()
+        # One net, or two bands, never clash
+        drawing.risers = [(1, 0, True, 1000, "MID_A"), (1, x, False, end, "MID_A")]
+        drawing.check_risers()
+        drawing.risers = [(1, 0, True, 1000, "MID_A"), (2, x, False, end, "MID_B")]
+        drawing.check_risers()
 
 
 # Centroids

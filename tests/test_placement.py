@@ -9,6 +9,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from levrik import library
 from levrik.check import CheckError, devices, floorplan, placement
 from levrik.groups import mos_group
 from levrik.groups.mirror import mirror
@@ -102,7 +103,7 @@ def draw_rows(name, w, l, islands):
 # Cascoded mirror rows through the engine
 def stack_rows_as(mirror_rows, cascode_rows):
     """mos_group.stack_rows with the mirror rows and cascode rows drawn from letters of their own."""
-    def stack_rows(pattern, kind, fingers, dummies):
+    def stack_rows(pattern, kind, fingers, dummies, cascode_fingers=None):
         assert kind == "cascode"
         lower = mirror_rows or list(pattern.rows)
         upper = cascode_rows or list(pattern.rows)
@@ -113,7 +114,7 @@ def stack_rows_as(mirror_rows, cascode_rows):
         for number, (bottom, top) in enumerate(zip(lower, upper)):
             flipped = number % 2 == 1
             both = [mos_group.build_row("mirror", bottom, fingers, dummies, breaks, flipped, cascoded=True),
-                    mos_group.build_row("cascode", top, fingers, dummies, breaks, flipped)]
+                    mos_group.build_row("cascode", top, cascode_fingers or fingers, dummies, breaks, flipped)]
             rows += reversed(both) if flipped else both
         return rows
     return stack_rows
@@ -409,6 +410,16 @@ def test_devices_of_a_placed_group(run_folder):
     _head, own, _sets, _last = read_report(out.getvalue())
     assert own["G:DA"]["x"] == pytest.approx(13.885, abs=1e-4)
     assert (table["G:DA"]["x"], table["G:DA"]["y"]) == pytest.approx((own["G:DA"]["x"] + 3, own["G:DA"]["y"] + 2), abs=1e-4)
+
+
+@pytest.mark.parametrize("cell", sorted(path.stem for path in (ROOT / "floorplan").glob("*.toml")))
+def test_library_group_passes(cell, run_folder):
+    generator, parameters = library.CELLS[cell]
+    gds = run_folder / f"{cell}.gds"
+    generator(**parameters, name=cell).write_gds(gds)
+    out = io.StringIO()
+    assert placement.run(str(gds), cell, str(ROOT / "floorplan" / f"{cell}.toml"), out=out), out.getvalue()
+    assert out.getvalue().splitlines()[-1] == f"placement PASS {cell}"
 
 
 def test_labels_of_a_placed_group_name_nothing(run_folder):

@@ -18,15 +18,17 @@ def name_of(prefix, w, l, nf, dummies):
     return f"{prefix}_w{microns(w).replace('.', 'p')}_l{microns(l).replace('.', 'p')}_nf{nf}_d{dummies}"
 
 
-def check(w, l, nf, dummies, gate):
-    w_nm = to_nm(w, "w")
-    l_nm = to_nm(l, "l")
+def check(w, l, nf, dummies, gate, names=("w", "l")):
+    width, length = names
+    w_nm = to_nm(w, width)
+    l_nm = to_nm(l, length)
     if w_nm < tech.MV_WIDTH_MIN:
-        raise RequestError(f"w = {w} um is under the minimum width of {microns(tech.MV_WIDTH_MIN)} um")
+        raise RequestError(f"{width} = {w} um is under the minimum width of {microns(tech.MV_WIDTH_MIN)} um")
     if l_nm < tech.MV_GATE_LENGTH_MIN:
-        raise RequestError(f"l = {l} um is under the minimum length of {microns(tech.MV_GATE_LENGTH_MIN)} um")
+        raise RequestError(f"{length} = {l} um is under the minimum length of {microns(tech.MV_GATE_LENGTH_MIN)} um")
     if l_nm > tech.MV_GATE_LENGTH_MAX:
-        raise RequestError(f"l = {l} um is over the maximum length of {microns(tech.MV_GATE_LENGTH_MAX)} um, where the model bins end")
+        raise RequestError(f"{length} = {l} um is over the maximum length of {microns(tech.MV_GATE_LENGTH_MAX)} um, "
+                           "where the model bins end")
     to_count(nf, "nf", 1)
     to_count(dummies, "dummies", 0, 2)
     if gate not in ("top", "bottom"):

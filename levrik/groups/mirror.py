@@ -4,21 +4,37 @@ from ..draw import RequestError
 from . import mos_group
 
 
-def mirror(device, w, l, pattern, fingers=2, dummies=2, cascode=False, name=None):
-    """A mirror of units of fingers by w by l um laid out as pattern, one drain a device; cascode adds a row above each."""
+def mirror(device, w, l, pattern, fingers=2, dummies=2, cascode=False, cascode_w=None, cascode_l=None,
+           cascode_fingers=None, name=None):
+    """A mirror of units of fingers by w by l um laid out as pattern, one drain a device; cascode adds a row above each.
+
+    The cascode rows take cascode_w, cascode_l and cascode_fingers, which default to the mirror's.
+    """
     w_nm, l_nm, parsed = mos_group.check(device, w, l, pattern, fingers, dummies)
     if len(parsed.devices) < 2:
         raise RequestError(f"pattern {pattern!r} has one device, and a mirror has two or more")
     if not isinstance(cascode, bool):
         raise RequestError(f"cascode must be True or False, not {cascode!r}")
+    sizes = {"cascode_w": cascode_w, "cascode_l": cascode_l, "cascode_fingers": cascode_fingers}
+    given = [key for key, value in sizes.items() if value is not None]
+    if given and not cascode:
+        raise RequestError(f"{', '.join(given)} size the cascode rows, and cascode is False")
     if cascode and l_nm < mos_group.CASCODE_LENGTH_MIN:
         raise RequestError(f"l = {l} um is under {mos_group.CASCODE_LENGTH_MIN / 1000:g} um, the least length at which an "
                            "isolating finger's gate riser fits between its source risers in a cascoded mirror")
+    cascode_sizes = None
+    if cascode:
+        cascode_sizes = mos_group.check_cascode(w if cascode_w is None else cascode_w,
+                                                l if cascode_l is None else cascode_l,
+                                                fingers if cascode_fingers is None else cascode_fingers)
     drains = [f"D{letter}" for letter in parsed.devices]
     ports = drains + (["G", "GC"] if cascode else ["G"]) + ["S", "B"]
     kind = "cascode" if cascode else "mirror"
     name = name or f"{device.split('_')[0]}_{kind}_{pattern.replace('/', '_').lower()}"
-    drawing, spice = mos_group.draw_group(name, device, w_nm, l_nm, parsed, fingers, dummies, kind, ports)
+    drawing, spice = mos_group.draw_group(name, device, w_nm, l_nm, parsed, fingers, dummies, kind, ports,
+                                          cascode_sizes)
     parameters = {"device": device, "w": w_nm, "l": l_nm, "pattern": pattern, "fingers": fingers,
                   "dummies": dummies, "cascode": cascode}
+    if cascode:
+        parameters.update(zip(("cascode_w", "cascode_l", "cascode_fingers"), cascode_sizes))
     return mos_group.result(name, drawing, spice, parameters)

@@ -44,6 +44,23 @@ class Row:
     columns: list
     fingers: list
     base: int = 0
+    geometry: object = None
+    left: int = 0         # x of the diffusion's left edge
+
+    @property
+    def width(self):
+        return len(self.columns) * SD + len(self.fingers) * self.geometry.l
+
+    def column_centre(self, index):
+        return self.left + index * self.geometry.column_pitch + SD // 2
+
+    def gate_left(self, index):
+        return self.left + index * self.geometry.column_pitch + SD
+
+    def lines_up_with(self, other):
+        """True when every column of one row stands over the column of the same index in the other."""
+        return (self.left, self.geometry.column_pitch, len(self.columns)) == (
+            other.left, other.geometry.column_pitch, len(other.columns))
 
     def side_nets(self, side):
         return list(dict.fromkeys(column.net for column in self.columns if column.side == side))
@@ -84,6 +101,19 @@ def check(device, w, l, pattern, fingers, dummies):
     return w_nm, l_nm, parsed
 
 
+def check_cascode(w, l, fingers):
+    """(w nm, l nm, fingers) of a cascode row, refused with the limit each breaks."""
+    w_nm, l_nm = mos.check(w, l, 1, 0, "top", names=("cascode_w", "cascode_l"))
+    if l_nm < CASCODE_LENGTH_MIN:
+        raise RequestError(f"cascode_l = {l} um is under {CASCODE_LENGTH_MIN / 1000:g} um, the least length at which "
+                           "an isolating finger's gate riser fits between its source risers in a cascoded mirror")
+    to_count(fingers, "cascode_fingers", 2)
+    if fingers % 2:
+        raise RequestError(f"cascode_fingers = {fingers} must be even, so that every unit has a source column at "
+                           "each edge")
+    return w_nm, l_nm, fingers
+
+
 def net_names(role, letter, cascoded):
     """(gate, source, drain) nets of one unit of a row."""
     if role == "cascode":
@@ -114,7 +144,7 @@ def build_row(role, letters, fingers, dummies, breaks, flipped, cascoded=False):
     return Row(role, letters, flipped, columns, row_fingers)
 
 
-def stack_rows(pattern, kind, fingers, dummies):
+def stack_rows(pattern, kind, fingers, dummies, cascode_fingers=None):
     """Rows from bottom to top; a pattern row above another is drawn mirrored."""
     breaks = set()
     if kind == "cascode":
@@ -125,7 +155,7 @@ def stack_rows(pattern, kind, fingers, dummies):
         flipped = number % 2 == 1
         if kind == "cascode":
             pair = [build_row("mirror", letters, fingers, dummies, breaks, flipped, cascoded=True),
-                    build_row("cascode", letters, fingers, dummies, breaks, flipped)]
+                    build_row("cascode", letters, cascode_fingers or fingers, dummies, breaks, flipped)]
             rows += reversed(pair) if flipped else pair
         else:
             rows.append(build_row(kind, letters, fingers, dummies, breaks, flipped))
@@ -156,7 +186,10 @@ def plan_bands(rows, routed):
         lower_links = [net for net in lower_links if net not in routed]
         upper_links = [net for net in upper_links if net not in routed]
         both_drains = below and above and facing(below, True) == "drain" and facing(above, False) == "drain"
-        shared = [] if both_drains else [net for net in lower_links if net in upper_links]
+        # Risers of rows at different pitches would cross between two slots of one band, so such rows get a slot
+        # of each shared net on their own side, and join columns past the row ends tie the two
+        apart = below and above and not below.lines_up_with(above)
+        shared = [] if both_drains or apart else [net for net in lower_links if net in upper_links]
         lower_only = [net for net in lower_links if net not in shared]
         upper_only = [net for net in upper_links if net not in shared]
         names = lower_own + lower_only + shared + upper_only + list(reversed(upper_own))
@@ -172,8 +205,8 @@ def plan_bands(rows, routed):
 class Frame:
     """Maps a row's own coordinates (diffusion from 0 to w, source side below) onto the cell."""
 
-    def __init__(self, row, w):
-        self.row, self.w = row, w
+    def __init__(self, row):
+        self.row, self.w = row, row.geometry.w
 
     def y(self, local):
         return self.row.base + (self.w - local if self.row.flipped else local)
@@ -218,10 +251,17 @@ class Geometry:
 
 
 class Drawing:
-    def __init__(self, name, polarity, model, w, l, rows, ports):
+    def __init__(self, name, polarity, model, sizes, rows, ports):
+        """sizes: (w, l) of the fingers of each row role."""
         self.name, self.polarity, self.model = name, polarity, model
-        self.geometry = Geometry.of(w, l)
         self.rows, self.ports = rows, ports
+        geometries = {size: Geometry.of(*size) for size in set(sizes.values())}
+        for row in rows:
+            row.geometry = geometries[sizes[row.role]]
+        # Every row is centred on the axis of the widest, with its left edge on the grid
+        axis = grid_middle(0, max(row.width for row in rows))
+        for row in rows:
+            row.left = -(-(2 * axis - row.width) // (2 * tech.GRID)) * tech.GRID
         self.canvas = Canvas(name)
         self.risers = []          # (band index, x, lower?, far end, net)
         self.dummy_links = []     # (row index, at the left end?, bar left, bar right)
@@ -230,18 +270,17 @@ class Drawing:
         self.router = route.Router(self, self.routed)
 
     def frame(self, row_index):
-        return Frame(self.rows[row_index], self.geometry.w)
+        return Frame(self.rows[row_index])
 
-    # Column and gate positions along x
-    def column_centre(self, index):
-        return index * self.geometry.column_pitch + SD // 2
-
-    def gate_left(self, index):
-        return index * self.geometry.column_pitch + SD
+    # Rows along x
+    def row_span(self, row_index):
+        row = self.rows[row_index]
+        return row.left, row.left + row.width
 
     def diffusion_span(self):
-        row = self.rows[0]
-        return 0, len(row.columns) * SD + len(row.fingers) * self.geometry.l
+        """From the left end of the leftmost row to the right end of the rightmost."""
+        spans = [self.row_span(index) for index in range(len(self.rows))]
+        return min(left for left, _right in spans), max(right for _left, right in spans)
 
     # Vertical stack
     def plan(self):
@@ -263,10 +302,8 @@ class Drawing:
         self.router.check_equal(self.router.paths())
 
     def place(self):
-        geometry = self.geometry
         router = self.router
         router.tail_y = {}
-        room = router.insert_room(router.insert_span)
         cursor = 0
         for index, band in enumerate(self.bands):
             below = self.rows[index - 1] if index else None
@@ -278,7 +315,7 @@ class Drawing:
             cursor += clearance_below
             cursor = self.place_slots(band.slots[:first], cursor)
             if lower_stack:
-                cursor += self.insert_extra(below, True, room, clearance_below, first)
+                cursor += self.insert_extra(below, True, clearance_below, first)
                 for branches in lower_stack:
                     trunk = router.terminals[branches.net].trunk
                     branches.via_y = cursor + PITCH // 2
@@ -297,18 +334,18 @@ class Drawing:
                     branches.trunk_y = cursor + PITCH // 2 + (trunk - route.W2) // 2
                     branches.via_y = branches.trunk_y + (branches.levels + 1) * PITCH + (trunk - route.W2) // 2
                     cursor += branches.height(trunk)
-                cursor += self.insert_extra(above, False, room, clearance_above, len(band.slots) - second)
+                cursor += self.insert_extra(above, False, clearance_above, len(band.slots) - second)
             cursor = self.place_slots(band.slots[second:], cursor)
             if above:
                 cursor += clearance_above
                 above.base = cursor
-                cursor += geometry.w
+                cursor += above.geometry.w
 
     def clearance(self, row, up):
         """Distance from a row's diffusion edge, on the side facing up or down, to the band's first slot."""
         if row is None:
             return 0
-        return self.geometry.source_clearance if facing(row, up) == "source" else self.geometry.drain_clearance
+        return row.geometry.source_clearance if facing(row, up) == "source" else row.geometry.drain_clearance
 
     @staticmethod
     def place_slots(slots, cursor):
@@ -317,11 +354,11 @@ class Drawing:
             cursor += PITCH
         return cursor
 
-    @staticmethod
-    def insert_extra(row, up, room, clearance, slots):
+    def insert_extra(self, row, up, clearance, slots):
         """Space that a source side's via row needs beyond its gate slots to hold the end columns' inserts."""
         if row is None or facing(row, up) != "source":
             return 0
+        room = self.router.insert_room(self.router.insert_span, row)
         return max(0, room - (clearance + slots * PITCH + PITCH // 2))
 
     def band_of(self, row_index, side):
@@ -370,15 +407,15 @@ class Drawing:
     # One row of units
     def draw_row(self, row_index):
         row = self.rows[row_index]
-        geometry = self.geometry
-        frame = Frame(row, geometry.w)
-        left, right = self.diffusion_span()
+        geometry = row.geometry
+        frame = Frame(row)
+        left, right = self.row_span(row_index)
         frame.box(self.canvas, "diff", left, 0, right, geometry.w)
 
         # Contacted columns
         half = CUT // 2
         for index, column in enumerate(row.columns):
-            x = self.column_centre(index)
+            x = row.column_centre(index)
             for y in geometry.licon_ys:
                 frame.box(self.canvas, "licon", x - half, y, x + half, y + CUT)
             frame.box(self.canvas, "li", x - half, geometry.li[0], x + half, geometry.li[1])
@@ -395,11 +432,11 @@ class Drawing:
         # Gate fingers and their poly bars
         bar_poly = geometry.bar_poly
         for index, finger in enumerate(row.fingers):
-            gate = self.gate_left(index)
+            gate = row.gate_left(index)
             frame.box(self.canvas, "poly", gate, bar_poly[0], gate + geometry.l, geometry.w + tech.GATE_EXTENSION)
         licons = []
         for first, last, finger in self.bars(row):
-            bar_left, bar_right = self.gate_left(first), self.gate_left(last) + geometry.l
+            bar_left, bar_right = row.gate_left(first), row.gate_left(last) + geometry.l
             frame.box(self.canvas, "poly", bar_left, bar_poly[0], bar_right, bar_poly[1])
             xs = spread(bar_left + tech.LI_ENCLOSURE_END, bar_right - tech.LI_ENCLOSURE_END, CUT, tech.LICON_SPACE)
             for x in xs:
@@ -412,7 +449,8 @@ class Drawing:
             if finger.kind == "isolating":
                 risers = [grid_middle(bar_left, bar_right)]
             else:
-                risers = [self.column_centre(index) for index in range(first + 1, last + 1) if row.columns[index].side == "drain"]
+                risers = [row.column_centre(index) for index in range(first + 1, last + 1)
+                          if row.columns[index].side == "drain"]
             for x in risers:
                 frame.box(self.canvas, "mcon", x - half, geometry.bar_licon[0], x + half, geometry.bar_licon[1])
                 self.riser(row_index, "source", x, geometry.bar_licon[1] + tech.MET1_ENCLOSURE_END, finger.gate)
@@ -440,15 +478,18 @@ class Drawing:
         return [(first, last, finger) for first, last, finger, _key in runs]
 
     def check_risers(self):
-        """Risers from both sides of a band at one x must stay a met1 space apart unless they carry one net."""
-        ends = {}
+        """Risers from both sides of a band that stand within a met1 space in x must end a met1 space apart in y,
+        unless they carry one net."""
+        near = RISER + tech.MET1_SPACE
+        bands = {}
         for band_index, x, lower, end, net in self.risers:
-            ends.setdefault((band_index, x), []).append((lower, end, net))
-        for (band_index, x), found in ends.items():
-            for lower, end, net in found:
-                for other_lower, other_end, other_net in found:
-                    if lower and not other_lower and net != other_net and other_end - end < tech.MET1_SPACE:
-                        raise AssertionError(f"risers of {net} and {other_net} meet at x = {x} in band {band_index}")
+            bands.setdefault(band_index, ([], []))[0 if lower else 1].append((x, end, net))
+        for band_index, (lower, upper) in bands.items():
+            for x, end, net in lower:
+                for other_x, other_end, other_net in upper:
+                    if abs(x - other_x) < near and net != other_net and other_end - end < tech.MET1_SPACE:
+                        raise AssertionError(f"risers of {net} at x = {x} and {other_net} at x = {other_x} meet in "
+                                             f"band {band_index}")
 
     # Tracks, joins, ring and labels
     def draw_tracks(self):
@@ -504,9 +545,12 @@ def ring_hole(canvas):
         "hvntm": tech.HVNTM_ENCLOSURE, "npc": tech.NPC_ENCLOSURE})
 
 
-def draw_group(name, device, w, l, pattern, fingers, dummies, kind, ports):
+def draw_group(name, device, w, l, pattern, fingers, dummies, kind, ports, cascode=None):
+    """cascode: (w, l, fingers) of the cascode rows, the mirror's by default."""
     polarity, model = DEVICES[device]
-    drawing = Drawing(name, polarity, model, w, l, stack_rows(pattern, kind, fingers, dummies), ports)
+    cascode = cascode or (w, l, fingers)
+    sizes = {"mirror": (w, l), "pair": (w, l), "cascode": cascode[:2]}
+    drawing = Drawing(name, polarity, model, sizes, stack_rows(pattern, kind, fingers, dummies, cascode[2]), ports)
     drawing.plan()
     for index in range(len(drawing.rows)):
         drawing.draw_row(index)
@@ -527,9 +571,9 @@ def draw_group(name, device, w, l, pattern, fingers, dummies, kind, ports):
             drawing.via(line.right, slot.centre)
 
     # End dummies' gates reach the ring on li
-    geometry = drawing.geometry
     for row_index, at_left, bar_left, bar_right in drawing.dummy_links:
-        frame = Frame(drawing.rows[row_index], geometry.w)
+        frame = Frame(drawing.rows[row_index])
+        geometry = frame.row.geometry
         reach_left, reach_right = (hole.left, bar_right) if at_left else (bar_left, hole.right)
         frame.box(canvas, "li", reach_left, geometry.bar_licon[0], reach_right, geometry.bar_licon[1])
 
@@ -549,7 +593,7 @@ def draw_group(name, device, w, l, pattern, fingers, dummies, kind, ports):
             canvas.label("met2", net, axis, slot.centre)
             drawing.terminals[net] = (axis, slot.centre)
     canvas.merge()
-    return drawing, subcircuit(name, model, w, l, drawing.rows, ports, kind)
+    return drawing, subcircuit(name, model, drawing.rows, ports, kind)
 
 
 def pad(drawing, x, y):
@@ -558,12 +602,12 @@ def pad(drawing, x, y):
     drawing.via(x, y)
 
 
-def subcircuit(name, model, w, l, rows, ports, kind):
-    size = f"w={microns(w)} l={microns(l)}"
+def subcircuit(name, model, rows, ports, kind):
     lines = [f"* {model} {kind} group, written by levrik from the pattern and parameters",
              f".subckt {name} {' '.join(ports)}"]
     counts = {}
     for row in rows:
+        size = f"w={microns(row.geometry.w)} l={microns(row.geometry.l)}"
         for index, finger in enumerate(row.fingers):
             left, right = row.columns[index].net, row.columns[index + 1].net
             if finger.kind == "active":
