@@ -140,7 +140,10 @@ outward over a source column, to the label on met1. In the band between the two
 rows of a two-row pattern, each drain net's two trunks are joined by one met1
 line with the label at its middle. The source trunks of a two-row pattern lie
 below and above the whole group, and a 0.14 um met1 line over a gate near the
-axis joins them, with S labelled at its middle.
+axis joins them, with S labelled at its middle. Where the gate nearest the axis
+lies within a met1 space of a column or an isolating finger's riser of another
+row, as it can when the rows have different pitches, the line takes the clear
+x nearest the axis.
 
 Source columns need more care than drains (design review G4). An end column
 feeds one finger, since its other neighbour is a dummy or an isolating finger,
@@ -158,6 +161,48 @@ count cannot see that the shared part carries the current of many fingers.
 The source terminal lands on its trunk through six via cuts in a row, and the
 source trunk is 1.28 um wide, four times a branch.
 
+Mirrors with several source nets
+--------------------------------
+
+A mirror can put a device's source on a net of its own with ``sources``, for
+example ``sources={"B": "SB"}``, and the other devices stay on S. This is the
+bias core's NMOS group, where M2's sources sit on the top of R1 and M1's on
+VSS. Every source net becomes a port, named S followed by capital letters,
+digits or ``_``, and the floorplan file lists them all under ``sources``.
+
+Units of different source nets cannot share a column. We break them apart with
+the isolating finger of the cascoded mirrors, an off finger with its gate on B
+between the two source columns, and keep the diffusion whole. That keeps every
+unit's poly neighbours and diffusion edges as they are in a mirror of one
+source, and costs one gate length a break. As in a cascoded mirror, every row
+gets an isolating finger wherever any row needs one, and the group refuses
+``l`` under 0.51 um. In ``BCBABDB/BDBABCB`` every unit is broken from the next,
+so every source column is an end column and no column needs an li piece.
+
+The router gives each source net its own via row, levels and trunk, stacked on
+the source side of the row, and every source path has the same squares and
+cuts as every other, whatever its net. The risers of the nets farther out pass
+the trunks of the nets nearer the row, so each terminal's via pad keeps clear
+of those risers, and the terminals keep clear of each other. In a one-row
+pattern each net has a tail, and a net nearer the row has a shorter riser and
+a longer tail, as the drains have. In a two-row pattern each net has a
+crossing. The nets lie in one order below the group and in the reverse order
+above it, so that every crossing spans as far. A net's riser is then shorter on
+one side than on the other, and its label moves off the middle of its crossing
+by as many squares of the 0.14 um crossing as the riser saves, so that both
+halves of the path match. The source trunks of one side of a band all span the
+union of their extents, because a path counts the trunk's width over its length
+where it enters.
+
+The route check judges every source net of the floorplan together, so S and SB
+paths that feed as many fingers must match, and the mean source drops of a
+matched set are compared across nets. The check still counts each path alone.
+With every finger drawing 1 A, the extracted network of
+nfet_mirror_bcbabdb_bdbabcb_sb gives B, whose 16 fingers share SB's crossing and
+trunk, a mean source potential 15.8 % above the 12 fingers on S, in the library
+sign-off run of the change that added it. In the bias core the two nets do not
+carry equal currents a finger, and SB stands in series with R1.
+
 Route report
 ------------
 
@@ -167,7 +212,7 @@ devices its fingers belong to, the fingers it feeds, its squares on li, met1
 and met2, its cuts and its resistance in ohm. A ``finger`` row gives a source
 finger's drop per ampere of finger current. A ``terminal`` row gives each
 device terminal's resistance to its units, the paths in parallel, and a
-``mean_drop`` row each device's mean source drop. This is the start of the
+``mean_drop`` row each device's mean source drop, under its source net. This is the start of the
 report of nfet_mirror_abba:
 
 .. code-block:: text
@@ -405,7 +450,10 @@ under 0.42 um, ``l`` under 0.5 um and ``l`` over 20 um, where the model bins
 end. A ring is refused for a kind other than ``p`` or ``n`` and for a hole
 under 1 um a side. A resistor array is refused for a pattern of more than one
 row, for a kind other than res_xhigh_po and res_high_po, and for every refusal
-of the resistor primitives, a width with no model or a body under 0.51 um.
+of the resistor primitives, a width with no model or a body under 0.51 um. A mirror is refused for cascode
+sizes without ``cascode=True``, and for a ``sources`` map that is not a map,
+names a device that the pattern lacks or names a net other than S followed by
+capital letters, digits or ``_``.
 
 Ports
 -----
@@ -418,6 +466,7 @@ G            common gate of a mirror
 GC           common gate of the cascode row
 GA, GB       gate of each device of a pair
 S            common source
+SB, ...      source of a device given a net of its own with ``sources``
 PA, MA, ...  first and last end of each resistor of an array
 B            bulk, the guard ring
 ===========  ==========================================================
@@ -432,22 +481,24 @@ is the exception, with four fingers a unit, and its W and L are given after the
 mirror row's. For a resistor array W and L are the width and body
 length of one unit, and the row has one dummy unit at each end.
 
-===================================  =======================  ======  ======  =========  =====================
-Cell                                 Device                   W (um)  L (um)  Pattern    Ports
-===================================  =======================  ======  ======  =========  =====================
-nfet_mirror_abba                     nfet_g5v0d10v5           2       2       ABBA       DA DB G S B
-pfet_cascode_mirror_abcddcba         pfet_g5v0d10v5, cascode  2       4       ABCDDCBA   DA DB DC DD G GC S B
-pfet_cascode_mirror_abcddcba_l16_l4  pfet_g5v0d10v5, cascode  4, 5    16, 4   ABCDDCBA   DA DB DC DD G GC S B
-nfet_mirror_bab                      nfet_g5v0d10v5           2       2       BAB        DA DB G S B
-nfet_pair_abba_baab                  nfet_g5v0d10v5           2       1       ABBA/BAAB  DA DB GA GB S B
-pfet_pair_ababbaba                   pfet_g5v0d10v5           2       1       ABABBABA   DA DB GA GB S B
-res_array_aaaaaaaa                   res_xhigh_po             0.69    10      AAAAAAAA   PA MA B
-res_array_abba                       res_xhigh_po             0.69    10      ABBA       PA MA PB MB B
-res_high_po_array_abba               res_high_po              0.69    20      ABBA       PA MA PB MB B
-===================================  =======================  ======  ======  =========  =====================
+===================================  =======================  ======  ======  ===============  ====================
+Cell                                 Device                   W (um)  L (um)  Pattern          Ports
+===================================  =======================  ======  ======  ===============  ====================
+nfet_mirror_abba                     nfet_g5v0d10v5           2       2       ABBA             DA DB G S B
+pfet_cascode_mirror_abcddcba         pfet_g5v0d10v5, cascode  2       4       ABCDDCBA         DA DB DC DD G GC S B
+pfet_cascode_mirror_abcddcba_l16_l4  pfet_g5v0d10v5, cascode  4, 5    16, 4   ABCDDCBA         DA DB DC DD G GC S B
+nfet_mirror_bab                      nfet_g5v0d10v5           2       2       BAB              DA DB G S B
+nfet_mirror_bcbabdb_bdbabcb_sb       nfet_g5v0d10v5           1       4       BCBABDB/BDBABCB  DA DB DC DD G S SB B
+nfet_pair_abba_baab                  nfet_g5v0d10v5           2       1       ABBA/BAAB        DA DB GA GB S B
+pfet_pair_ababbaba                   pfet_g5v0d10v5           2       1       ABABBABA         DA DB GA GB S B
+res_array_aaaaaaaa                   res_xhigh_po             0.69    10      AAAAAAAA         PA MA B
+res_array_abba                       res_xhigh_po             0.69    10      ABBA             PA MA PB MB B
+res_high_po_array_abba               res_high_po              0.69    20      ABBA             PA MA PB MB B
+===================================  =======================  ======  ======  ===============  ====================
 
 The res_high_po array has the unit of the bias core's R1 and R2, 0.69 by
-20 um.
+20 um. nfet_mirror_bcbabdb_bdbabcb_sb has B on SB, the shape of the bias core's
+NMOS group: M2 with eight units, M1 and its two copies with two each.
 
 The standalone rings that ``guard_ring`` draws are not in the signed-off
 library. A ring alone holds no device, and signoff's LVS refuses a cell whose

@@ -29,6 +29,8 @@ CELLS = {
                                                      "cascode": True, "cascode_w": 5, "cascode_l": 4,
                                                      "cascode_fingers": 4}),
     "nfet_mirror_bab": (mirror, {"device": "nfet_g5v0d10v5", "w": 2, "l": 2, "pattern": "BAB"}),
+    "nfet_mirror_bcbabdb_bdbabcb_sb": (mirror, {"device": "nfet_g5v0d10v5", "w": 1, "l": 4,
+                                                "pattern": "BCBABDB/BDBABCB", "sources": {"B": "SB"}}),
     "nfet_pair_abba_baab": (pair, {"device": "nfet_g5v0d10v5", "w": 2, "l": 1, "pattern": "ABBA/BAAB"}),
     "pfet_pair_ababbaba": (pair, {"device": "pfet_g5v0d10v5", "w": 2, "l": 1, "pattern": "ABABBABA"}),
     "res_array_aaaaaaaa": (resistor_array, {"w": 0.69, "l": 10, "pattern": "AAAAAAAA"}),

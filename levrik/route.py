@@ -193,18 +193,15 @@ class Router:
         """
         drawing = self.drawing
         axis = drawing.axis()
-        drains = []
+        drains, sources = [], []
         for net in sorted(self.terminals):
             terminal = self.terminals[net]
-            sources = all(leaf.role == "source" for branches in terminal.branches for leaf in branches.leaves)
-            terminal.cuts = SOURCE_CUTS if sources else 1
-            terminal.trunk = SOURCE_TRUNK if sources else W2
-            if terminal.kind == "crossing":
-                terminal.x = self.crossing_x()
-            elif sources:
-                terminal.x = axis
-            else:
-                drains.append(terminal)
+            source = all(leaf.role == "source" for branches in terminal.branches for leaf in branches.leaves)
+            terminal.cuts = SOURCE_CUTS if source else 1
+            terminal.trunk = SOURCE_TRUNK if source else W2
+            (sources if source else drains).append(terminal)
+        for terminal in sources:
+            terminal.x = self.source_x(terminal, sources)
         # Drain tails stand over the source columns of the row whose drains they serve
         source_columns = []
         if drains:
@@ -224,36 +221,53 @@ class Router:
             for terminal, x in zip(drains, best[1]):
                 terminal.x = x
 
-    def crossing_x(self):
-        """x of a crossing over every row: the middle of the bottom row's active gate nearest the axis where that
-        clears the met1 of every row, or else the nearest clear x.
+    def source_x(self, terminal, sources):
+        """x of a source terminal: a tail at the axis, or a crossing over the middle of the bottom row's active gate
+        nearest the axis, where that is clear, or else the clear x nearest the axis.
 
-        Over each row and band the met1 stands at the column centres, where strips, risers and pads are at most a
-        riser wide, and at the middles of isolating fingers, where their gates rise.
+        A crossing runs over every row and band, where the met1 stands at the column centres, at most a riser wide,
+        at the middles of isolating fingers, where their gates rise, and over the dummies' jumpers. With several
+        source nets, the risers of the nets beyond a trunk pass its terminal's via pad, and a crossing or a tail
+        passes the pads of the nets that it runs by, so the pads keep clear of those risers and of each other.
         """
         drawing = self.drawing
         axis = drawing.axis()
-        taken = set()
-        for row in drawing.rows:
-            taken |= {row.column_centre(index) for index in range(len(row.columns))}
-            taken |= {row.gate_left(index) + row.geometry.l // 2 for index, finger in enumerate(row.fingers)
-                      if finger.kind == "isolating"}
-        clearance = W1 // 2 + tech.MET1_SPACE + CROSSING // 2
+        keep = []                 # (left, right) of the x that a terminal must keep out of
+        if terminal.kind == "crossing":
+            reach = W1 // 2 + tech.MET1_SPACE + CROSSING // 2
+            for row_index, row in enumerate(drawing.rows):
+                taken = [row.column_centre(index) for index in range(len(row.columns))]
+                taken += [row.gate_left(index) + row.geometry.l // 2 for index, finger in enumerate(row.fingers)
+                          if finger.kind == "isolating"]
+                keep += [(x - reach, x + reach) for x in taken]
+                for (jumper_row, index), target in self.jumpers.items():
+                    if jumper_row == row_index:
+                        left, right = sorted((row.column_centre(index), row.column_centre(target)))
+                        keep.append((left - reach, right + reach))
+        reach = terminal.pad // 2 + tech.MET1_SPACE + W1 // 2
+        for branches in terminal.branches:
+            stack = self.routed_on(branches.band, branches.lower)
+            for beyond in stack[stack.index(branches) + 1:]:
+                keep += [(leaf.x - reach, leaf.x + reach) for leaf in beyond.leaves]
+        for other in sources[:sources.index(terminal)]:
+            keep.append((other.x - reach, other.x + reach))
 
         def clear(x):
-            return all(abs(x - other) >= clearance for other in taken)
+            return all(not left < x < right for left, right in keep)
 
-        row = drawing.rows[0]
-        active = sorted((row.gate_left(index) + row.geometry.l // 2 for index, finger in enumerate(row.fingers)
+        first = axis
+        if terminal.kind == "crossing":
+            row = drawing.rows[0]
+            first = min((row.gate_left(index) + row.geometry.l // 2 for index, finger in enumerate(row.fingers)
                          if finger.kind == "active"), key=lambda x: (abs(x - axis), x))
-        if clear(active[0]):
-            return active[0]
+        if clear(first):
+            return first
         left, right = drawing.diffusion_span()
         for step in range(0, (right - left) // 2, tech.GRID):
             for x in (axis - step, axis + step):
                 if clear(x):
                     return x
-        raise AssertionError("no x clears the met1 of every row for the source crossing")
+        raise AssertionError(f"no x clears the met1 of every row for the terminal of {terminal.net}")
 
     # Padding
     def pad(self):
@@ -300,7 +314,16 @@ class Router:
         return levels
 
     def routed_on(self, band, lower):
-        return [self.branches[key] for key in sorted(self.branches) if key[0] == band and key[1] == lower]
+        """The routed nets of one side of a band, nearest the row first.
+
+        Nets that cross the group take one order in the band below it and the reverse order in the band above, so
+        that every crossing spans as far from trunk to trunk.
+        """
+        found = [self.branches[key] for key in sorted(self.branches) if key[0] == band and key[1] == lower]
+        if any(self.terminals[branches.net].kind == "crossing"
+               and band == max(other.band for other in self.terminals[branches.net].branches) for branches in found):
+            found.reverse()
+        return found
 
     def needs_tail_room(self, band):
         return any(self.terminals[branches.net].kind == "tail"
@@ -311,8 +334,20 @@ class Router:
             trunks = [branches.trunk_y for branches in terminal.branches]
             if terminal.kind == "tail":
                 terminal.y = self.tail_y[terminal.branches[0].band]
+            elif terminal.kind == "crossing":
+                # The half on the side of the shorter riser grows by the squares that riser lacks, counted at the
+                # crossing's width
+                low, high = sorted(terminal.branches, key=lambda branches: branches.trunk_y)
+                shift = (self.riser_length(high) - self.riser_length(low)) * CROSSING / (2 * W1)
+                terminal.y = grid((low.trunk_y + high.trunk_y) / 2 + shift)
             else:
                 terminal.y = grid((min(trunks) + max(trunks)) / 2)
+
+    def riser_length(self, branches):
+        """From the middle of the mcons of a column of the branches' row to the centre of its via."""
+        row = branches.leaves[0].row
+        geometry = self.drawing.rows[row].geometry
+        return abs(branches.via_y - self.drawing.frame(row).y(centre_of(geometry.mcon_ys)))
 
     # Path figures, counted as the route check counts them
     def path(self, leaf, branches, span=None):
@@ -354,7 +389,7 @@ class Router:
 
         # Riser, with an end column's li insert, then the column's cuts
         mcon_centre = frame_y(centre_of(geometry.mcon_ys))
-        riser = abs(branches.via_y - mcon_centre)
+        riser = self.riser_length(branches)
         if leaf.insert and span:
             squares["met1"] += (riser - span) / W1
             squares["li"] += span / self.insert_width
@@ -422,10 +457,20 @@ class Router:
 
     # Drawing
     def trunk_span(self, branches):
-        terminal = self.terminals[branches.net]
-        turns = [leaf.turn for leaf in branches.leaves]
-        return (min(min(turns) - W2 // 2, terminal.x - terminal.pad // 2),
-                max(max(turns) + W2 // 2, terminal.x + terminal.pad // 2))
+        """A trunk's ends. The source trunks of one side of a band span them all, since a path counts a trunk's
+        width over its length where it enters."""
+        group = [branches]
+        if self.terminals[branches.net].trunk == SOURCE_TRUNK:
+            side = (branches.band, branches.lower)
+            group = [other for other in self.branches.values()
+                     if (other.band, other.lower) == side and self.terminals[other.net].trunk == SOURCE_TRUNK]
+        ends = []
+        for member in group:
+            terminal = self.terminals[member.net]
+            turns = [leaf.turn for leaf in member.leaves]
+            ends.append((min(min(turns) - W2 // 2, terminal.x - terminal.pad // 2),
+                         max(max(turns) + W2 // 2, terminal.x + terminal.pad // 2)))
+        return min(low for low, _high in ends), max(high for _low, high in ends)
 
     def draw(self, canvas):
         half = W2 // 2
@@ -510,8 +555,9 @@ class Router:
         for (device, net), conductance in sorted(self.terminal_conductance(paths).items()):
             lines.append(",".join(["terminal", device, net, "", "", "", "", "", "", "", "", "",
                                    f"{1 / conductance:.3f}"]))
+        nets = {device: path.leaf.net for path in paths if path.leaf.role == "source" for device in path.leaf.fed}
         for device, drops in sorted(self.source_drops(paths).items()):
-            lines.append(",".join(["mean_drop", device, "S", "", "", str(len(drops)), "", "", "", "", "", "",
+            lines.append(",".join(["mean_drop", device, nets[device], "", "", str(len(drops)), "", "", "", "", "", "",
                                    f"{sum(drops) / len(drops):.3f}"]))
         return "\n".join(lines) + "\n"
 

@@ -63,7 +63,8 @@ MIRROR_REFUSED = [
      r"cascode_l = 0\.505 um is under 0\.51 um, the least length at which an isolating finger"),
     ({"cascode": True, "cascode_l": 20.005}, {"cascode": True, "cascode_l": 20},
      r"cascode_l = 20\.005 um is over the maximum length of 20 um"),
-    ({"cascode": True, "cascode_l": 4.0001}, {"cascode": True, "cascode_l": 4}, r"cascode_l = 4\.0001 um is off the 5 nm grid"),
+    ({"cascode": True, "cascode_l": 4.0001}, {"cascode": True, "cascode_l": 4},
+     r"cascode_l = 4\.0001 um is off the 5 nm grid"),
     ({"cascode": True, "cascode_w": 0.415}, {"cascode": True, "cascode_w": 0.42},
      r"cascode_w = 0\.415 um is under the minimum width of 0\.42 um"),
     ({"cascode": True, "cascode_w": 0.4201}, {"cascode": True, "cascode_w": 0.42},
@@ -73,6 +74,12 @@ MIRROR_REFUSED = [
     ({"cascode": True, "cascode_fingers": 0}, {"cascode": True, "cascode_fingers": 2},
      r"cascode_fingers = 0 is under the minimum of 2"),
     ({"cascode_l": 4}, {"cascode": True, "cascode_l": 4}, r"cascode_l size the cascode rows, and cascode is False"),
+    ({"sources": {"C": "SC"}}, {"sources": {"B": "SC"}}, r"sources names device 'C', which pattern 'ABBA' lacks"),
+    ({"sources": {"B": "DB"}}, {"sources": {"B": "SB"}}, r"source net 'DB' of device B must be S followed by"),
+    ({"sources": {"B": "Sb"}}, {"sources": {"B": "SB"}}, r"source net 'Sb' of device B must be S followed by"),
+    ({"sources": [("B", "SB")]}, {"sources": {"B": "SB"}}, r"sources must map devices to source nets"),
+    ({"sources": {"B": "SB"}, "l": 0.505}, {"sources": {"B": "SB"}, "l": 0.51},
+     r"l = 0\.505 um is under 0\.51 um, .* which a mirror of several source nets needs"),
 ]
 
 REFUSED = ([(name, *case) for name in GENERATORS for case in COMMON_REFUSED]
@@ -307,6 +314,53 @@ def test_library_cascode_of_its_own_size():
     expected.update({(f"XC{letter}", *cascode_size): 8 for letter in "ABCD"})
     expected.update({("XDUMMY", *mirror_size): 10, ("XDUMMY", *cascode_size): 10})
     assert counts == expected
+
+
+# Source nets of their own
+SOURCE_GROUPS = [
+    {"device": "nfet_g5v0d10v5", "w": 1, "l": 4, "pattern": "BCBABDB/BDBABCB", "sources": {"B": "SB"}},
+    {"device": "pfet_g5v0d10v5", "w": 1, "l": 0.6, "pattern": "ABBA", "fingers": 4, "sources": {"A": "SA"}},
+    {"device": "nfet_g5v0d10v5", "w": 1, "l": 1, "pattern": "ABCCBA", "sources": {"B": "SB", "C": "SC"}},
+]
+
+
+@pytest.mark.parametrize("args", SOURCE_GROUPS, ids=[args["pattern"] for args in SOURCE_GROUPS])
+def test_source_nets(args, run_folder):
+    drawn = mirror(**args)
+    text, sources = args["pattern"], args["sources"]
+    letters = sorted(set(text) - {"/"})
+    source_of = {letter: sources.get(letter, "S") for letter in letters}
+    nets = list(dict.fromkeys(source_of[letter] for letter in letters))
+    assert drawn.ports == [f"D{letter}" for letter in letters] + ["G"] + nets + ["B"]
+
+    # Each finger on its device's source, and an isolating finger wherever the source net changes along any row
+    lines = [line.split() for line in drawn.spice.splitlines() if line.startswith("X")]
+    for words in lines:
+        if not words[0].startswith("XDUMMY"):
+            assert (words[1], words[3]) == (f"D{words[0][1]}", source_of[words[0][1]]), words
+    rows = text.split("/")
+    changes = {index for row in rows for index in range(1, len(row))
+               if source_of[row[index]] != source_of[row[index - 1]]}
+    dummies = [words for words in lines if words[0].startswith("XDUMMY")]
+    assert len(dummies) == len(rows) * (2 * 2 + len(changes))
+    assert all({words[1], words[3]} <= set(nets) and words[2] == "B" for words in dummies)
+
+    # The drawn fingers reach the same nets
+    devices = extracted_devices(drawn, run_folder)
+    for letter in letters:
+        assert {other for _gate, other, *_ in devices[letter]} == {source_of[letter]}, letter
+        assert len(devices[letter]) == text.count(letter) * args.get("fingers", 2)
+
+
+def test_source_nets_under_cascodes():
+    # The cascode rows keep their sources on the mirror drains, and only the mirror row's B fingers move to SB
+    drawn = mirror("nfet_g5v0d10v5", 1, 2, "ABBA", cascode=True, cascode_l=1, sources={"B": "SB"})
+    assert drawn.ports == ["DA", "DB", "G", "GC", "S", "SB", "B"]
+    sources = {}
+    for words in (line.split() for line in drawn.spice.splitlines() if line.startswith("X")):
+        if not words[0].startswith("XDUMMY"):
+            sources.setdefault(re.sub(r"\d+$", "", words[0]), set()).add(words[3])
+    assert sources == {"XA": {"S"}, "XB": {"SB"}, "XCA": {"MID_A"}, "XCB": {"MID_B"}}
 
 
 # Terminals

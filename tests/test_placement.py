@@ -103,7 +103,7 @@ def draw_rows(name, w, l, islands):
 # Cascoded mirror rows through the engine
 def stack_rows_as(mirror_rows, cascode_rows):
     """mos_group.stack_rows with the mirror rows and cascode rows drawn from letters of their own."""
-    def stack_rows(pattern, kind, fingers, dummies, cascode_fingers=None):
+    def stack_rows(pattern, kind, fingers, dummies, cascode_fingers=None, sources=None):
         assert kind == "cascode"
         lower = mirror_rows or list(pattern.rows)
         upper = cascode_rows or list(pattern.rows)
@@ -113,7 +113,8 @@ def stack_rows_as(mirror_rows, cascode_rows):
         rows = []
         for number, (bottom, top) in enumerate(zip(lower, upper)):
             flipped = number % 2 == 1
-            both = [mos_group.build_row("mirror", bottom, fingers, dummies, breaks, flipped, cascoded=True),
+            both = [mos_group.build_row("mirror", bottom, fingers, dummies, breaks, flipped, cascoded=True,
+                                        sources=sources),
                     mos_group.build_row("cascode", top, cascode_fingers or fingers, dummies, breaks, flipped)]
             rows += reversed(both) if flipped else both
         return rows

@@ -5,6 +5,7 @@ import numpy
 import pytest
 
 from levrik import library
+from levrik.check import floorplan
 from levrik.groups.mirror import mirror
 from levrik.groups.pair import pair
 from conftest import ROOT
@@ -37,7 +38,7 @@ def reports():
 def test_paths_alike_in_each_class(reports, cell):
     classes = {}
     for row in reports[cell]["path"]:
-        role = "source" if row["terminal"] == "S" else "drain"
+        role = "source" if row["terminal"].startswith("S") else "drain"
         classes.setdefault((role, row["fingers"]), []).append(row)
     assert ("drain", "2") in classes and ("source", "1") in classes
     for members in classes.values():
@@ -49,7 +50,7 @@ def test_paths_alike_in_each_class(reports, cell):
 
 @pytest.mark.parametrize("cell", GROUP_CELLS)
 def test_end_columns_double_the_inner_branch(reports, cell):
-    paths = [row for row in reports[cell]["path"] if row["terminal"] == "S"]
+    paths = [row for row in reports[cell]["path"] if row["terminal"].startswith("S")]
     ends = [float(row["ohm"]) for row in paths if row["fingers"] == "1"]
     inner = [float(row["ohm"]) for row in paths if row["fingers"] == "2"]
     if inner:
@@ -231,13 +232,15 @@ def test_mean_source_potentials_with_every_finger_on(cell):
     """Every finger draws 1 A from the extracted source network; each device's mean finger potential must agree.
 
     This is what the route check's drop stands for. The check counts each path on its own, while here the shared
-    trunk carries the current of every branch beyond each point of it.
+    trunk carries the current of every branch beyond each point of it. A device on a source net of its own is
+    measured from that net's terminal.
     """
-    sources = Network(cell, "S")
-    voltages = sources.voltages({node: 1.0 for node, _gate, _other in sources.fingers})
     devices = {}
-    for node, gate, other in sources.fingers:
-        devices.setdefault((gate, other), []).append(voltages[node])
+    for net in floorplan.read(ROOT / "floorplan" / f"{cell}.toml").sources:
+        sources = Network(cell, net)
+        voltages = sources.voltages({node: 1.0 for node, _gate, _other in sources.fingers})
+        for node, gate, other in sources.fingers:
+            devices.setdefault((gate, other), []).append(voltages[node])
     means = {device: sum(values) / len(values) for device, values in devices.items()}
     spread = (max(means.values()) - min(means.values())) / min(means.values())
     print(cell, {f"{gate}:{other}": round(mean, 2) for (gate, other), mean in means.items()}, f"{spread:.3%}")

@@ -525,6 +525,24 @@ def test_library_cell_agrees_with_the_router(cell, run_folder):
         assert drops[device][1] == fingers, (device, drops[device], fingers)
 
 
+def test_library_cell_judges_two_source_nets_together(run_folder):
+    # A 0.3 um wide piece 4 um long over the middle of SB's 0.14 um crossing takes about 2000 / 140 - 2000 / 300 =
+    # 7.6 squares of met1 off both halves of every SB path, which leaves the SB paths alike and apart from S
+    cell = "nfet_mirror_bcbabdb_bdbabcb_sb"
+    generator, parameters = library.CELLS[cell]
+    drawn = generator(**parameters, name=cell)
+    x, y = drawn.terminals["SB"]
+    drawn.cell.shapes(drawn.layout.layer(68, 20)).insert(db.Box(x - 150, y - 2000, x + 150, y + 2000))
+    gds = run_folder / f"{cell}.gds"
+    drawn.write_gds(gds)
+    out = io.StringIO()
+    assert not routes.run(str(gds), cell, str(ROOT / "floorplan" / f"{cell}.toml"), out=out)
+    found = re.search(r"^source paths feeding 1 finger: worst difference ([\d.]+) squares on met1 between (SB?) at .* "
+                      r"and (SB?) at ", out.getvalue(), re.M)
+    assert found and float(found.group(1)) == pytest.approx(7.6, abs=0.3), out.getvalue()
+    assert {found.group(2), found.group(3)} == {"S", "SB"}
+
+
 # Squares in one conductor
 def polygon_of(*boxes):
     region = db.Region()

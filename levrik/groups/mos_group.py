@@ -114,16 +114,17 @@ def check_cascode(w, l, fingers):
     return w_nm, l_nm, fingers
 
 
-def net_names(role, letter, cascoded):
-    """(gate, source, drain) nets of one unit of a row."""
+def net_names(role, letter, cascoded, sources=None):
+    """(gate, source, drain) nets of one unit of a row; sources maps a device to its source net, S by default."""
     if role == "cascode":
         return "GC", f"MID_{letter}", f"D{letter}"
-    return f"G{letter}" if role == "pair" else "G", "S", f"MID_{letter}" if cascoded else f"D{letter}"
+    source = (sources or {}).get(letter, "S")
+    return f"G{letter}" if role == "pair" else "G", source, f"MID_{letter}" if cascoded else f"D{letter}"
 
 
-def build_row(role, letters, fingers, dummies, breaks, flipped, cascoded=False):
+def build_row(role, letters, fingers, dummies, breaks, flipped, cascoded=False, sources=None):
     """Columns and fingers of one row; breaks are the unit indexes that get an isolating finger before them."""
-    units = [net_names(role, letter, cascoded) for letter in letters]
+    units = [net_names(role, letter, cascoded, sources) for letter in letters]
     columns = [Column(units[0][1], "source")]
     row_fingers = []
     for _ in range(dummies):
@@ -144,21 +145,24 @@ def build_row(role, letters, fingers, dummies, breaks, flipped, cascoded=False):
     return Row(role, letters, flipped, columns, row_fingers)
 
 
-def stack_rows(pattern, kind, fingers, dummies, cascode_fingers=None):
+def stack_rows(pattern, kind, fingers, dummies, cascode_fingers=None, sources=None):
     """Rows from bottom to top; a pattern row above another is drawn mirrored."""
+    source_of = {letter: (sources or {}).get(letter, "S") for letter in pattern.devices}
     breaks = set()
-    if kind == "cascode":
-        for letters in pattern.rows:
-            breaks |= {index for index in range(1, len(letters)) if letters[index] != letters[index - 1]}
+    for letters in pattern.rows:
+        for index in range(1, len(letters)):
+            left, right = letters[index - 1], letters[index]
+            if source_of[left] != source_of[right] or (kind == "cascode" and left != right):
+                breaks.add(index)
     rows = []
     for number, letters in enumerate(pattern.rows):
         flipped = number % 2 == 1
         if kind == "cascode":
-            pair = [build_row("mirror", letters, fingers, dummies, breaks, flipped, cascoded=True),
+            pair = [build_row("mirror", letters, fingers, dummies, breaks, flipped, cascoded=True, sources=sources),
                     build_row("cascode", letters, cascode_fingers or fingers, dummies, breaks, flipped)]
             rows += reversed(pair) if flipped else pair
         else:
-            rows.append(build_row(kind, letters, fingers, dummies, breaks, flipped))
+            rows.append(build_row(kind, letters, fingers, dummies, breaks, flipped, sources=sources))
     return rows
 
 
@@ -266,7 +270,7 @@ class Drawing:
         self.risers = []          # (band index, x, lower?, far end, net)
         self.dummy_links = []     # (row index, at the left end?, bar left, bar right)
         self.terminals = {}
-        self.routed = [net for net in ports if net == "S" or net.startswith("D")]
+        self.routed = [net for net in ports if net.startswith(("S", "D"))]
         self.router = route.Router(self, self.routed)
 
     def frame(self, row_index):
@@ -545,12 +549,13 @@ def ring_hole(canvas):
         "hvntm": tech.HVNTM_ENCLOSURE, "npc": tech.NPC_ENCLOSURE})
 
 
-def draw_group(name, device, w, l, pattern, fingers, dummies, kind, ports, cascode=None):
-    """cascode: (w, l, fingers) of the cascode rows, the mirror's by default."""
+def draw_group(name, device, w, l, pattern, fingers, dummies, kind, ports, cascode=None, sources=None):
+    """cascode: (w, l, fingers) of the cascode rows, the mirror's by default; sources: {device: source net}."""
     polarity, model = DEVICES[device]
     cascode = cascode or (w, l, fingers)
     sizes = {"mirror": (w, l), "pair": (w, l), "cascode": cascode[:2]}
-    drawing = Drawing(name, polarity, model, sizes, stack_rows(pattern, kind, fingers, dummies, cascode[2]), ports)
+    rows = stack_rows(pattern, kind, fingers, dummies, cascode[2], sources)
+    drawing = Drawing(name, polarity, model, sizes, rows, ports)
     drawing.plan()
     for index in range(len(drawing.rows)):
         drawing.draw_row(index)
