@@ -4,6 +4,8 @@ Matched groups
 A group is a set of matched devices drawn as units from one pattern string and
 closed in its own guard ring. The ``mirror`` and ``pair`` generators draw groups
 of 5 V transistors, and ``resistor_array`` draws groups of res_xhigh_po units.
+Devices that match nothing are drawn several to a ring by ``bank``, described
+near the end with the series stack it uses.
 This note explains how a group is put together, so that we can read a drawn
 group and see why it looks the way it does, and how the placement, ring and
 route checks judge it from its GDS. The plan behind it is in the architecture
@@ -266,6 +268,110 @@ three terminals on B. The ports are labelled on met1, PA and MA on their heads
 and B on the bottom of the ring. The plan asks for met1 straps, and the met2
 runs of crossing patterns go beyond it. No library cell has such a pattern.
 
+Banks of single devices
+-----------------------
+
+Some devices of the bias block sit in no matched group, among them the
+cascode-bias diodes, the follower, the feed device at 0.7 of M1, the slice's
+bias legs and the start-up's sense device, injector, pull-downs and leak.
+``bank(device, members)`` draws such devices of one polarity side by side in
+one guard ring, a p-tap ring for NMOS and an n-tap ring in its n-well for PMOS,
+and joins their terminals on met2 tracks. A member is a table. A single device
+names its fingers' width and length, its finger count and its three nets, and a
+series stack names its gate count in place of fingers and its top, gate and
+bottom nets.
+
+.. code-block:: python
+
+   {"name": "sense", "w": 8, "l": 4, "nf": 2, "drain": "EN", "gate": "NG", "source": "VSS"}
+   {"name": "leak", "w": 0.42, "l": 20, "count": 24, "top": "VDD", "gate": "VSS", "bottom": "startup_en"}
+
+A member may also name its ``device``, which must be the bank's, and a stack
+may give its number of ``strips``.
+
+Each member is drawn by its primitive with its tap strip left out and no
+dummies, and placed whole. The members stand in a row under a band of met2
+tracks, one track a net running the width of the bank, so every net that two
+or more terminals share is one piece. A source leaves its device on the left
+and a drain on the right, each on a met1 riser of its own that climbs beside
+the device to its net's track, and a gate rises straight from its strap. Every
+net is a port, labelled on its track at the middle of the bank, and B is the
+ring, labelled on a met2 pad over its bottom side as in the groups. Every
+device's body is B.
+
+When two rows come out clearly smaller, at most 0.9 of one row's outline in our
+estimate with the band and ring, the bank takes two. The upper row is mirrored
+so that its gates face the band too, and members keep their order within a
+row. Nets of both rows take the middle tracks of the band. Two risers from
+different rows that stand less than 0.4 um apart must end on tracks with the
+upper one higher, or be of one net on one x, so we try the orders of the
+shared nets and then move the upper row right a riser column at a time until no
+pair meets. NMOS members keep their diffusions 1.07 um apart, because Magic
+draws HVNTM itself around each n-diffusion and bridges gaps under 0.7 um, which
+left a piece under HVNTM's width between two offset devices in one of our
+trial banks.
+
+The subcircuit is written from the members' tables. A single device is one
+instance a finger, ``Xsense_1`` and ``Xsense_2``, and a stack is one instance a
+gate on its inner nets ``leak_1`` to ``leak_23``, with every body on B. The
+ports are the nets in the order that the members first name them, then B.
+
+Series stacks
+^^^^^^^^^^^^^
+
+``stack(device, w, l, count, strips=None, tap=True)`` draws ``count`` equal
+gates in series for either polarity. Each strip is one diffusion with a gate a
+device and uncontacted junctions 0.21 um long between the gates, the poly.2
+spacing (``SERIES_GATE_SPACE``). The strips lie 0.3 um apart, and each column of
+gates is one poly bar across all of them up to a strap above the top strip,
+since every gate of a stack is on one net. The first strip runs from TOP at its
+left end, and the strips are joined at alternate ends by their contacted end
+columns and a met1 link, so the last one ends on BOTTOM at the right for an
+odd number of strips and at the left for an even one. When the gates do not
+fill every strip, the first strip is the short one and its link turns along
+its own row. By default the stack takes the fold of two or more gates a strip
+whose outline with a 3 um margin is smallest. For the start-up's leak of 24
+gates of 0.42 by 20 um that is 12 strips of two, 40.79 by 8.34 um of diffusion,
+where one strip would be 485 um long. Drawn alone, a stack has its ports TOP,
+GATE and BOTTOM on met1, a bulk strip below labelled B, and inner nets N1 to
+N23.
+
+Library banks
+^^^^^^^^^^^^^
+
+============  ===================================================  ====  =================  ==========  ==========
+Cell          Members (W/L um, fingers or gates)                   Rows  Ring outline (um)  Ring (um2)  Gate (um2)
+============  ===================================================  ====  =================  ==========  ==========
+startup_leak  leak 0.42/20 x 24 in series                          1     42.98 x 11.555     496.6       201.6
+startup_bank  sense 8/4 nf 2, injector 2/4, two pull-downs 1/4     2     16.42 x 15.50      254.5       80.0
+slice_bank    pd 5.59/8 nf 2, pdc 11.29/4 nf 2, pb and pn 3.06/16  2     35.94 x 20.44      734.6       277.7
+============  ===================================================  ====  =================  ==========  ==========
+
+The outline is that of the ring's tap. In one row the start-up and slice banks
+would take 361.2 and 1003.0 um2. The ports and nets are these.
+
+============  ======================  =======================================================================
+Cell          Ports                   Member nets, drain/gate/source or top/gate/bottom
+============  ======================  =======================================================================
+startup_leak  VDD VSS startup_en B    leak VDD/VSS/startup_en
+startup_bank  EN NG VSS PG PC DC B    sense EN/NG/VSS, injector PG/EN/VSS, pull-downs PC/EN/VSS and DC/EN/VSS
+slice_bank    P1 VBP VDD VBPC VBNC B  pd P1/VBP/VDD, pdc VBP/VBPC/P1, pb VBPC/VBPC/VDD, pn VBNC/VBPC/VDD
+============  ======================  =======================================================================
+
+The library also holds two stacks drawn alone, ``nfet_stack_w1_l2_n5`` (five
+gates of 1 by 2 um in two strips, so the first strip holds two) and
+``pfet_stack_w0p42_l1_n6`` (six gates in the default fold). All five cells
+passed DRC and LVS in the library sign-off run of this change.
+
+A bank refuses an empty member list, a member of the other polarity, a member
+name used twice (SPICE ignores case, and so do we), a net named B, a net that
+is also an inner node of a stack, and every refusal of its members' primitives.
+A stack refuses a count under 2 and a fold that leaves its first strip empty,
+and drawn alone it refuses a top strip more than 15 um from its bulk strip's
+contacts. A bank whose diffusion lies more than 15 um from every side of its
+ring's contacts is refused too, because Magic checks latch-up (LU.2 and LU.3)
+from the tap contacts. Split such a bank into smaller ones.
+
 Floorplan files
 ---------------
 
@@ -304,10 +410,14 @@ of the cascoded mirror:
    devices = ["GC:DA", "GC:DB", "GC:DC", "GC:DD"]
 
 The mirror row and the cascode row are two sets, because their centroids lie a
-row pitch apart. The reader refuses a missing file, a file that is not TOML,
-an unknown key, a ring kind other than ``ptap`` or ``ntap``, a matched set of
-fewer than two devices, a device named twice in one list and a file with no
-ring and no matched set.
+row pitch apart. A bank's file names its ring and every device in it, and no
+matched set, so the placement check only lists its devices. The slice bank's
+cascode pdc reaches no source terminal at either end, so it is named by both,
+``VBPC:P1-VBP``, and the leak's 24 gates form one device, ``VSS:startup_en``.
+The reader refuses a missing file, a file that is not TOML, an unknown key, a
+ring kind other than ``ptap`` or ``ntap``, a matched set of fewer than two
+devices, a device named twice in one list and a file with no ring and no
+matched set.
 
 Placement check
 ---------------
@@ -358,7 +468,9 @@ and ends with ``rings PASS`` or ``rings FAIL``. Its exit codes are those of the
 placement check.
 
 ``make check`` runs both checks on every cell that has a floorplan file, and
-``.ci/run`` runs it after drawing the cells.
+``.ci/run`` runs it after drawing the cells. It runs the route check only on the
+cells whose names begin with nfet\_ or pfet\_, the mirrors and pairs, so not on
+the banks. The route check stops on a file with no matched set.
 
 Refusals
 --------

@@ -72,6 +72,7 @@ class Drawn:
     parameters: dict = field(default_factory=dict)
     terminals: dict = field(default_factory=dict)
     routes: str = ""
+    pins: dict = field(default_factory=dict)   # port: the met1 box that carries its label
 
     def write_gds(self, path):
         self.layout.write(str(path))

@@ -69,8 +69,10 @@ MV_WELL_SPACE = 2000            # nwell.8
 HVI_ENCLOSURE = 185             # hvi.4, diff and tap in hvi
 HVNTM_ENCLOSURE = 185           # hvntm.3
 HVNTM_WIDTH = 700               # hvntm.1
+HVNTM_SPACE = 700               # hvntm.2
 GATE_EXTENSION = 130            # poly.8, poly past diff
 SOURCE_DRAIN_LENGTH = 290       # poly.7 with licon.11, diff past gate where contacted
+SERIES_GATE_SPACE = 210         # poly.2, gates of a series stack on one diffusion with no contact between them
 
 # Poly
 POLY_SPACE = 210                # poly.2
@@ -92,6 +94,7 @@ MCON_SPACE = 190                # ct.2
 # Implants
 IMPLANT_ENCLOSURE = 125         # nsd.5a, psd.5a
 IMPLANT_WIDTH = 380             # nsdm.2, psdm.2
+IMPLANT_SPACE = 380             # nsdm.1, psdm.1
 
 # Interconnect
 LI_WIDTH = 170                  # li.1
@@ -123,6 +126,8 @@ TRACK_PITCH = 2 * (VIA // 2 + VIA_ENCLOSURE_END) + MET1_SPACE
 # Ring contacts sit at the tightest mcon pitch from the middle of each side, so only the gap next to a
 # corner contact grows. With the middle snapped to the grid it reaches 545 nm at most.
 RING_CONTACT_PITCH = 550
+# LU.2, LU.3: every diffusion lies within this of a tap contact's centre, measured along x or y as Magic grows it
+LATCHUP_REACH = 15000
 
 # Poly resistor
 RESISTOR_LENGTH_MIN = 510             # P+ poly.1a in Magic, which reads each head as 80 nm into the marker

@@ -6,6 +6,7 @@ import pytest
 from levrik import library
 from levrik.check import floorplan
 from levrik.devices import res_high_po, res_xhigh_po
+from levrik.groups.bank import bank
 from levrik.groups.mirror import mirror
 from levrik.groups.pair import pair
 from levrik.groups.resistor_array import resistor_array
@@ -46,7 +47,7 @@ def test_bench_reader_refuses_unpaired_lines():
         kit_instances("Xdrawn1 a 0 0 res_a\nXdrawn2 b 0 0 res_b\nXkit1 c 0 0 model l=10\n")
 
 
-GROUP_GENERATORS = (mirror, pair, resistor_array)
+GROUP_GENERATORS = (mirror, pair, resistor_array, bank)
 
 
 def test_every_group_cell_has_a_floorplan():

@@ -180,11 +180,16 @@ def draw(polarity, w, l, nf=1, dummies=0, gate="top", tap=True, name=None):
     canvas.label("met1", "S", source_box.center().x, source_box.center().y)
     if bulk_box:
         canvas.label("met1", "B", bulk_box.center().x, bulk_box.center().y)
+    pins = {"D": drain_box, "G": gate_box, "S": source_box}
+    if bulk_box:
+        pins["B"] = bulk_box
     if gate == "bottom":
         canvas.cell.transform(db.Trans.M0)
+        pins = {port: pin.transformed(db.Trans.M0) for port, pin in pins.items()}
 
     parameters = {"w": w_nm, "l": l_nm, "nf": nf, "dummies": dummies, "gate": gate, "tap": tap}
-    return Drawn(name, canvas.layout, canvas.cell, ["D", "G", "S", "B"], subcircuit(name, model, w_nm, l_nm, nf, dummies), parameters)
+    return Drawn(name, canvas.layout, canvas.cell, ["D", "G", "S", "B"], subcircuit(name, model, w_nm, l_nm, nf, dummies),
+                 parameters, pins=pins)
 
 
 def subcircuit(name, model, w_nm, l_nm, nf, dummies):

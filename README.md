@@ -88,6 +88,9 @@ its rings only inside the group cells.
 The design note "Matched groups" explains units, patterns, wiring, the
 router and its report, cascodes, resistor arrays and rings, and lists the
 library's group cells with the area that routing costs.
+Devices that match nothing, such as the start-up's, go several to a ring with
+`bank`, whose members are single devices or series stacks drawn by `stack`.
+The same note describes both.
 
 ```
 from levrik.groups.mirror import mirror
@@ -191,13 +194,13 @@ must report the placement rejected. `ring_dropped` leaves the ring out of
 | Path | Contents |
 |---|---|
 | `levrik/tech.py` | GDS layers, the grid, the rule values we draw to and the kit's wiring resistances |
-| `levrik/devices/` | one generator a device, and the drawing step that both poly resistors share |
-| `levrik/groups/` | pattern strings, mirrors, differential pairs, resistor arrays and guard rings |
+| `levrik/devices/` | one generator a device, the series stack, and the drawing step that both poly resistors share |
+| `levrik/groups/` | pattern strings, mirrors, differential pairs, resistor arrays, banks of single devices and guard rings |
 | `levrik/route.py` | the matched router of the mirror and pair groups, and its route report |
 | `levrik/check/` | the placement, ring and route checks and the floorplan reader |
 | `levrik/bias/` | the bias block's device fit, mismatch coefficients, hand analysis, sizing, core study, schematic, command benches, t90 post script and zero-current state |
 | `levrik/run_times.py` | each bench's time in a sign-off run |
-| `floorplan/` | one floorplan file for each group cell |
+| `floorplan/` | one floorplan file for each group and bank cell |
 | `levrik/library.py` | the library cells that sign-off judges, and the command that draws them |
 | `benches/` | ngspice decks for sign-off |
 | `signoff/` | configurations, the locked limits and `pending` |
