@@ -21,9 +21,9 @@ build/spice/levrik_bias.spice: $(VENV)/done $(wildcard levrik/bias/*.py levrik/b
 	$(PYTHON) -m levrik.bias.schematic $@
 
 # Placement and ring checks of every group cell that has a floorplan file, and the route check of the
-# transistor groups among them
+# matched transistor groups among them, whose floorplans name their source nets
 GROUPS := $(basename $(notdir $(wildcard floorplan/*.toml)))
-ROUTED := $(filter nfet_% pfet_%,$(GROUPS))
+ROUTED := $(basename $(notdir $(shell grep -l '^sources' $$(grep -l '^\[\[matched\]\]' floorplan/*.toml))))
 
 check: cells
 	@status=0; for cell in $(GROUPS); do \

@@ -6,33 +6,33 @@ Vsink1 sink1 0 1.2
 Vsink2 sink2 0 1.2
 Vsink3 sink3 0 1.2
 
-* Replica 1, sized as hand.amplifier_devices
+* Replica 1, sized as sizing.amplifier_devices
 Vpsource1 vdd prail1 0
 Xrep1_psource1 fold1 vbp1 prail1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=11.18 l=8
 Xrep1_psource2 fold1 vbp1 prail1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=11.18 l=8
 Xrep1_pcascode out1 vbpc1 fold1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=11.29 l=4
 Xrep1_ncascode out1 vbnc1 load1 0 sky130_fd_pr__nfet_g5v0d10v5 w=9.97 l=4
-Xrep1_nsource load1 vbn1 nrail1 0 sky130_fd_pr__nfet_g5v0d10v5 w=29.16 l=20
+Xrep1_nsource load1 vbn1 nrail1 0 sky130_fd_pr__nfet_g5v0d10v5 w=23.25 l=16
 Vnsource1 nrail1 0 0
 Xrep1_input fold1 out1 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2
 
-* Replica 2, sized as hand.amplifier_devices
+* Replica 2, sized as sizing.amplifier_devices
 Vpsource2 vdd prail2 0
 Xrep2_psource1 fold2 vbp2 prail2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=11.18 l=8
 Xrep2_psource2 fold2 vbp2 prail2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=11.18 l=8
 Xrep2_pcascode out2 vbpc2 fold2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=11.29 l=4
 Xrep2_ncascode out2 vbnc2 load2 0 sky130_fd_pr__nfet_g5v0d10v5 w=9.97 l=4
-Xrep2_nsource load2 vbn2 nrail2 0 sky130_fd_pr__nfet_g5v0d10v5 w=29.16 l=20
+Xrep2_nsource load2 vbn2 nrail2 0 sky130_fd_pr__nfet_g5v0d10v5 w=23.25 l=16
 Vnsource2 nrail2 0 0
 Xrep2_input fold2 out2 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2
 
-* Replica 3, sized as hand.amplifier_devices
+* Replica 3, sized as sizing.amplifier_devices
 Vpsource3 vdd prail3 0
 Xrep3_psource1 fold3 vbp3 prail3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=11.18 l=8
 Xrep3_psource2 fold3 vbp3 prail3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=11.18 l=8
 Xrep3_pcascode out3 vbpc3 fold3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=11.29 l=4
 Xrep3_ncascode out3 vbnc3 load3 0 sky130_fd_pr__nfet_g5v0d10v5 w=9.97 l=4
-Xrep3_nsource load3 vbn3 nrail3 0 sky130_fd_pr__nfet_g5v0d10v5 w=29.16 l=20
+Xrep3_nsource load3 vbn3 nrail3 0 sky130_fd_pr__nfet_g5v0d10v5 w=23.25 l=16
 Vnsource3 nrail3 0 0
 Xrep3_input fold3 out3 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2
 

@@ -3,6 +3,7 @@
 import argparse
 from pathlib import Path
 
+from .bias import groups, sizing
 from .devices import nfet_g5v0d10v5, pfet_g5v0d10v5, res_high_po, res_xhigh_po, stack
 from .groups.bank import bank
 from .groups.mirror import mirror
@@ -54,13 +55,30 @@ CELLS = {
 }
 
 
-def build(names, folder):
+def bias_groups():
+    """{cell: group} of the bias block's groups, from the block's sizing, which takes about 40 s."""
+    return {group.cell: group for group in sizing.size().groups}
+
+
+def names():
+    """Every cell of the library: the generators' own cases, then the bias block's groups."""
+    return list(CELLS) + list(bias_groups())
+
+
+def build(cells, folder):
+    bias = bias_groups() if set(cells) - set(CELLS) else {}
+    unknown = [name for name in cells if name not in CELLS and name not in bias]
+    if unknown:
+        raise KeyError(f"no such cell: {', '.join(unknown)}")
     gds, spice, routes = Path(folder, "gds"), Path(folder, "spice"), Path(folder, "routes")
     for path in (gds, spice, routes):
         path.mkdir(parents=True, exist_ok=True)
-    for name in names:
-        generator, parameters = CELLS[name]
-        drawn = generator(**parameters, name=name)
+    for name in cells:
+        if name in bias:
+            drawn = groups.draw(bias[name])
+        else:
+            generator, parameters = CELLS[name]
+            drawn = generator(**parameters, name=name)
         drawn.write_gds(gds / f"{name}.gds")
         drawn.write_spice(spice / f"{name}.spice")
         if drawn.routes:
@@ -72,10 +90,10 @@ def main(argv=None):
     parser.add_argument("cells", nargs="*", help="cells to draw (default: all)")
     parser.add_argument("--to", default="build", help="folder for gds/ and spice/")
     args = parser.parse_args(argv)
-    unknown = [name for name in args.cells if name not in CELLS]
-    if unknown:
-        parser.error(f"no such cell: {', '.join(unknown)}")
-    build(args.cells or list(CELLS), args.to)
+    try:
+        build(args.cells or names(), args.to)
+    except KeyError as error:
+        parser.error(error.args[0])
 
 
 if __name__ == "__main__":

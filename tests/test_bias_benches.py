@@ -3,7 +3,7 @@ from typing import NamedTuple
 
 import pytest
 
-from levrik.bias import hand, netlist, schematic, spice
+from levrik.bias import netlist, schematic, sizing, spice
 from conftest import ROOT
 from signoff_runs import deck, failures, header, simulate
 
@@ -87,7 +87,7 @@ def replica_and_raw(folder, cells):
 # Fixtures
 @pytest.fixture(scope="module")
 def block():
-    return hand.size()
+    return sizing.size()
 
 
 @pytest.fixture(scope="module")

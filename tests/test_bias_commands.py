@@ -6,8 +6,8 @@ import re
 
 import pytest
 
-from levrik.bias import benches, hand, resistors, schematic, spice
-from levrik.bias.netlist import unit_names
+from levrik.bias import benches, hand, resistors, schematic, sizing, spice
+from levrik.bias.netlist import finger_width, unit_names
 from conftest import ROOT
 from signoff_runs import command_environment, deck as bench_deck, figures_of, header
 
@@ -122,10 +122,10 @@ def ammeter_deck(text, block):
 def difference_deck(text, block):
     """The block at its operating point beside a copy of M2's units, which is then biased at M2's terminal
     voltages with its gate 1 mV above and below."""
-    m2 = next(item for item in block.core.devices() if item.name == "core_m2")
+    m2 = next(item for item in block.devices if item.name == "core_m2")
     drain, gate, source, _ = m2.nets
-    units = "".join(f"xcopy{index} copy_drain copy_gate copy_source 0 {NFET} w={m2.w:g} l={m2.l:g}\n"
-                    for index in range(m2.units))
+    units = "".join(f"xcopy{index} copy_drain copy_gate copy_source 0 {NFET} w={finger_width(m2):g} l={m2.l:g}\n"
+                    for index in range(m2.units * m2.fingers))
     bias = "".join(f"let {terminal} = v(xdut.{net})\nalter vcopy_{terminal} = $&{terminal}\n"
                    for terminal, net in (("drain", drain), ("source", source)))
     steps = "".join(f"let gate = v(xdut.{gate}) + {step}\nalter vcopy_gate = $&gate\nop\n"
@@ -138,16 +138,16 @@ def difference_deck(text, block):
 
 
 @pytest.fixture(scope="module", autouse=True)
-def sizing():
+def sized():
     """Sizing takes most of this file's time, so it runs in a thread from the start while the tests that need
     no block run ngspice. The tests that need the block come last."""
     with concurrent.futures.ThreadPoolExecutor(1) as pool:
-        yield pool.submit(hand.size)
+        yield pool.submit(sizing.size)
 
 
 @pytest.fixture(scope="module")
-def block(sizing):
-    return sizing.result()
+def block(sized):
+    return sized.result()
 
 
 @pytest.fixture(scope="module")
@@ -268,8 +268,8 @@ def test_extraction_like_netlist_is_renamed(block, runs):
     netlist = benches.read(runs["folder"] / "extracted.spice")
     assert all(re.fullmatch(r"(X|Rw|C)\d+", item.name) for item in netlist.instances)
     core = benches.branches(netlist)["core"]
-    m2 = next(item for item in block.core.devices() if item.name == "core_m2")
-    assert len(core) == m2.units
+    m2 = next(item for item in block.devices if item.name == "core_m2")
+    assert len(core) == m2.units * m2.fingers
     # Units written both ways round
     assert {benches.base(item.nets[0]) == "core_r1" for item in core} == {True, False}
 

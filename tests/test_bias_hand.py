@@ -4,7 +4,7 @@ import re
 import pytest
 
 from levrik import kit
-from levrik.bias import device, hand, netlist, resistors, spice, study
+from levrik.bias import device, hand, netlist, resistors, sizing, spice, study
 
 TOLERANCE = 0.10
 # The start-up's draw once the core runs, design review R6
@@ -13,7 +13,7 @@ STARTUP_CURRENT_MAX = 0.5e-6
 
 @pytest.fixture(scope="module")
 def block():
-    return hand.size()
+    return sizing.size()
 
 
 @pytest.fixture(scope="module")
@@ -114,9 +114,9 @@ def test_chosen_core_holds_at_every_corner(block):
 
 # Limits
 def test_channel_spread_limit():
-    assert hand.check_channel_spread([0.0084]) == pytest.approx(0.0084)
-    with pytest.raises(hand.SizingError, match="0.841%"):
-        hand.check_channel_spread([0.00841])
+    assert hand.check_channel_spread([0.006, 0.008]) == pytest.approx(0.010)
+    with pytest.raises(hand.SizingError, match="1.001%"):
+        hand.check_channel_spread([0.01001])
     with pytest.raises(hand.SizingError, match="no device"):
         hand.channel_spread([])
 
@@ -253,13 +253,13 @@ def test_study_output_just_above_zero_state_limit():
 
 def test_startup_leak_at_its_most(tmp_path):
     # Fast PMOS, -40 C and 5.5 V give the stack its largest current
-    nets = ["top"] + [f"l{index}" for index in range(1, hand.LEAK_UNITS)] + ["bottom"]
+    nets = ["top"] + [f"l{index}" for index in range(1, sizing.LEAK_UNITS)] + ["bottom"]
     stack = "\n".join(f"xleak{index} {nets[index + 1]} 0 {nets[index]} top sky130_fd_pr__pfet_g5v0d10v5 "
-                      f"w={hand.LEAK_WIDTH:g} l={hand.LEAK_LENGTH:g}" for index in range(hand.LEAK_UNITS))
+                      f"w={sizing.LEAK_WIDTH:g} l={sizing.LEAK_LENGTH:g}" for index in range(sizing.LEAK_UNITS))
     deck = (f"* start-up leak stack\n{spice.models('ff')}\nvtop top 0 5.5\nvbottom bottom 0 0.1\n{stack}\n"
             ".control\noption temp=-40\nop\nlet leak = i(vbottom)\necho \"leak = $&leak\"\n.endc\n.end\n")
     leak = spice.values(spice.run(tmp_path, "leak", deck), ["leak"])["leak"][0]
-    assert 0 < leak <= hand.LEAK_MOST < STARTUP_CURRENT_MAX, (
+    assert 0 < leak <= sizing.LEAK_MOST < STARTUP_CURRENT_MAX, (
         f"the stack leaks {leak * 1e6:.3f} uA at ff, -40 C and 5.5 V")
 
 

@@ -3,7 +3,7 @@ import statistics
 
 import pytest
 
-from levrik.bias import hand, schematic, spice
+from levrik.bias import schematic, sizing, spice
 from levrik.bias.mismatch import chi_square_quantile
 from conftest import ROOT
 from signoff_runs import deck, failures, simulate
@@ -52,7 +52,7 @@ def sigma_band(hand_figure, runs, model=0.10, confidence=0.999):
 # Hand comparison on the schematic
 @pytest.fixture(scope="module")
 def block():
-    return hand.size()
+    return sizing.size()
 
 
 def test_band_catches_a_factor_of_two():

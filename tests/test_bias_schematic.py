@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from levrik import tech
-from levrik.bias import hand, netlist, parts, schematic
+from levrik.bias import netlist, parts, schematic, sizing
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT_MODELS = {tech.NFET_MODEL: "nfet", tech.PFET_MODEL: "pfet"} | {
@@ -14,7 +14,7 @@ KIT_MODELS = {tech.NFET_MODEL: "nfet", tech.PFET_MODEL: "pfet"} | {
 
 @pytest.fixture(scope="module")
 def block():
-    return hand.size()
+    return sizing.size()
 
 
 @pytest.fixture(scope="module")
@@ -50,7 +50,7 @@ def test_device_names_follow_the_sizing(block, lines):
     names = {words[0] for words in instances(lines)}
     expected = {unit for item in block.devices for unit in netlist.unit_names(item)}
     assert names == expected
-    assert {"xcore_m2_1", "xslice2_mn", "xstartup_inject"} <= names
+    assert {"xcore_m2_1", "xslice2_mn_1", "xstartup_inject"} <= names
 
 
 def test_probe_nets_reach_devices(block):

@@ -4,7 +4,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 import pytest
 
-from levrik.bias import benches, hand, schematic, spice, stuck, t90
+from levrik.bias import benches, hand, schematic, sizing, spice, stuck, t90
 from conftest import ROOT
 from signoff_runs import command_environment, deck
 
@@ -185,7 +185,7 @@ def test_states_hold_every_cascode_on_its_blocking_side(states):
 
 def test_state_solved_again_matches_the_stored_one(states, run_folder):
     netlist = run_folder / "levrik_bias.spice"
-    netlist.write_text(schematic.text(hand.size()))
+    netlist.write_text(schematic.text(sizing.size()))
     supply = min(stuck.SUPPLIES)
     solved = stuck.solve(netlist, run_folder, supplies=(supply,))[supply]
     assert all(abs(solved[net] - states[supply][net]) < SAME_VOLTS for net in stuck.NETS)
@@ -264,7 +264,7 @@ def outcomes(tmp_path_factory):
     """{case: figures} of every case, two runs at a time."""
     folder = tmp_path_factory.mktemp("blocks")
     block = folder / "levrik_bias.spice"
-    block.write_text(schematic.text(hand.size()))
+    block.write_text(schematic.text(sizing.size()))
 
     def one(name):
         netlist, bench, corner, temp, vdd = CASES[name]

@@ -179,11 +179,13 @@ def test_subcircuit(name, args):
             for _instance, drain, gate, source, bulk in (words[:5] for words in rows[f"C{letter}"]):
                 assert (drain, gate, source, bulk) == (f"D{letter}", "GC", *internal[letter], "B")
 
-    # Dummies: both ends of every row, and in a cascoded group an isolating finger in every row wherever
-    # two neighbouring units of any row belong to different devices
+    # Dummies: both ends of every row, and in a cascoded group an isolating finger in every cascode row wherever
+    # two neighbouring units of any row belong to different devices. The mirror rows take the same fingers only
+    # when they share the cascode's size, so that their columns line up.
     physical_rows = len(text.split("/")) * (2 if cascode else 1)
     dummies = rows.get("dummy", [])
-    isolating = unit_changes(text) * physical_rows if cascode else 0
+    aligned = all(settings[f"cascode_{key}"] == settings[key] for key in ("w", "l", "fingers")) if cascode else True
+    isolating = unit_changes(text) * (physical_rows if aligned else physical_rows // 2) if cascode else 0
     assert len(dummies) == 2 * settings["dummies"] * physical_rows + isolating
     sources = {words[3] for key, value in rows.items() if key != "dummy" for words in value}
     for _instance, drain, gate, source, bulk in (words[:5] for words in dummies):
@@ -302,7 +304,8 @@ def test_cascode_gate_area_by_hand(run_folder):
 
 def test_library_cascode_of_its_own_size():
     # Per device two units of two 4/16 um mirror fingers and of four 5/4 um cascode fingers. Each row has two
-    # dummies at each end and six isolating fingers, at its own size.
+    # dummies at each end at its own size, and the cascode row six isolating fingers. The mirror row needs none,
+    # since its columns need not line up with the cascode's.
     generator, parameters = library.CELLS["pfet_cascode_mirror_abcddcba_l16_l4"]
     drawn = generator(**parameters, name="pfet_cascode_mirror_abcddcba_l16_l4")
     counts = {}
@@ -312,7 +315,7 @@ def test_library_cascode_of_its_own_size():
     mirror_size, cascode_size = ("w=4", "l=16"), ("w=5", "l=4")
     expected = {(f"X{letter}", *mirror_size): 4 for letter in "ABCD"}
     expected.update({(f"XC{letter}", *cascode_size): 8 for letter in "ABCD"})
-    expected.update({("XDUMMY", *mirror_size): 10, ("XDUMMY", *cascode_size): 10})
+    expected.update({("XDUMMY", *mirror_size): 4, ("XDUMMY", *cascode_size): 10})
     assert counts == expected
 
 

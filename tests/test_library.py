@@ -15,7 +15,12 @@ from conftest import ROOT
 
 def test_configuration_lists_every_cell():
     configuration = tomllib.loads((ROOT / "signoff" / "library.toml").read_text())
-    assert configuration["library"]["cells"] == list(library.CELLS)
+    assert configuration["library"]["cells"] == library.names()
+
+
+def test_unknown_cell_is_refused(tmp_path):
+    with pytest.raises(KeyError, match="no such cell: nokit_cell"):
+        library.build(["nfet_min", "nokit_cell"], tmp_path)
 
 
 def resistor_cells():
@@ -52,6 +57,7 @@ GROUP_GENERATORS = (mirror, pair, resistor_array, bank)
 
 def test_every_group_cell_has_a_floorplan():
     groups = {name for name, (generator, _parameters) in library.CELLS.items() if generator in GROUP_GENERATORS}
+    groups |= set(library.bias_groups())
     files = {path.stem for path in (ROOT / "floorplan").glob("*.toml")}
     assert groups == files
     for name in groups:

@@ -103,7 +103,7 @@ def draw_rows(name, w, l, islands):
 # Cascoded mirror rows through the engine
 def stack_rows_as(mirror_rows, cascode_rows):
     """mos_group.stack_rows with the mirror rows and cascode rows drawn from letters of their own."""
-    def stack_rows(pattern, kind, fingers, dummies, cascode_fingers=None, sources=None):
+    def stack_rows(pattern, kind, fingers, dummies, cascode_fingers=None, sources=None, aligned=True):
         assert kind == "cascode"
         lower = mirror_rows or list(pattern.rows)
         upper = cascode_rows or list(pattern.rows)
@@ -415,9 +415,8 @@ def test_devices_of_a_placed_group(run_folder):
 
 @pytest.mark.parametrize("cell", sorted(path.stem for path in (ROOT / "floorplan").glob("*.toml")))
 def test_library_group_passes(cell, run_folder):
-    generator, parameters = library.CELLS[cell]
-    gds = run_folder / f"{cell}.gds"
-    generator(**parameters, name=cell).write_gds(gds)
+    library.build([cell], run_folder)
+    gds = run_folder / "gds" / f"{cell}.gds"
     out = io.StringIO()
     assert placement.run(str(gds), cell, str(ROOT / "floorplan" / f"{cell}.toml"), out=out), out.getvalue()
     assert out.getvalue().splitlines()[-1] == f"placement PASS {cell}"

@@ -5,7 +5,8 @@ from dataclasses import replace
 import pytest
 
 from levrik import tech
-from levrik.bias import hand, schematic, spice
+from levrik.bias import hand, schematic, sizing, spice
+from levrik.bias.netlist import unit_names
 from conftest import ROOT
 from signoff_runs import figures_of
 
@@ -55,7 +56,7 @@ def short_copy(block):
     return title + text[text.index("\n"):]
 
 
-def leg_deck(corner, width, lengths):
+def leg_deck(corner, width, lengths, fingers=1):
     """Each length as a leg of the core's mirror (a device under its low-voltage cascode) and as a bare device,
     both mirrored from a diode that carries REFERENCE, with the drain held at M1's gate while VDD steps from 3.0
     to 5.5 V at each temperature of the supply row. Then the bare device's gds and current at the middle of the
@@ -68,15 +69,19 @@ def leg_deck(corner, width, lengths):
     lines = [f"* leg and bare PMOS at {corner}", spice.models(corner), f"Vdd vdd 0 {LOW:g}",
              f"Vdrain drain 0 {M1_GATE:g}"]
     for index, length in enumerate(lengths):
-        size = f"w={width * length:g} l={length:g}"
+        # Each device is drawn as the block draws it, in fingers, since a narrow finger sits in another width bin
+        size = f"w={width * length / fingers:g} l={length:g}"
+        for finger in range(1, fingers + 1):
+            lines += [
+                f"xreference{index}_{finger} gate{index} gate{index} vdd vdd {model} {size}",
+                f"xmirror{index}_{finger} source{index} gate{index} vdd vdd {model} {size}",
+                f"xcascode{index}_{finger} leg{index} cascode{index} source{index} vdd {model} {size}",
+                f"xbare{index}_{finger} bare{index} gate{index} vdd vdd {model} {size}",
+            ]
         lines += [
-            f"xreference{index} gate{index} gate{index} vdd vdd {model} {size}",
             f"Ireference{index} gate{index} 0 {REFERENCE:g}",
             f"Vcascode{index} gate{index} cascode{index} {CASCODE_OFFSET:g}",
-            f"xmirror{index} source{index} gate{index} vdd vdd {model} {size}",
-            f"xcascode{index} leg{index} cascode{index} source{index} vdd {model} {size}",
             f"Vleg{index} drain leg{index} 0",
-            f"xbare{index} bare{index} gate{index} vdd vdd {model} {size}",
             f"Vbare{index} drain bare{index} 0",
         ]
     lines.append(".control")
@@ -90,16 +95,17 @@ def leg_deck(corner, width, lengths):
                           f'echo "current_{kind}_{index}_{step} = $&current"']
     lines += [f"option temp={hand.NOMINAL_C}", f"alter vdd = {MIDDLE:g}", "op"]
     for index in range(len(lengths)):
-        lines += [f"let ratio = 100 * @m.xbare{index}.m{model}[gds] / abs(i(vbare{index}))",
+        gds = " + ".join(f"@m.xbare{index}_{finger}.m{model}[gds]" for finger in range(1, fingers + 1))
+        lines += [f"let ratio = 100 * ({gds}) / abs(i(vbare{index}))",
                   f'echo "gds_{index} = $&ratio"']
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def legs(folder, corner, width, lengths):
+def legs(folder, corner, width, lengths, fingers=1):
     """{(kind, length): [change in % over the step, one a temperature]}, the currents at 3.0 V the same way, and
     {length: 100 gds / id} of the bare device at 27 C."""
-    output = spice.run(folder, "legs", leg_deck(corner, width, lengths))
+    output = spice.run(folder, "legs", leg_deck(corner, width, lengths, fingers))
     names = [f"{prefix}{kind}_{index}_{step}" for prefix in ("", "current_") for kind in KINDS
              for index in range(len(lengths)) for step in range(len(TEMPERATURES))]
     names += [f"gds_{index}" for index in range(len(lengths))]
@@ -121,7 +127,7 @@ def largest_branch_change(figures):
 
 @pytest.fixture(scope="module")
 def block():
-    return hand.size()
+    return sizing.size()
 
 
 @pytest.fixture(scope="module")
@@ -129,7 +135,7 @@ def chosen(block):
     mirror = mirror_devices(block.devices)
     assert {item.name for item in mirror} == {f"core_{kind}{index}" for kind in ("mp", "mc")
                                               for index in range(1, 4)} | {"bias_p3", "bias_p4"}
-    assert {(item.w, item.l) for item in mirror} == {(block.core.wp, block.core.lp)}
+    assert {(item.w * item.units, item.l) for item in mirror} == {(block.core.wp, block.core.lp)}
     return block.core.lp
 
 
@@ -144,10 +150,12 @@ def runs(block, chosen, tmp_path_factory):
     jobs.update({("supply", "sized", corner): (figures_of, "supply", folder / f"supply_sized_{corner}",
                                                folder / "sized.spice") for corner in hand.CORNERS})
     width = block.core.wp / chosen
+    leg = next(item for item in block.devices if item.name == "core_mp1")
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
         futures = {key: pool.submit(*job, corner=key[2], temp=COLD, vdd=LOW) for key, job in jobs.items()}
         futures.update({("legs", corner): pool.submit(legs, folder / f"legs_{corner}", corner, width,
-                                                      (chosen, SHORT_LENGTH)) for corner in hand.CORNERS})
+                                                      (chosen, SHORT_LENGTH), leg.units * leg.fingers)
+                        for corner in hand.CORNERS})
         return {key: future.result() for key, future in futures.items()}
 
 
@@ -160,8 +168,8 @@ def test_short_copy_changes_only_the_mirror(block):
     text = short_copy(block)
     sized = schematic.text(block).splitlines()[1:]
     changed = [line.split()[0] for line, before in zip(text.splitlines()[1:], sized) if line != before]
-    assert sorted(changed) == sorted(f"x{item.name}" for item in mirror_devices(block.devices))
-    assert f"xcore_mc1 core_ng core_pc core_a1 VDD {tech.PFET_MODEL} w=5 l=2" in text
+    assert sorted(changed) == sorted(unit for item in mirror_devices(block.devices) for unit in unit_names(item))
+    assert f"xcore_mc1_1 core_ng core_pc core_a1 VDD {tech.PFET_MODEL} w=1.25 l=2" in text
 
 
 # One leg of the mirror

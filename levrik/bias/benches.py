@@ -9,7 +9,7 @@ from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from levrik import kit, tech
-from levrik.bias import hand, resistors, schematic, spice, stuck, t90
+from levrik.bias import hand, resistors, schematic, sizing, spice, stuck, t90
 
 CELL = schematic.CELL
 ROOT = Path(__file__).resolve().parents[2]
@@ -259,7 +259,7 @@ def hand_check(run):
     current, gm = single(found, "core_id"), single(found, "core_gm")
     if current <= 0 or gm <= 0:
         raise BenchError(f"ngspice gives the core {current:.4g} A and M2 {gm:.4g} S")
-    point = hand.size().core.solve(run.process, run.temp, run.vdd)
+    point = sizing.size().core.solve(run.process, run.temp, run.vdd)
     return [("current_err_pct", 100 * (point.branch / current - 1)), ("gm_err_pct", 100 * (point.gm2 / gm - 1))]
 
 

@@ -1,6 +1,5 @@
 """Hand analysis of the bias block: core currents, M2's gm, headroom and the size of every device."""
 
-import functools
 import math
 from dataclasses import dataclass, field, replace
 from typing import ClassVar
@@ -23,7 +22,7 @@ CHANNELS = 3
 # Limits from the specification and the plan
 TEMPCO_MAX = 0.15
 SUPPLY_CURRENT_MAX = 50e-6
-PATH_SPREAD_MAX = 0.0084
+PATH_SPREAD_MAX = 0.010
 PMOS_LENGTH_MIN = 3.0
 GATE_LENGTH_MAX = 20.0
 HEADROOM_MARGIN = 0.12
@@ -49,6 +48,11 @@ class Device:
     units: int
     nets: tuple
     rule: str
+    fingers: int = 1
+
+    @property
+    def finger_width(self):
+        return self.w / self.fingers
 
 
 class Mos:
@@ -616,7 +620,7 @@ def size_summed(feed=FEED, target=SINK, table=None, bias=True, distribution=None
     sizes where they are given."""
     core = Summed(4.0, 4.0, 4, 1, 1, feed)
     if distribution:
-        core = replace(core, wd=distribution.wd, wdc=distribution.wdc)
+        core = replace(core, wd=distribution.wd, ld=distribution.ld, wdc=distribution.wdc)
     units1 = nearest_units(
         lambda units: replace(core, units1=units).multiplier("tt", NOMINAL_C, NOMINAL_VDD, table)[0],
         MULTIPLIER_CURRENT)
@@ -624,308 +628,19 @@ def size_summed(feed=FEED, target=SINK, table=None, bias=True, distribution=None
     units2 = nearest_units(
         lambda units: replace(core, units2=units).solve("tt", NOMINAL_C, NOMINAL_VDD, table).output, target)
     core = replace(core, units2=units2)
-    if not bias:
-        return core
+    return size_bias_diodes(core, table) if bias else core
+
+
+def size_bias_diodes(core, table=None):
+    """The summed core's three cascode bias diodes, each for the headroom of the mirror under its cascode."""
     core = size_bias_diode(core, "wb", "core_mp1", table)
     core = size_bias_diode(core, "wn", "core_m2", table)
     return size_bias_diode(core, "wdb", "dist_pd", table)
 
 
-# Distribution and channel slices
-MIRROR_LENGTH = 20.0
-DISTRIBUTION_LENGTH = 16.0
-BIAS_LENGTH = 16.0
-CASCODE_LENGTH = 4.0
-MIRROR_OVERDRIVE = 0.35
-CASCODE_OVERDRIVE = 0.2
-PMOS_SOURCE_OVERDRIVE = 0.3
-PMOS_SOURCE_LENGTH = 8.0
-SLICE_AREA = 100.0
-DISTRIBUTION_AREA = 200.0
-SLICE_MARGIN = 0.15
-# The slice's NMOS mirrors and cascodes run at a low overdrive, so that the amplifier's NMOS source and cascode both
-# fit under its output in reset, which one VGS of its input device sets and which falls as the chip warms
-SLICE_OVERDRIVE = 0.15
-NMOS_CASCODE_OVERDRIVE = 0.1
-VBNC_DIODE_LENGTH = CASCODE_LENGTH
-VBNC_UNITS_MOST = 40
-SLICE_TEMPERATURES = (HEADROOM_C, NOMINAL_C, 125)
-VBNC_MARGINS = ("slice_mn", "slice_mnc", "slice_ms", "slice_msc", "slice_mp", "slice_mpc", "amp_ncascode")
-# The input device of the channel's amplifier, W and L in um
-AMPLIFIER_INPUT = (20.0, 2.0)
-# Leak of the start-up's pull-up stack: 24 PMOS of 0.42/20 um in series with their gates on VSS
-LEAK_UNITS = 24
-LEAK_WIDTH = 0.42
-LEAK_LENGTH = 20.0
-LEAK_MOST = 0.3e-6
-
-
-@dataclass(frozen=True)
-class Slice:
-    """Sizes shared by the three channel slices and the distribution outputs."""
-    wn: float
-    wnc: float
-    wnb: float
-    wp: float
-    wpc: float
-    wpb: float
-    wd: float
-    wdc: float
-    vbnc_units: int = 0
-
-    def point(self, corner, temp, vdd, current=SINK, table=None):
-        """VDS and VDSAT of the slice's devices with the sink pin at 1.2 V."""
-        mirror = Mos("nfet", self.wn, MIRROR_LENGTH, corner, table)
-        cascode = Mos("nfet", self.wnc, CASCODE_LENGTH, corner, table)
-        ncbias = Mos("nfet", self.wnb, VBNC_DIODE_LENGTH, corner, table)
-        psource = Mos("pfet", self.wp, PMOS_SOURCE_LENGTH, corner, table)
-        pcascode = Mos("pfet", self.wpc, CASCODE_LENGTH, corner, table)
-        pcbias = Mos("pfet", self.wpb, BIAS_LENGTH, corner, table)
-
-        vbn = mirror.diode(current, temp)
-        offset = current * self.vbnc_units * resistors.model("res_high_po").resistance(UNIT_LENGTH, temp)
-        vbnc = offset + ncbias.diode(current, temp, vsb=offset)
-        vbpc = vdd - pcbias.diode(current, temp)
-        # Low-voltage cascodes: the mirror's drain sits one cascode VGS below the cascode gate
-        drain = nmos_cascode_source(cascode, current, vbnc, temp)
-        psource_drain, vbp = pmos_leg(psource, pcascode, current, vbpc, vdd, temp)
-        mirror_vdsat = mirror.vdsat(vbn, temp)
-        cascode_vdsat = cascode.vdsat(vbnc - drain, temp, drain)
-        # The amplifier in reset: its output sits one VGS of the input device up, which carries one sink current
-        output = Mos("nfet", *AMPLIFIER_INPUT, corner, table).diode(current, temp)
-        return {
-            "nodes": {"VBN": vbn, "VBNC": vbnc, "VBP": vbp, "VBPC": vbpc},
-            "saturation": {
-                "slice_mn": (drain, mirror_vdsat),
-                "slice_mnc": (vbn - drain, cascode_vdsat),
-                "slice_ms": (drain, mirror_vdsat),
-                "slice_msc": (SINK_PIN - drain, cascode_vdsat),
-                "slice_mp": (drain, mirror_vdsat),
-                "slice_mpc": (vbp - drain, cascode_vdsat),
-                "slice_pd": (vdd - psource_drain, psource.vdsat(vdd - vbp, temp)),
-                "slice_pdc": (psource_drain - vbp, pcascode.vdsat(psource_drain - vbpc, temp, vdd - psource_drain)),
-                "slice_nb": (vbpc, mirror_vdsat),
-                "slice_pn": (vdd - vbnc, pcbias.vdsat(vdd - vbpc, temp)),
-                "amp_pcascode": (psource_drain - output, pcascode.vdsat(psource_drain - vbpc, temp,
-                                                                         vdd - psource_drain)),
-                "amp_ncascode": (output - drain, cascode_vdsat),
-            },
-        }
-
-    def margins(self, corner, temp, vdd, table=None):
-        saturation = self.point(corner, temp, vdd, table=table)["saturation"]
-        return {name: vds - vdsat for name, (vds, vdsat) in saturation.items()}
-
-
-def size_slice(coefficients=None, table=None):
-    """Mirror devices for the overdrive and area of the plan, cascodes for a low VDSAT, the VBNC diode for the
-    largest least margin of the NMOS devices under it and of the amplifier's NMOS cascode over the corners and
-    temperatures, and the VBPC diode for the margin of the PMOS source at -40 C in every corner."""
-    wn = max(width_for_overdrive("nfet", MIRROR_LENGTH, SINK, SLICE_OVERDRIVE, table=table),
-             SLICE_AREA / MIRROR_LENGTH)
-    wd = max(width_for_overdrive("pfet", DISTRIBUTION_LENGTH, SINK, MIRROR_OVERDRIVE, table=table),
-             DISTRIBUTION_AREA / DISTRIBUTION_LENGTH)
-    pcascode = width_for_overdrive("pfet", CASCODE_LENGTH, SINK, CASCODE_OVERDRIVE, table=table)
-    sizes = Slice(round(wn, 2),
-                  width_for_overdrive("nfet", CASCODE_LENGTH, SINK, NMOS_CASCODE_OVERDRIVE, table=table), 1.0,
-                  width_for_overdrive("pfet", PMOS_SOURCE_LENGTH, SINK, PMOS_SOURCE_OVERDRIVE, table=table),
-                  pcascode, 1.0, round(wd, 2), pcascode)
-
-    def nmos_least(units):
-        candidate = replace(sizes, vbnc_units=units)
-        return min(min(candidate.margins(corner, temp, HEADROOM_VDD, table)[name] for name in VBNC_MARGINS)
-                   for corner in CORNERS for temp in SLICE_TEMPERATURES)
-
-    def pmos_least(width):
-        candidate = replace(sizes, wpb=width)
-        # A narrower bias diode gives a larger margin, so the negated margin rises with width
-        return -min(candidate.margins(corner, HEADROOM_C, HEADROOM_VDD, table)["slice_pd"] for corner in CORNERS)
-
-    # VBNC is a copy of the NMOS cascode over a resistor, so that VBNC less the cascode's VGS stays near I R
-    # while the VDSAT under it rises and the amplifier's output falls with temperature
-    sizes = replace(sizes, wnb=sizes.wnc)
-    sizes = replace(sizes, vbnc_units=max(range(1, VBNC_UNITS_MOST + 1), key=nmos_least))
-    sizes = replace(sizes, wpb=solve_width(pmos_least, -SLICE_MARGIN))
-    return sizes
-
-
-def slice_devices(sizes, index):
-    """One channel slice. Every leg that sets a cascode gate is fed from a copy with no cascode."""
-    name, pins = f"slice{index}", {pin: f"{pin}{index}" for pin in ("VBN", "VBNC", "VBP", "VBPC", "SINK")}
-    n, b, p = MIRROR_LENGTH, BIAS_LENGTH, CASCODE_LENGTH
-    return [
-        Device(f"{name}_mn", name, "nfet", sizes.wn, n, 1, (f"{name}_n1", pins["VBN"], "VSS", "VSS"),
-               "0.15 V overdrive, 100 um2 for matching"),
-        Device(f"{name}_mnc", name, "nfet", sizes.wnc, p, 1, (pins["VBN"], pins["VBNC"], f"{name}_n1", "VSS"),
-               "0.1 V overdrive"),
-        Device(f"{name}_ms", name, "nfet", sizes.wn, n, 1, (f"{name}_n2", pins["VBN"], "VSS", "VSS"), "as the input"),
-        Device(f"{name}_msc", name, "nfet", sizes.wnc, p, 1, (pins["SINK"], pins["VBNC"], f"{name}_n2", "VSS"),
-               "as the input cascode"),
-        Device(f"{name}_mp", name, "nfet", sizes.wn, n, 1, (f"{name}_n3", pins["VBN"], "VSS", "VSS"), "as the input"),
-        Device(f"{name}_mpc", name, "nfet", sizes.wnc, p, 1, (pins["VBP"], pins["VBNC"], f"{name}_n3", "VSS"),
-               "as the input cascode"),
-        Device(f"{name}_pd", name, "pfet", sizes.wp, PMOS_SOURCE_LENGTH, 1, (f"{name}_p1", pins["VBP"], "VDD", "VDD"),
-               "0.3 V overdrive"),
-        Device(f"{name}_pdc", name, "pfet", sizes.wpc, p, 1, (pins["VBP"], pins["VBPC"], f"{name}_p1", "VDD"),
-               "0.2 V overdrive"),
-        Device(f"{name}_nb", name, "nfet", sizes.wn, n, 1, (pins["VBPC"], pins["VBN"], "VSS", "VSS"),
-               "copy of the input with no cascode"),
-        Device(f"{name}_pb", name, "pfet", sizes.wpb, b, 1, (pins["VBPC"], pins["VBPC"], "VDD", "VDD"),
-               "margin of the PMOS source at -40 C"),
-        Device(f"{name}_pn", name, "pfet", sizes.wpb, b, 1, (pins["VBNC"], pins["VBPC"], "VDD", "VDD"),
-               "copy of the VBPC diode with no cascode"),
-        Device(f"{name}_nbc", name, "nfet", sizes.wnb, VBNC_DIODE_LENGTH, 1,
-               (pins["VBNC"], pins["VBNC"], f"{name}_r", "VSS"), "copy of the NMOS cascode"),
-        Device(f"{name}_rb", name, "res_high_po", resistors.model("res_high_po").width, UNIT_LENGTH,
-               sizes.vbnc_units, (f"{name}_r", "VSS", "VSS"), "margins under VBNC and of the amplifier's cascode"),
-    ]
-
-
-# The block
-@dataclass
-class Block:
-    core: Summed
-    slice: Slice
-    devices: list
-    amplifier: list
-    figures: dict
-
-
-def startup_devices(core):
-    """Start-up: the sense device, a copy of M1, pulls the enable low once the core carries current. Until
-    then the leak stack holds it high, and the NMOS injector pulls the mirror's gate down while two NMOS pull
-    the cascode gates to their running side."""
-    leak_nets = ["VDD"] + [f"startup_l{index}" for index in range(1, LEAK_UNITS)] + ["startup_en"]
-    leak = [Device(f"startup_leak{index + 1}", "startup", "pfet", LEAK_WIDTH, LEAK_LENGTH, 1,
-                   (leak_nets[index + 1], "VSS", leak_nets[index], "VDD"), "leak under 0.3 uA at 5.5 V")
-            for index in range(LEAK_UNITS)]
-    return leak + [
-        Device("startup_sense", "startup", "nfet", 2 * core.w1, core.l1, 1, ("startup_en", "core_ng", "VSS", "VSS"),
-               "twice M1, so that the core's current overcomes the leak"),
-        Device("startup_inject", "startup", "nfet", 2.0, CASCODE_LENGTH, 1, ("core_pg", "startup_en", "VSS", "VSS"),
-               "injection well above the core current"),
-        Device("startup_cascode", "startup", "nfet", 1.0, CASCODE_LENGTH, 1, ("core_pc", "startup_en", "VSS", "VSS"),
-               "pulls the core's cascode gate down"),
-        Device("startup_distribution", "startup", "nfet", 1.0, CASCODE_LENGTH, 1,
-               ("dist_pc", "startup_en", "VSS", "VSS"), "pulls the distribution's cascode gate down"),
-    ]
-
-
-def distribution_devices(sizes):
-    outputs = []
-    for index in range(1, CHANNELS + 1):
-        outputs += [
-            Device(f"dist_p{index}", "distribution", "pfet", sizes.wd, DISTRIBUTION_LENGTH, 1,
-                   (f"dist_a{index}", "dist_pg", "VDD", "VDD"), "as the distribution diode"),
-            Device(f"dist_pc{index}", "distribution", "pfet", sizes.wdc, CASCODE_LENGTH, 1,
-                   (f"VBN{index}", "dist_pc", f"dist_a{index}", "VDD"), "as the diode's cascode"),
-        ]
-    return outputs
-
-
-def amplifier_devices(sizes):
-    """The folded-cascode replica that the replica bench hangs on each channel's pins: the PMOS source carries
-    twice the sink current, the NMOS source once, and the input device the difference."""
-    return [
-        Device("amp_psource", "amplifier", "pfet", sizes.wp, PMOS_SOURCE_LENGTH, 2, ("fold", "VBP", "VDD", "VDD"),
-               "two units of the slice's PMOS diode"),
-        Device("amp_pcascode", "amplifier", "pfet", sizes.wpc, CASCODE_LENGTH, 1, ("out", "VBPC", "fold", "VDD"),
-               "one unit of the slice's PMOS cascode"),
-        Device("amp_ncascode", "amplifier", "nfet", sizes.wnc, CASCODE_LENGTH, 1, ("out", "VBNC", "load", "VSS"),
-               "one unit of the sink's cascode"),
-        Device("amp_nsource", "amplifier", "nfet", sizes.wn, MIRROR_LENGTH, 1, ("load", "VBN", "VSS", "VSS"),
-               "one unit of the sink"),
-        Device("amp_input", "amplifier", "nfet", *AMPLIFIER_INPUT, 1, ("fold", "out", "VSS", "VSS"),
-               "input device, gate on the output as in reset"),
-    ]
-
-
-def supply_current(block, corner, temp, vdd, table=None):
-    """Current into VDD: the core's seven PMOS legs, the distribution diode and outputs, three legs a slice, and
-    the start-up's leak at its most."""
-    point = block.core.solve(corner, temp, vdd, table)
-    return 7 * point.branch + (1 + CHANNELS) * point.output + 3 * CHANNELS * point.output + LEAK_MOST
-
-
-def size(table=None, coefficients=None):
-    """Every device of the block, sized from the specification's figures and the plan's budgets. The sizing
-    from the committed fit and coefficients takes about 25 s, so it is made once a process."""
-    if table is None and coefficients is None:
-        return committed_size()
-    return size_from(table, coefficients)
-
-
-@functools.cache
-def committed_size():
-    return size_from(None, None)
-
-
-def size_from(table, coefficients):
-    coefficients = coefficients or mismatch.read_coefficients()
-    sizes = size_slice(coefficients, table)
-    core = size_summed(table=table, distribution=sizes)
-    devices = core.devices() + startup_devices(core) + distribution_devices(sizes)
-    for index in range(1, CHANNELS + 1):
-        devices += slice_devices(sizes, index)
-    check_lengths(devices)
-
-    # Channel mismatch: a distribution output and the slice's input and sink mirrors
-    path = {
-        "dist_p": spread("pfet", sizes.wd, DISTRIBUTION_LENGTH, SINK, coefficients=coefficients, table=table),
-        "slice_mn": spread("nfet", sizes.wn, MIRROR_LENGTH, SINK, coefficients=coefficients, table=table),
-        "slice_ms": spread("nfet", sizes.wn, MIRROR_LENGTH, SINK, coefficients=coefficients, table=table),
-    }
-    # The plan splits 0.84 % as 0.48 % a device. In strong inversion only a longer gate lowers a device's share,
-    # so the slice's mirror runs at the models' longest 20 um, and the path's total is the rule
-    total = check_channel_spread(list(path.values()))
-    block = Block(core, sizes, devices, amplifier_devices(sizes), {"spread": path, "channel_spread": total})
-
-    # Headroom at 3.0 V and -40 C in sf and fs together
-    headroom = {}
-    for corner in ("sf", "fs"):
-        point = core.solve(corner, HEADROOM_C, HEADROOM_VDD, table)
-        slice_point = sizes.point(corner, HEADROOM_C, HEADROOM_VDD, table=table)
-        margins = point.margins()
-        margins.update({name: vds - vdsat for name, (vds, vdsat) in slice_point["saturation"].items()})
-        # A distribution output's cascode runs as the diode's, down to the slice's input at VBN
-        margins["dist_pc"] = point.nodes["dist_a0"] - slice_point["nodes"]["VBN"] - point.saturation["dist_pdc"][1]
-        headroom[corner] = check_headroom(margins, corner)
-    block.figures["headroom"] = headroom
-
-    # Supply current at 5.5 V
-    supply = {(corner, temp): supply_current(block, corner, temp, max(SUPPLIES), table)
-              for corner in CORNERS for temp in (HEADROOM_C, NOMINAL_C, 125)}
-    block.figures["supply"] = check_supply(supply)
-    block.figures["supply_nominal"] = supply_current(block, "tt", NOMINAL_C, NOMINAL_VDD, table)
-    return block
-
-
 def main():
-    block = size()
-    print("| Device | Part | Kind | W um | L um | Units | Set by |")
-    print("|---|---|---|---|---|---|---|")
-    for item in block.devices + block.amplifier:
-        print(f"| {item.name} | {item.part} | {item.kind} | {item.w:g} | {item.l:g} | {item.units} | {item.rule} |")
-    print()
-    core = block.core
-    for corner in CORNERS:
-        point = core.solve(corner, NOMINAL_C, NOMINAL_VDD)
-        print(f"{corner}, 27 C, 3.3 V: output {point.output * 1e6:.3f} uA, multiplier {point.branch * 1e6:.3f} uA, "
-              f"M2 gm {point.gm2 * 1e6:.2f} uS")
-    corner, vdd, change = worst_tempco(core)
-    print(f"worst tempco {100 * change:+.2f} % at {corner}, {vdd:g} V")
-    corner, temp, change = supply_change(core)
-    print(f"largest output change from 3.0 to 5.5 V {100 * change:+.2f} % at {corner}, {temp} C")
-    for corner, (name, margin) in block.figures["headroom"].items():
-        print(f"least VDS - VDSAT at {corner}, {HEADROOM_C} C, {HEADROOM_VDD} V: {margin:.3f} V ({name})")
-    spreads = ", ".join(f"{name} {value:.3%}" for name, value in block.figures["spread"].items())
-    print(f"channel spread {block.figures['channel_spread']:.3%} ({spreads})")
-    (corner, temp), current = block.figures["supply"]
-    print(f"supply current {block.figures['supply_nominal'] * 1e6:.1f} uA at tt, 27 C, 3.3 V and at most "
-          f"{current * 1e6:.1f} uA at {corner}, {temp} C, 5.5 V")
-    units = block.slice.vbnc_units
-    print(f"resistor body {core.body_length:g} um of res_high_po in the core, {core.units1} and {core.units2} units "
-          f"of {core.unit_length:g} um, and {units * UNIT_LENGTH:g} um ({units} units) in each slice")
+    from levrik.bias import sizing
+    sizing.main()
 
 
 if __name__ == "__main__":

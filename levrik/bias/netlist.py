@@ -24,7 +24,17 @@ def model(item):
 
 
 def unit_names(item):
-    return [f"x{item.name}"] if item.units == 1 else [f"x{item.name}_{index}" for index in range(1, item.units + 1)]
+    """One instance a resistor unit or a transistor finger."""
+    count = item.units * item.fingers
+    return [f"x{item.name}"] if count == 1 else [f"x{item.name}_{index}" for index in range(1, count + 1)]
+
+
+def finger_width(item):
+    """A transistor finger's width in um, which must lie on the layout's 5 nm grid."""
+    width = item.w / item.fingers
+    if abs(width * 1000 / tech.GRID - round(width * 1000 / tech.GRID)) > 1e-6:
+        raise NetlistError(f"{item.name}: fingers of {width:g} um lie off the {tech.GRID} nm grid")
+    return round(width * 1000 / tech.GRID) * tech.GRID / 1000
 
 
 def render(devices, card_scale=None):
@@ -33,11 +43,12 @@ def render(devices, card_scale=None):
     lines = []
     for item in devices:
         name = model(item)
-        if item.units < 1:
-            raise NetlistError(f"{item.name} has {item.units} units")
+        if item.units < 1 or item.fingers < 1:
+            raise NetlistError(f"{item.name} has {item.units} units of {item.fingers} fingers")
         if item.kind in device.DEVICES:
             drain, gate, source, body = item.nets
-            lines += [f"{unit} {drain} {gate} {source} {body} {name} w={item.w:g} l={item.l:g}"
+            width = finger_width(item)
+            lines += [f"{unit} {drain} {gate} {source} {body} {name} w={width:g} l={item.l:g}"
                       for unit in unit_names(item)]
             continue
         first, last, body = item.nets

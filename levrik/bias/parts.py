@@ -3,12 +3,12 @@
 import argparse
 from pathlib import Path
 
-from levrik.bias import hand, schematic
+from levrik.bias import hand, schematic, sizing
 
 OUTPUT = Path("doc/bias_parts.rst")
 TITLES = {"core": "Core", "resistor": "Resistor", "cascode_bias": "Cascode bias", "startup": "Start-up",
           "distribution": "Distribution"}
-COLUMNS = ("Device", "Kind", "W (um)", "L (um)", "Units", "Nets", "Set by")
+COLUMNS = ("Device", "Kind", "W (um)", "L (um)", "Units", "Fingers", "Nets", "Set by")
 
 
 def title(part):
@@ -20,7 +20,8 @@ def row(item):
         terminals = ", ".join(item.nets[:3])
     else:
         terminals = f"{item.nets[0]} to {item.nets[1]}"
-    return (f"``{item.name}``", item.kind, f"{item.w:g}", f"{item.l:g}", str(item.units), terminals, item.rule)
+    fingers = str(item.fingers) if item.kind in hand.device.DEVICES else ""
+    return (f"``{item.name}``", item.kind, f"{item.w:g}", f"{item.l:g}", str(item.units), fingers, terminals, item.rule)
 
 
 def table(rows):
@@ -43,7 +44,7 @@ def text(block):
         if leak:
             first = leak[0]
             rows.insert(0, (f"``startup_leak1`` to ``startup_leak{len(leak)}``", first.kind, f"{first.w:g}",
-                            f"{first.l:g}", "1 each", f"in series from VDD to {leak[-1].nets[0]}, gates on VSS",
+                            f"{first.l:g}", "1 each", "1", f"in series from VDD to {leak[-1].nets[0]}, gates on VSS",
                             first.rule))
         heading = title(part)
         lines += [heading, "~" * len(heading), "", *table(rows), ""]
@@ -54,7 +55,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m levrik.bias.parts")
     parser.add_argument("output", nargs="?", default=str(OUTPUT))
     args = parser.parse_args(argv)
-    Path(args.output).write_text(text(hand.size()))
+    Path(args.output).write_text(text(sizing.size()))
 
 
 if __name__ == "__main__":

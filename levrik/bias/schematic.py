@@ -3,7 +3,7 @@
 import argparse
 from pathlib import Path
 
-from levrik.bias import hand, netlist
+from levrik.bias import hand, netlist, sizing
 
 CELL = "levrik_bias"
 RAILS = ("VDD", "VSS")
@@ -90,7 +90,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     path = Path(args.output)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text(hand.size()))
+    path.write_text(text(sizing.size()))
 
 
 if __name__ == "__main__":

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from levrik.bias import device, hand, netlist, resistors, spice
+from levrik.bias import device, hand, netlist, resistors, sizing, spice
 
 FOLDER = Path("build") / "bias" / "study"
 SUPPLIES = hand.SUPPLIES
@@ -40,7 +40,7 @@ class Candidate:
 def candidates(table=None):
     """The cores of the study, each sized by the hand analysis. The summed core is the block's own."""
     xhigh = hand.size_stacked(2.0, 2.0, 1, "res_xhigh_po", table=table)
-    summed = hand.size(table=table).core
+    summed = sizing.size(table=table).core
     return [
         Candidate("stacked_xhigh_flat", "stacked core, res_xhigh_po as ngspice runs it (W/L 2/2, K 1)", xhigh,
                   "stacked_xhigh"),
@@ -241,7 +241,7 @@ def hand_summary(candidate, table=None):
 
 def choose_feed(feeds=FEEDS, table=None):
     """(feed, worst tempco) of the summed core for each feed share, by the hand analysis, with the least first."""
-    results, distribution = [], hand.size_slice(table=table)
+    results, distribution = [], sizing.size_slice(table=table)
     for feed in feeds:
         core = hand.size_summed(feed, table=table, bias=False, distribution=distribution)
         results.append((float(feed), hand.worst_tempco(core, table=table)[2]))

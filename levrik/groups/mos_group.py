@@ -145,20 +145,27 @@ def build_row(role, letters, fingers, dummies, breaks, flipped, cascoded=False, 
     return Row(role, letters, flipped, columns, row_fingers)
 
 
-def stack_rows(pattern, kind, fingers, dummies, cascode_fingers=None, sources=None):
-    """Rows from bottom to top; a pattern row above another is drawn mirrored."""
+def stack_rows(pattern, kind, fingers, dummies, cascode_fingers=None, sources=None, aligned=True):
+    """Rows from bottom to top; a pattern row above another is drawn mirrored. With aligned, every row takes the
+    isolating fingers that any row needs, so that columns line up; otherwise a mirror row under cascodes of
+    another size takes only those between its own source nets."""
     source_of = {letter: (sources or {}).get(letter, "S") for letter in pattern.devices}
-    breaks = set()
+    source_breaks, letter_breaks = set(), set()
     for letters in pattern.rows:
         for index in range(1, len(letters)):
             left, right = letters[index - 1], letters[index]
-            if source_of[left] != source_of[right] or (kind == "cascode" and left != right):
-                breaks.add(index)
+            if source_of[left] != source_of[right]:
+                source_breaks.add(index)
+            if left != right:
+                letter_breaks.add(index)
+    breaks = source_breaks | letter_breaks if kind == "cascode" else source_breaks
+    mirror_breaks = breaks if aligned else source_breaks
     rows = []
     for number, letters in enumerate(pattern.rows):
         flipped = number % 2 == 1
         if kind == "cascode":
-            pair = [build_row("mirror", letters, fingers, dummies, breaks, flipped, cascoded=True, sources=sources),
+            pair = [build_row("mirror", letters, fingers, dummies, mirror_breaks, flipped, cascoded=True,
+                              sources=sources),
                     build_row("cascode", letters, cascode_fingers or fingers, dummies, breaks, flipped)]
             rows += reversed(pair) if flipped else pair
         else:
@@ -554,7 +561,7 @@ def draw_group(name, device, w, l, pattern, fingers, dummies, kind, ports, casco
     polarity, model = DEVICES[device]
     cascode = cascode or (w, l, fingers)
     sizes = {"mirror": (w, l), "pair": (w, l), "cascode": cascode[:2]}
-    rows = stack_rows(pattern, kind, fingers, dummies, cascode[2], sources)
+    rows = stack_rows(pattern, kind, fingers, dummies, cascode[2], sources, aligned=cascode == (w, l, fingers))
     drawing = Drawing(name, polarity, model, sizes, rows, ports)
     drawing.plan()
     for index in range(len(drawing.rows)):

@@ -11,8 +11,10 @@ Today the library has the four device generators, the generators of matched
 groups (mirrors, differential pairs, unit-resistor arrays and their guard
 rings), the matched router of the mirrors and pairs, and the placement, ring
 and route checks that judge a drawn group from its GDS. The bias block follows
-the order of work in the architecture plan, and `signoff/pending` lists every
-part that is not built or not met yet.
+the order of work in the architecture plan. Its schematic holds every row that
+has a bench, and its groups are drawn at their sizes and signed off as library
+cells, while the block's own layout is not built yet. `signoff/pending` lists
+every part that is not built or not met yet.
 
 ## Set-up and use
 
@@ -127,13 +129,17 @@ a pass, 1 for a rejection and 2 when they cannot run. The design note
 
 The block's sizing lives in `levrik/bias`. Two generators write committed data
 from ngspice runs on the kit's models, and the hand analysis sizes every device
-of the block from that data.
+of the block from that data. `levrik/bias/sizing.py` holds the block's sizes and
+its group table, which puts every device into a group cell with its pattern,
+units and fingers, and refuses a sizing whose groups come to more than
+34,000 um2. `levrik/bias/groups.py` draws those groups, and `make` builds them
+as cells of the library, named `bias_*`, so that library sign-off checks each one.
 
 | Command | What it writes or prints |
 |---|---|
 | `python -m levrik.bias.fit` | `levrik/bias/devices.toml`, the compact model's parameters of both 5 V devices at the five corners |
 | `python -m levrik.bias.mismatch` | `levrik/bias/mismatch.toml`, the threshold mismatch coefficients from a two-device Monte Carlo |
-| `python -m levrik.bias.hand` | every device of the block with the rule that set its size, and the hand analysis' figures |
+| `python -m levrik.bias.hand` | every device of the block with the rule that set its size, the hand analysis' figures, and the block's groups with the area of each as our generators draw it |
 | `python -m levrik.bias.schematic` | `build/spice/levrik_bias.spice`, the block's schematic from that sizing (`make` runs it) |
 | `python -m levrik.bias.parts` | `doc/bias_parts.rst`, the design notes' device tables from the same sizing |
 | `python -m levrik.bias.stuck` | `tests/cases/bias_stuck/states.toml`, the block's zero-current state at each VDD from 3.0 to 5.5 V, solved with the start-up's enable held at VSS |
