@@ -11,8 +11,13 @@ $(VENV)/done: pyproject.toml
 	$(PYTHON) -m pip install --quiet -e '.[test]'
 	touch $@
 
-cells: $(VENV)/done
+# Every library cell, the bias block's groups among them. The stamp keeps the 40 s of the block's sizing to
+# one build while no source changes.
+cells: build/gds/.cells
+
+build/gds/.cells: $(VENV)/done $(shell find levrik -name '*.py' -o -name '*.toml')
 	$(PYTHON) -m levrik.library --to build
+	touch $@
 
 # The bias block's netlist, from the hand analysis' sizing
 schematic: build/spice/levrik_bias.spice
@@ -34,9 +39,10 @@ check: cells
 	    $(PYTHON) -m levrik.check.routes build/gds/$$cell.gds $$cell floorplan/$$cell.toml || status=1; \
 	done; exit $$status
 
-# The route report's tests read Magic's resistance extraction of the routed groups, which signoff's pex check leaves
+# The route report's tests read Magic's resistance extraction of the routed groups, which signoff's pex check leaves,
+# and the sizing's tests compare each group's area with the one that signoff's lvs check reports
 test: cells
-	signoff run signoff/library.toml --only pex
+	signoff run signoff/library.toml --only pex,lvs
 	OMP_NUM_THREADS=1 $(PYTHON) -m pytest -q
 
 # The core study runs outside CI: about 60 ngspice runs on two workers

@@ -10,16 +10,20 @@ row and of the headroom.
 The choice
 ----------
 
-We chose the summed currents. Its worst temperature deviation is -1.01 % (ff,
+We chose the summed currents. Its worst temperature deviation is -1.16 % (ff,
 3.0 V) against the row's 15 %, and its least VDS - VDSAT at 3.0 V and -40 C is
-0.119 V (ff, ``dist_pd``) over the five corners. It needs no primitive besides
+0.118 V (ff, ``dist_pd``) over the five corners. It needs no primitive besides
 res_high_po. These figures are for the core as the block has it now, with M2
 and M4 under NMOS cascodes for the supply row (see the bias block design notes,
 Circuit). The two upper cascodes and the PMOS that feeds their gate's stack
-run as switches at 3.0 V, and the study leaves them out of the headroom. Both figures come from ``make study``, which runs
-``python -m levrik.bias.study --feed`` and keeps its decks and logs in
-``build/bias/study``. ``python -m levrik.bias.study --reuse`` prints the same
-tables again from those logs.
+run as switches at 3.0 V, and the study leaves them out of the headroom. Both
+figures come from ``make study``, which runs ``python -m levrik.bias.study
+--feed`` and keeps its decks and logs in ``build/bias/study``.
+``python -m levrik.bias.study --reuse`` prints the same tables again from those
+logs. The summed core's figures were run again with ``python -m
+levrik.bias.study --only summed`` after the block's sizing moved R2 to 66 units
+and the bias diode ``bias_p2`` to 1.16 um, on the sizing of commit e029531. The
+other candidates were not run again, since nothing of theirs changed.
 
 No other candidate holds both. The res_xhigh_po core spans 32.7 % between its
 two worlds, the stacked res_high_po core has no headroom at 3.0 V, and the
@@ -34,12 +38,12 @@ stacked_xhigh_card     +22.56      fs, 5.5 V     0.051        sf, mp1      160
 stacked_high           -6.86       sf, 3.0 V     -0.477       fs, mp1      1360
 isolated               -4.98       ff, 3.0 V     -0.022       fs, mc1      1040
 isolated_wide          -7.45       sf, 3.0 V     0.072        fs, mc1      1000
-summed                 -1.01       ff, 3.0 V     0.119        ff, dist_pd  1480
+summed                 -1.16       ff, 3.0 V     0.118        ff, dist_pd  1460
 =====================  ==========  ============  ===========  ===========  ========
 
 The core's supply current, with its cascode bias and, for the summed core, the
-distribution diode, was 5.54 to 7.62 uA at tt, 27 C and 3.0 V, and at most
-11.03 uA (summed) at 5.5 V.
+distribution diode, was 5.54 to 7.64 uA at tt, 27 C and 3.0 V, and at most
+11.05 uA (summed) at 5.5 V.
 
 How the study runs
 ------------------
@@ -47,7 +51,8 @@ How the study runs
 Each candidate is sized by ``levrik/bias/hand.py``. The resistor is set for
 2 uA at tt, 27 C and 3.3 V in whole units of 0.69 by 20 um, and the PMOS cascode
 bias diode for the headroom. The summed core is the block's own core, as
-``hand.size()`` returns it.
+``sizing.size()`` returns it, whose R2 is set for 2 uA at the block's sink
+instead.
 
 ================  =============================================================
 Candidate         Core
@@ -91,7 +96,8 @@ The figures are these.
 Each candidate
 --------------
 
-All figures in this section come from ``make study``. The headroom is at 3.0 V
+All figures in this section come from ``make study``, the summed core's from
+its run with ``--only summed``. The headroom is at 3.0 V
 and -40 C, and the output is the current at 27 C and 3.0 V.
 
 stacked_xhigh_flat
@@ -159,11 +165,11 @@ summed
 ======  =================  =================  ==========  ========  =========
 Corner  Tempco at 3.0 V %  Tempco at 5.5 V %  Headroom V  Device    Output uA
 ======  =================  =================  ==========  ========  =========
-tt      -0.82              -0.81              0.126       dist_pd   1.917
-ss      -0.62              -0.61              0.134       dist_pd   1.984
-ff      -1.01              -0.99              0.119       dist_pd   1.853
-sf      -0.80              -0.79              0.129       dist_pd   1.855
-fs      -0.84              -0.83              0.123       dist_pd   1.980
+tt      -0.97              -0.96              0.125       dist_pd   1.937
+ss      -0.77              -0.77              0.133       dist_pd   2.004
+ff      -1.16              -1.14              0.118       dist_pd   1.871
+sf      -0.96              -0.94              0.129       dist_pd   1.873
+fs      -0.99              -0.98              0.122       dist_pd   2.001
 ======  =================  =================  ==========  ========  =========
 
 The hand analysis against the study
@@ -184,14 +190,14 @@ stacked_xhigh_card  +21.85      fs, 5.5 V    0.008       sf, core_mp1
 stacked_high        -6.87       sf, 3.0 V    -0.173      fs, core_mc1
 isolated            -5.85       sf, 3.0 V    0.034       fs, core_mc1
 isolated_wide       -6.62       sf, 3.0 V    0.072       fs, core_mc1
-summed              -1.28       sf, 5.5 V    0.120       fs, core_m2
+summed              -1.17       sf, 5.5 V    0.120       fs, core_m2
 ==================  ==========  ===========  ==========  =============
 
 ``tests/test_bias_hand.py`` holds the chosen core's hand figures to ngspice
 within 10 %, the hand rows' limit, at tt and 3.3 V, at 27 and 125 C. The same
 comparison run through ``study.measure`` read the hand analysis' multiplier
 current +7.19 % and +5.85 % off at 27 and 125 C, M2's gm +2.30 % and +0.88 %,
-and the output +4.30 % and +5.19 %.
+and the output +4.27 % and +5.15 %.
 
 The feed share
 --------------

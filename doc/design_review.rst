@@ -77,7 +77,9 @@ until it exists.
      - Step 4: ``python -m levrik.bias.mismatch``, our two-device Monte Carlo
        with 200 pairs a case, measured 8.215 and 12.685 mV um at 100 um2, each
        within its 95 % interval of the kit's 8.2 and 12.0. The hand sizing
-       gives 0.729 % with them. The mc bench with 40 samples comes with the
+       gives 0.729 % with them. The sizing that fits the groups into the
+       plan's area (commit e029531) gives 0.769 %, and the mc row read 0.688 %
+       on its schematic. The mc bench with 40 samples comes with the
        block's schematic.
    * - R5
      - The device cells could not pass LVS alone. Their bulk was a bare well or
@@ -107,7 +109,9 @@ until it exists.
        the five corners, and the supply command on the block and on a copy
        with the core's mirror at 2 um. Only ss at 2 um breaks the row (22.96 %
        at -40 C), and the cause is substrate current at the PMOS cascode's
-       drain, not the mirror device's output conductance. The crossings run
+       drain, not the mirror device's output conductance. With the mirror
+       drawn in 2.5 um fingers (commit e029531) the 2 um copy still breaks it,
+       at 2.48 %. The crossings run
        (``make crossings``) holds every row at sf and fs cold and hot.
    * - R8
      - The placement checker found devices by drain net only, so a resistor

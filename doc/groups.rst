@@ -91,8 +91,12 @@ cascoded mirror therefore refuses ``l`` under 0.51 um.
 The cascode rows take their own finger width, length and count, ``cascode_w``,
 ``cascode_l`` and ``cascode_fingers``, which default to the mirror's. The bias
 block needs them, since its cascodes are 4 um long over mirrors of 16 or 20 um.
-The cascode row keeps the mirror row's pattern, end dummies and isolating
-fingers, and its dummies take the cascode's size. Both rows have isolating
+The cascode row keeps the mirror row's pattern and end dummies, and its dummies
+take the cascode's size. When the two rows differ in size their columns cannot
+line up anyway, so the mirror row takes isolating fingers only between units of
+different source nets, and its units share source columns otherwise. That
+saves a finger of the mirror's length at every change of device, six in the
+bias block's distribution group. The cascode row always has its isolating
 fingers, so ``cascode_l`` has the same 0.51 um floor as ``l``. The generator
 also refuses a ``cascode_w`` under 0.42 um or off the 5 nm grid, a
 ``cascode_l`` over 20 um and an odd ``cascode_fingers``, and it refuses any of
@@ -414,24 +418,26 @@ N23.
 Library banks
 ^^^^^^^^^^^^^
 
-============  ===================================================  ====  =================  ==========  ==========
-Cell          Members (W/L um, fingers or gates)                   Rows  Ring outline (um)  Ring (um2)  Gate (um2)
-============  ===================================================  ====  =================  ==========  ==========
-startup_leak  leak 0.42/20 x 24 in series                          1     42.98 x 11.555     496.6       201.6
-startup_bank  sense 8/4 nf 2, injector 2/4, two pull-downs 1/4     2     16.42 x 15.50      254.5       80.0
-slice_bank    pd 5.59/8 nf 2, pdc 11.29/4 nf 2, pb and pn 3.06/16  2     35.94 x 20.44      734.6       277.7
-============  ===================================================  ====  =================  ==========  ==========
+===================  ===================================================  ====  =================  ==========  ==========
+Cell                 Members (W/L um, fingers or gates)                   Rows  Ring outline (um)  Ring (um2)  Gate (um2)
+===================  ===================================================  ====  =================  ==========  ==========
+pfet_bank_stack_n24  leak 0.42/20 x 24 in series                          1     42.98 x 11.555     496.6       201.6
+nfet_bank_four       sense 8/4 nf 2, injector 2/4, two pull-downs 1/4     2     16.42 x 15.50      254.5       80.0
+pfet_bank_four       pd 5.59/8 nf 2, pdc 11.29/4 nf 2, pb and pn 3.06/16  2     35.94 x 20.44      734.6       277.7
+===================  ===================================================  ====  =================  ==========  ==========
 
-The outline is that of the ring's tap. In one row the start-up and slice banks
-would take 361.2 and 1003.0 um2. The ports and nets are these.
+The outline is that of the ring's tap. In one row the two banks of four would
+take 361.2 and 1003.0 um2. These cells exercise the generator at sizes near the
+bias block's, and the block's own banks are the library's ``bias_*`` cells. The
+ports and nets are these.
 
-============  ======================  =======================================================================
-Cell          Ports                   Member nets, drain/gate/source or top/gate/bottom
-============  ======================  =======================================================================
-startup_leak  VDD VSS startup_en B    leak VDD/VSS/startup_en
-startup_bank  EN NG VSS PG PC DC B    sense EN/NG/VSS, injector PG/EN/VSS, pull-downs PC/EN/VSS and DC/EN/VSS
-slice_bank    P1 VBP VDD VBPC VBNC B  pd P1/VBP/VDD, pdc VBP/VBPC/P1, pb VBPC/VBPC/VDD, pn VBNC/VBPC/VDD
-============  ======================  =======================================================================
+===================  ======================  =======================================================================
+Cell                 Ports                   Member nets, drain/gate/source or top/gate/bottom
+===================  ======================  =======================================================================
+pfet_bank_stack_n24  VDD VSS startup_en B    leak VDD/VSS/startup_en
+nfet_bank_four       EN NG VSS PG PC DC B    sense EN/NG/VSS, injector PG/EN/VSS, pull-downs PC/EN/VSS and DC/EN/VSS
+pfet_bank_four       P1 VBP VDD VBPC VBNC B  pd P1/VBP/VDD, pdc VBP/VBPC/P1, pb VBPC/VBPC/VDD, pn VBNC/VBPC/VDD
+===================  ======================  =======================================================================
 
 The library also holds two stacks drawn alone, ``nfet_stack_w1_l2_n5`` (five
 gates of 1 by 2 um in two strips, so the first strip holds two) and

@@ -40,14 +40,14 @@ CELLS = {
     "res_high_po_array_abba": (resistor_array, {"w": 0.69, "l": 20, "pattern": "ABBA", "kind": "res_high_po"}),
     "nfet_stack_w1_l2_n5": (stack, {"device": "nfet_g5v0d10v5", "w": 1, "l": 2, "count": 5, "strips": 2}),
     "pfet_stack_w0p42_l1_n6": (stack, {"device": "pfet_g5v0d10v5", "w": 0.42, "l": 1, "count": 6}),
-    "startup_leak": (bank, {"device": "pfet_g5v0d10v5", "members": [
+    "pfet_bank_stack_n24": (bank, {"device": "pfet_g5v0d10v5", "members": [
         {"name": "leak", "w": 0.42, "l": 20, "count": 24, "top": "VDD", "gate": "VSS", "bottom": "startup_en"}]}),
-    "startup_bank": (bank, {"device": "nfet_g5v0d10v5", "members": [
+    "nfet_bank_four": (bank, {"device": "nfet_g5v0d10v5", "members": [
         {"name": "sense", "w": 8, "l": 4, "nf": 2, "drain": "EN", "gate": "NG", "source": "VSS"},
         {"name": "injector", "w": 2, "l": 4, "nf": 1, "drain": "PG", "gate": "EN", "source": "VSS"},
         {"name": "core_pulldown", "w": 1, "l": 4, "nf": 1, "drain": "PC", "gate": "EN", "source": "VSS"},
         {"name": "distribution_pulldown", "w": 1, "l": 4, "nf": 1, "drain": "DC", "gate": "EN", "source": "VSS"}]}),
-    "slice_bank": (bank, {"device": "pfet_g5v0d10v5", "members": [
+    "pfet_bank_four": (bank, {"device": "pfet_g5v0d10v5", "members": [
         {"name": "pd", "w": 5.59, "l": 8, "nf": 2, "drain": "P1", "gate": "VBP", "source": "VDD"},
         {"name": "pdc", "w": 11.29, "l": 4, "nf": 2, "drain": "VBP", "gate": "VBPC", "source": "P1"},
         {"name": "pb", "w": 3.06, "l": 16, "nf": 1, "drain": "VBPC", "gate": "VBPC", "source": "VDD"},

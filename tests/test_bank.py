@@ -195,8 +195,8 @@ def test_ring_and_placement_checks(cell, run_folder, capsys):
 
 
 def test_pmos_bank_in_one_well(run_folder):
-    generator, parameters = library.CELLS["slice_bank"]
-    layout, cell = read_back(generator(**parameters, name="slice_bank"), run_folder)
+    generator, parameters = library.CELLS["pfet_bank_four"]
+    layout, cell = read_back(generator(**parameters, name="pfet_bank_four"), run_folder)
     nwell = db.Region(cell.begin_shapes_rec(layout.layer(*NWELL))).merged()
     assert nwell.count() == 1
     assert (db.Region(cell.begin_shapes_rec(layout.layer(*TAP))) - nwell).is_empty()

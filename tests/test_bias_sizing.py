@@ -1,8 +1,13 @@
+import json
+
 import klayout.db as db
 import pytest
 
 from levrik.bias import groups, hand, netlist, sizing
 from levrik.draw import Drawn
+from conftest import ROOT
+
+LIBRARY_REPORT = ROOT / "build" / "signoff" / "library" / "report.json"
 
 
 @pytest.fixture(scope="module")
@@ -125,6 +130,13 @@ def test_groups_fit_the_plan(block):
     assert set(areas) == {group.cell for group in block.groups}
     assert block.figures["area"] == pytest.approx(sum(area * copies for area, copies in areas.values()))
     assert block.figures["area"] <= sizing.GROUP_AREA_MAX
+
+
+def test_areas_agree_with_signoff(block):
+    # make test runs the library's lvs check first, which reports each cell's area from Magic's extraction
+    figures = json.loads(LIBRARY_REPORT.read_text())["figures"]
+    for cell, (area, _copies) in block.figures["areas"].items():
+        assert figures[f"{cell}.area_um2"] == pytest.approx(area, rel=1e-4), cell
 
 
 def test_hand_prints_the_group_table(block):

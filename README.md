@@ -146,7 +146,7 @@ as cells of the library, named `bias_*`, so that library sign-off checks each on
 | `make study` | the core study, each candidate core over the five corners, -40 to 125 C and 3.0 and 5.5 V |
 | `make crossings` | the block's sink, replica, supply and tempco benches on its schematic at the transistor and resistor crossings of `signoff/crossings.toml`, and its start-up, stuck-state and zero-current benches at the resistor crossings |
 
-The study takes about 7 minutes on two cores and the crossings about 5 minutes, and both run outside CI. One of its
+The study takes about 7 minutes on two cores and the crossings about 10 minutes, and both run outside CI. One of its
 points runs in the tests, where the hand analysis is compared with ngspice. The
 design notes "Bias block design notes" and "Bias block core study" give the
 circuit, the rule behind each size and the study's figures.
