@@ -305,6 +305,14 @@ Magic reports the latch-up rules LU.2 and LU.3. The devices in no matched group
 are drawn by our primitives in banks, one ring a polarity, and the start-up's
 leak is a stack of 24 gates on one diffusion, folded into 12 strips of two.
 
+Each group also names the block's net on each of its cell's nets, which the
+block's layout will use to join the cells. A test draws every transistor group
+and holds its fingers, on the block's nets, to the schematic's devices one for
+one, and a net map with two drains swapped fails it. The isolating fingers of
+the groups join two nets through an off device, so LVS keeps them, and the
+sizing adds them to the schematic as devices named ``..._off1`` and so on, 20 in
+all. End dummies have drain and source on one net, and LVS drops them.
+
 ``make check`` runs the placement and ring checks on every group cell and the
 route check on the four routed groups. All pass on commit e029531: the matched
 sets' centroids agree, every ring is closed and reaches its net, and the worst

@@ -162,3 +162,55 @@ def test_copy_error_is_the_largest_miss(block):
     assert sizing.copy_error(sizes.wn, sizes.ln, sizes.wn, sizes.ln) == pytest.approx(0.0, abs=1e-9)
     # A copy 10 % wider carries about 10 % more at every point
     assert sizing.copy_error(1.1 * sizes.wn, sizes.ln, sizes.wn, sizes.ln) == pytest.approx(0.10, abs=0.002)
+
+
+# Each group's drawn subcircuit against the block's devices
+def drawn_instances(group):
+    """(drain, gate, source, body, W, L) of every transistor finger the cell draws, on the block's nets, with
+    the end dummies (drain and source on one net) left out, as LVS leaves them."""
+    found = []
+    for words in (line.split() for line in groups.draw(group).spice.splitlines()):
+        if not words or not words[0].startswith("X") or len(words) < 8:
+            continue
+        drain, gate, source, body = (group.nets[net] for net in words[1:5])
+        if words[0].startswith("XDUMMY") and drain == source:
+            continue
+        sizes = dict(word.split("=") for word in words[6:])
+        found.append((*sorted((drain, source)), gate, body, float(sizes["w"]), float(sizes["l"])))
+    return sorted(found)
+
+
+def block_instances(block, group):
+    by_name = {item.name: item for item in block.devices}
+    found = []
+    for item in (by_name[name] for name in group.devices):
+        drain, gate, source, body = item.nets
+        found += [(*sorted((drain, source)), gate, body, netlist.finger_width(item), item.l)] * (
+            item.units * item.fingers)
+    return sorted(found)
+
+
+def test_groups_draw_the_block_devices(block):
+    transistor_groups = [group for group in block.groups if group.generator != "resistor_array"
+                         and group.cell != "bias_startup_leak"]
+    assert len(transistor_groups) == 9
+    for group in transistor_groups:
+        assert drawn_instances(group) == block_instances(block, group), group.cell
+
+
+def test_resistor_groups_join_the_block_nets(block):
+    by_name = {item.name: item for item in block.devices}
+    for group in (group for group in block.groups if group.generator == "resistor_array"):
+        text = groups.draw(group).spice
+        for letter, name in zip("AB", group.devices):
+            item = by_name[name]
+            assert (group.nets[f"P{letter}"], group.nets[f"M{letter}"]) == item.nets[:2], name
+            assert len([line for line in text.splitlines() if line.startswith(f"X{letter}")]) == item.units, name
+
+
+def test_a_wrong_net_map_is_seen(block):
+    group = next(group for group in block.groups if group.cell == "bias_distribution")
+    swapped = sizing.Group(group.cell, group.title, group.generator, group.devices, group.pattern,
+                           group.parameters, group.copies, {**group.nets, "DA": group.nets["DB"],
+                                                            "DB": group.nets["DA"]})
+    assert drawn_instances(swapped) != block_instances(block, swapped)

@@ -23,3 +23,16 @@ def area(drawn):
     if box.empty():
         raise GroupError(f"{drawn.name} draws nothing")
     return box.width() * box.height() / 1e6
+
+
+def isolating_fingers(drawn):
+    """(drain, gate, source, W, L) of every off finger whose drain and source lie on two nets, from a cell's
+    subcircuit. An end dummy has both on one net and LVS drops it, but an isolating finger stays a device."""
+    found = []
+    for line in drawn.spice.splitlines():
+        words = line.split()
+        if not words or not words[0].startswith("XDUMMY") or words[1] == words[3]:
+            continue
+        sizes = dict(word.split("=") for word in words[6:])
+        found.append((words[1], words[2], words[3], float(sizes["w"]), float(sizes["l"])))
+    return found

@@ -235,7 +235,7 @@ GROUP_DUMMIES = 1
 @dataclass(frozen=True)
 class Group:
     """One cell of the layout: the devices it holds (slice 1's for the slice cells, which every slice repeats),
-    its generator and the generator's parameters."""
+    its generator and the generator's parameters, and the block's net on each of the cell's nets."""
     cell: str
     title: str
     generator: str
@@ -243,6 +243,7 @@ class Group:
     pattern: str
     parameters: dict
     copies: int = 1
+    nets: dict = field(default_factory=dict)
 
 
 def on_grid(width):
@@ -296,21 +297,42 @@ def mirror_group(by_name, cell, title, device_kind, pattern, letters, fingers, c
                           cascode_fingers=cascode_fingers)
     if sources:
         parameters["sources"] = sources
-    group = Group(cell, title, "mirror", tuple(laid), pattern, parameters, copies)
+    first = by_name[letters["A"]]
+    nets = {"G": first.nets[1], "B": first.nets[3]}
+    for letter, name in letters.items():
+        drain, _gate, source, _body = by_name[name].nets
+        nets[(sources or {}).get(letter, "S")] = source
+        if cascodes:
+            nets[f"MID_{letter}"] = drain
+            nets[f"D{letter}"] = by_name[cascodes[name]].nets[0]
+            nets["GC"] = by_name[cascodes[name]].nets[1]
+        else:
+            nets[f"D{letter}"] = drain
+    group = Group(cell, title, "mirror", tuple(laid), pattern, parameters, copies, nets)
     return group, laid
 
 
 def bank_group(by_name, cell, title, device_kind, fingers, nets=None, copies=1):
     """Single devices in one ring, each with its fingers; nets renames the block's nets to the cell's ports."""
     nets = nets or {}
-    laid, members = {}, []
+    laid, members, ports = {}, [], {}
     for name, count in fingers.items():
         item = by_name[name]
         laid[name] = laid_out(item, item.units, count)
-        drain, gate, source, _body = (nets.get(net, net) for net in item.nets)
+        drain, gate, source, body = item.nets
+        ports.update({nets.get(net, net): net for net in (drain, gate, source)}, B=body)
         members.append({"name": name, "w": laid[name].finger_width, "l": item.l, "nf": item.units * count,
-                        "drain": drain, "gate": gate, "source": source})
-    return Group(cell, title, "bank", tuple(laid), "", {"device": device_kind, "members": members}, copies), laid
+                        "drain": nets.get(drain, drain), "gate": nets.get(gate, gate), "source": nets.get(source, source)})
+    group = Group(cell, title, "bank", tuple(laid), "", {"device": device_kind, "members": members}, copies, ports)
+    return group, laid
+
+
+def resistor_nets(resistors_in_order):
+    """A resistor array's ends, PA to MA for device A and so on, with the bulk on VSS."""
+    nets = {"B": "VSS"}
+    for letter, item in zip("ABCDEFGH", resistors_in_order):
+        nets[f"P{letter}"], nets[f"M{letter}"] = item.nets[0], item.nets[1]
+    return nets
 
 
 def slice_nets(index=1):
@@ -340,7 +362,8 @@ def group_table(block):
     resistors_pattern = interleaved(core.units1, core.units2)
     groups.append(Group("bias_core_resistor", "core resistor", "resistor_array", ("core_r1", "core_r2"),
                         resistors_pattern, {"w": by_name["core_r1"].w, "l": by_name["core_r1"].l,
-                                            "pattern": resistors_pattern, "kind": "res_high_po"}))
+                                            "pattern": resistors_pattern, "kind": "res_high_po"},
+                        nets=resistor_nets([by_name["core_r1"], by_name["core_r2"]])))
     add(bank_group(by_name, "bias_core_nmos_bank", "core NMOS singles", "nfet_g5v0d10v5",
                    {"core_m2c": 1, "core_m2h": 1, "core_m3": 2, "core_m4": 4, "core_m4c": 4, "core_mf": 1,
                     "bias_n3": 1, "bias_n4": 1, "bias_n5": 1, "bias_n6": 1}))
@@ -354,7 +377,8 @@ def group_table(block):
     groups.append(Group("bias_startup_leak", "start-up leak", "bank", tuple(item.name for item in leak), "", {
         "device": "pfet_g5v0d10v5",
         "members": [{"name": "startup_leak", "w": LEAK_WIDTH, "l": LEAK_LENGTH, "count": LEAK_UNITS,
-                     "top": leak[0].nets[2], "gate": "VSS", "bottom": leak[-1].nets[0]}]}))
+                     "top": leak[0].nets[2], "gate": "VSS", "bottom": leak[-1].nets[0]}]},
+        nets={leak[0].nets[2]: leak[0].nets[2], "VSS": "VSS", leak[-1].nets[0]: leak[-1].nets[0], "B": "VDD"}))
     add(bank_group(by_name, "bias_startup_nmos", "start-up NMOS", "nfet_g5v0d10v5",
                    {"startup_sense": 4, "startup_inject": 1, "startup_cascode": 1, "startup_distribution": 1}))
 
@@ -375,7 +399,7 @@ def group_table(block):
     rb = by_name["slice1_rb"]
     groups.append(Group("bias_slice_resistor", "slice resistor", "resistor_array", ("slice1_rb",),
                         "A" * rb.units, {"w": rb.w, "l": rb.l, "pattern": "A" * rb.units, "kind": "res_high_po"},
-                        CHANNELS))
+                        CHANNELS, resistor_nets([rb])))
     return groups, laid
 
 
@@ -388,6 +412,41 @@ def drawn_devices(devices, laid):
             model = laid.get("slice1_" + item.name.split("_", 1)[1])
         result.append(replace(item, w=model.w, units=model.units, fingers=model.fingers) if model else item)
     return result
+
+
+def slice_net(net, index):
+    """Slice 1's net as slice index's."""
+    if net.startswith("slice1_"):
+        return f"slice{index}_" + net.removeprefix("slice1_")
+    if net.endswith("1") and net[:-1] in ("VBN", "VBNC", "VBP", "VBPC", "SINK"):
+        return f"{net[:-1]}{index}"
+    return net
+
+
+def isolating_devices(groups, drawn, devices):
+    """(groups, devices) with the isolating fingers of each drawn group added to the block, one set a slice, since
+    LVS sees them as devices between the two nets they separate."""
+    by_name = {item.name: item for item in devices}
+    result, added = [], []
+    for group in groups:
+        fingers = drawing.isolating_fingers(drawn[group.cell])
+        first = by_name[group.devices[0]]
+        stem = group.cell.removeprefix("bias_")
+        names = []
+        for index in range(1, group.copies + 1):
+            for number, (drain, gate, source, w, l) in enumerate(fingers, 1):
+                if group.copies > 1:
+                    part, name = f"slice{index}", f"slice{index}_{stem.removeprefix('slice_')}_off{number}"
+                    nets = [slice_net(group.nets[net], index) for net in (drain, gate, source, "B")]
+                else:
+                    part, name = first.part, f"{stem}_off{number}"
+                    nets = [group.nets[net] for net in (drain, gate, source, "B")]
+                added.append(Device(name, part, first.kind, w, l, 1, tuple(nets),
+                                    "isolating finger between units of two nets, held off"))
+                if index == 1:
+                    names.append(name)
+        result.append(replace(group, devices=group.devices + tuple(names)))
+    return result, added
 
 
 def check_groups(groups, devices):
@@ -529,8 +588,12 @@ def size_from(table, coefficients):
     block.groups, laid = group_table(block)
     block.devices = drawn_devices(block.devices, laid)
     check_groups(block.groups, block.devices)
-    areas = {group.cell: (drawing.area(drawing.draw(group)), group.copies) for group in block.groups}
+    drawn = {group.cell: drawing.draw(group) for group in block.groups}
+    areas = {group.cell: (drawing.area(drawn[group.cell]), group.copies) for group in block.groups}
     block.figures["areas"] = areas
+    block.groups, isolating = isolating_devices(block.groups, drawn, block.devices)
+    block.devices += isolating
+    check_groups(block.groups, block.devices)
     block.figures["area"] = check_area(areas)
     return block
 
