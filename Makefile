@@ -2,7 +2,7 @@ PYTHON_BASE ?= $(or $(PYTHON_EXE),python3)
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all cells schematic check test study signoff signoff-library signoff-bias crossings clean
+.PHONY: all cells schematic check test study loop signoff signoff-library signoff-bias crossings clean
 
 all: cells schematic
 
@@ -48,6 +48,16 @@ test: cells
 # The core study runs outside CI: about 60 ngspice runs on two workers
 study: $(VENV)/done
 	OMP_NUM_THREADS=1 $(PYTHON) -m levrik.bias.study --feed
+
+# The core loop's margins on the schematic, outside CI: 99 short ngspice runs on two workers
+LOOP_ADDED := --core-y 0 50 100 --core-r2 0 50 100
+
+loop: schematic
+	@echo "loop run on commit $$(git rev-parse --short HEAD), $$(date)"
+	@status=0; \
+	OMP_NUM_THREADS=1 $(PYTHON) -m levrik.bias.loop --corner tt ss ff --temp -40 27 125 $(LOOP_ADDED) || status=1; \
+	OMP_NUM_THREADS=1 $(PYTHON) -m levrik.bias.loop --vdd 3.0 5.5 $(LOOP_ADDED) || status=1; \
+	exit $$status
 
 signoff: signoff-library signoff-bias
 

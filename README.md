@@ -144,6 +144,8 @@ as cells of the library, named `bias_*`, so that library sign-off checks each on
 | `python -m levrik.bias.parts` | `doc/bias_parts.rst`, the design notes' device tables from the same sizing |
 | `python -m levrik.bias.stuck` | `tests/cases/bias_stuck/states.toml`, the block's zero-current state at each VDD from 3.0 to 5.5 V, solved with the start-up's enable held at VSS |
 | `make study` | the core study, each candidate core over the five corners, -40 to 125 C and 3.0 and 5.5 V |
+| `python -m levrik.bias.loop` | the unity-gain frequency and phase margin of the core's loop of M3 and M4 on the block's netlist, with capacitance added at `core_y` and `core_r2`, at the corners, temperatures and supplies it is given |
+| `make loop` | that loop at tt, ss and ff, -40, 27 and 125 C and 3.3 V, and at tt, 27 C, 3.0 and 5.5 V, with 0, 50 and 100 fF at each of the two nets |
 | `make crossings` | the block's sink, replica, supply and tempco benches on its schematic at the transistor and resistor crossings of `signoff/crossings.toml`, and its start-up, stuck-state and zero-current benches at the resistor crossings |
 
 The study takes about 7 minutes on two cores and the crossings about 10 minutes, and both run outside CI. One of its
@@ -204,7 +206,7 @@ must report the placement rejected. `ring_dropped` leaves the ring out of
 | `levrik/groups/` | pattern strings, mirrors, differential pairs, resistor arrays, banks of single devices and guard rings |
 | `levrik/route.py` | the matched router of the mirror and pair groups, and its route report |
 | `levrik/check/` | the placement, ring and route checks and the floorplan reader |
-| `levrik/bias/` | the bias block's device fit, mismatch coefficients, hand analysis, sizing, core study, schematic, command benches, t90 post script and zero-current state |
+| `levrik/bias/` | the bias block's device fit, mismatch coefficients, hand analysis, sizing, core study, schematic, command benches, t90 post script, zero-current state and the core loop's margin |
 | `levrik/run_times.py` | each bench's time in a sign-off run |
 | `floorplan/` | one floorplan file for each group and bank cell |
 | `levrik/library.py` | the library cells that sign-off judges, and the command that draws them |
