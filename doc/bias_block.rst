@@ -642,6 +642,152 @@ positive, and every device of this block has L of 4 um or more. The bench
 itself does not look at each source, so a short switch in a later version could
 still read low unseen.
 
+The core's local loop
+---------------------
+
+M3 and its follower M4 close a loop of their own inside the core. M3's gate
+senses R2's top, ``core_r2``, its drain ``core_y`` drives M4's gate, and M4's
+source holds ``core_r2`` at one VGS of M3. ``core_y`` is the loop's
+high-impedance node, where M3's drain meets the cascoded PMOS leg, and it sets
+the first pole, near 20 kHz at tt and 27 C. ``core_r2`` sits at M4's source
+and sets the second pole. Capacitance at ``core_y`` therefore lowers the
+unity-gain frequency and raises the margin, while capacitance at ``core_r2``
+brings the second pole down towards the crossing and lowers it. The block's
+layout will add wiring to both nets, so the margin has to be measured again on
+the extracted netlist (design review, Review of the bias block as built,
+smaller points).
+
+Measurement
+~~~~~~~~~~~
+
+``python -m levrik.bias.loop`` copies the block's netlist with the wire from
+``core_r2`` to M3's gates opened, and puts a probe into that wire. The probe is
+a 0 V source in series and a current source into its ``core_r2`` side. Neither
+source carries DC current, and neither does a gate wire, so the operating point
+is the block's own. We break the loop there because all of its signal passes
+that wire. M4 returns the signal to ``core_r2``, and from there it reaches
+``core_y`` only through M3's gate. R2, the feed device and M4's source stay on
+``core_r2``, as does the capacitance added there. M4's gate wire on ``core_y``
+is the other such place, and ``--probe m4`` breaks the loop there as a check.
+
+The command runs two AC sweeps from 1 Hz to 10 GHz at 50 points a decade, one
+with the voltage source injecting and one with the current source injecting.
+It combines them by Middlebrook's double injection into the loop gain
+
+    T = (Tv Ti - 1) / (Tv + Ti + 2)
+
+where Tv is the voltage ratio across the probe in the first sweep and Ti the
+current ratio in the second. T counts the loading on both sides of the break,
+here M3's gate capacitance against the impedance at M4's source. The command
+prints the loop gain at 1 Hz in dB, the frequency where the magnitude of T
+falls through 1 and the phase margin, which is 180 degrees plus the phase of T
+there. Both are read between samples in log frequency.
+
+A point fails, with its reason and no margin, when the magnitude of T does not
+cross 1 in the sweep, crosses it more than once or rises through it, or when
+the phase of T at 1 Hz is more than 45 degrees from 0, which means the loop
+does not feed back negatively. It also fails when a sink carries under 1 uA,
+since the block is then not running, when the probe did not hold or inject what
+it should, and when a sweep file has a line that cannot be read or the wrong
+number of points. The command then exits with 1.
+
+===============  =================================  ==================================
+Option           Default                            Meaning
+===============  =================================  ==================================
+``--netlist``    ``build/spice/levrik_bias.spice``  the block's netlist, schematic or
+                                                    extracted
+``--corner``     tt                                 one or more of the five corners
+``--temp``       27                                 one or more temperatures in C
+``--vdd``        3.3                                one or more supplies in V
+``--core-y``     0                                  one or more capacitances in fF
+                                                    from ``core_y`` to VSS
+``--core-r2``    0                                  the same from ``core_r2``
+``--probe``      m3                                 the gate wire that the probe
+                                                    opens, M3's or M4's
+``--folder``     ``build/bias/loop``                a run folder for each point is
+                                                    made under it
+===============  =================================  ==================================
+
+The command measures every combination of the values it is given, two points
+at a time, each in its own folder and with one thread for each ngspice run.
+It prints a row for each point and then the least margin.
+
+It finds M3 by its terminal nets, as the benches do, so it takes an extracted
+netlist as well as the schematic. If extraction puts the gates of M3's two
+units on separate pieces of ``core_r2``, the command joins the pieces into one
+net, which puts their wire resistances in parallel. It needs nets named
+``core_y`` and ``core_r2``. ``core_r2`` is among the probe nets that step 5
+labels, but ``core_y`` is not yet, and without that label the command fails
+with "has no net core_y".
+
+``tests/test_bias_loop.py`` runs the measurement on a stand-in whose M3 and M4
+are ideal transconductors, each working into a resistor and a capacitor at its
+net, with M3's gate capacitance on the far side of the probe. From the
+stand-in's element values the test works out a two-pole loop of 46.02 dB with
+its unity gain at 1.564 MHz and 52.19 degrees of margin. Added capacitance of
+400 fF at ``core_r2`` or 1600 fF at ``core_y`` moves one pole by a factor of
+two, and the test holds the measurement to the hand's figures within 0.2 % and
+0.05 degrees at all three points and with the probe in M4's gate too. In a run
+of the test's functions on commit 05a28aa they agreed within 0.008 % and
+0.002 degrees. The same test file fails a stand-in with a DC loop gain of 0.5,
+one that feeds back positively, sweep files with a garbled number, a short
+row, too few points or the wrong vector, and loop gains that cross unity three
+times or rise through it. On the block it compares the probe in M4's gate wire
+with the one in M3's, within 1 degree and 2 %, and runs the extraction-like
+copy of the command tests with ``core_y`` labelled, which must give the
+schematic's margin within 0.05 degrees.
+
+Margins on the schematic
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+These figures come from ``make loop`` on commit 05a28aa, which ran its 99
+points in 1 min 9 s on two workers. It runs ``python -m levrik.bias.loop``
+with ``--corner tt ss ff --temp -40 27 125`` at 3.3 V and with
+``--vdd 3.0 5.5`` at tt and 27 C, both times with
+``--core-y 0 50 100 --core-r2 0 50 100``. The unity-gain frequency is the one
+with nothing added, and the other columns are phase margins in degrees with
+the capacitance added at the nets named.
+
+======  =====  ====  ======  =======  =======  =======  =======  =======  =======  =======
+Corner  Temp   VDD   Unity   None     core_r2  core_r2  core_y   core_y   Both     Both
+        (C)    (V)   (MHz)            50 fF    100 fF   50 fF    100 fF   50 fF    100 fF
+======  =====  ====  ======  =======  =======  =======  =======  =======  =======  =======
+tt      -40    3.3   22.17   52.52    45.36    40.27    66.17    73.27    60.33    64.85
+tt      27     3.3   20.26   52.98    45.61    40.42    65.53    72.47    59.39    63.39
+tt      125    3.3   17.84   54.08    46.53    41.26    65.37    71.95    58.98    62.31
+ss      -40    3.3   22.86   52.39    45.28    40.23    66.12    73.22    60.29    64.80
+ss      27     3.3   20.90   52.80    45.47    40.31    65.44    72.40    59.30    63.32
+ss      125    3.3   18.41   53.81    46.26    40.99    65.22    71.86    58.83    62.22
+ff      -40    3.3   21.49   52.69    45.51    40.39    66.25    73.33    60.41    64.92
+ff      27     3.3   19.63   53.20    45.82    40.63    65.64    72.54    59.51    63.48
+ff      125    3.3   17.26   54.43    46.89    41.63    65.53    72.03    59.16    62.39
+tt      27     3.0   20.20   53.33    46.03    40.88    65.70    72.53    59.59    63.46
+tt      27     5.5   20.45   53.26    46.12    41.13    65.69    72.50    59.64    63.48
+======  =====  ====  ======  =======  =======  =======  =======  =======  =======  =======
+
+With 100 fF added at ``core_r2`` alone, the loop falls below 45 degrees at
+every one of the eleven points, to 40.23 degrees at ss, -40 C and 3.3 V. With
+50 fF there it holds 45.28 to 46.89 degrees. No row of the specification
+judges this loop, and we have not changed the circuit. The first 50 fF at
+``core_r2`` cost 7.1 to 7.6 degrees and the next 5.0 to 5.3. Capacitance at
+``core_y`` buys the margin back, and with 100 fF at both nets the loop holds
+62.22 to 64.92 degrees. The run also has the two mixed cases, 53.83 to 55.65
+degrees with 50 fF at ``core_y`` and 100 fF at ``core_r2``, and 66.65 to 68.87
+degrees the other way round. So the layout should keep ``core_r2``'s wiring
+short, and the extracted figure, not the schematic's, decides the loop. The DC
+loop gain reads 60.0 to 64.3 dB.
+
+With nothing added, the nine points at 3.3 V give 52.39 to 54.43 degrees, where
+the design review's own decks read 51.5 to 53.7 degrees at nine points (Review
+of the bias block as built). At tt, 27 C and 3.3 V the probe in M4's gate wire
+reads 53.64 degrees at 20.10 MHz (``python -m levrik.bias.loop --probe m4`` on
+commit 05a28aa), against 52.98 degrees at 20.26 MHz with the probe in M3's. We
+have not traced that difference of 0.66 degrees. Signal crosses the breaks in
+both directions through M3's gate-drain and M4's gate-source capacitance, and
+the overlap capacitances of the feed device and the mirror close small loops
+through the multiplier that pass one gate wire and not the other, so two breaks
+need not read the same.
+
 Start-up
 --------
 

@@ -19,7 +19,7 @@ CELL = f"{schematic.CELL}_loop"
 NETLIST = Path("build") / "spice" / f"{schematic.CELL}.spice"
 FOLDER = Path("build") / "bias" / "loop"
 WORKERS = 2
-# The sweep starts four decades under the loop's first pole, near 12 kHz at tt, and ends where the loop gain
+# The sweep starts four decades under the loop's first pole, near 20 kHz at tt, and ends where the loop gain
 # has long settled to its capacitive floor
 LOWEST = 1.0
 HIGHEST = 1e10
