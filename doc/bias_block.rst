@@ -724,9 +724,9 @@ It finds M3 by its terminal nets, as the benches do, so it takes an extracted
 netlist as well as the schematic. If extraction puts the gates of M3's two
 units on separate pieces of ``core_r2``, the command joins the pieces into one
 net, which puts their wire resistances in parallel. It needs nets named
-``core_y`` and ``core_r2``. ``core_r2`` is among the probe nets that step 5
-labels, but ``core_y`` is not yet, and without that label the command fails
-with "has no net core_y".
+``core_y`` and ``core_r2``. Both are among the probe nets that step 5 labels
+in the top cell, and without the label the command fails with "has no net
+core_y".
 
 ``tests/test_bias_loop.py`` runs the measurement on a stand-in whose M3 and M4
 are ideal transconductors, each working into a resistor and a capacitor at its

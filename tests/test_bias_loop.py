@@ -146,11 +146,11 @@ def block_netlists(tmp_path_factory):
     folder = tmp_path_factory.mktemp("block")
     text = schematic.text(sizing.size())
     (folder / "schematic.spice").write_text(text)
-    (folder / "unlabelled.spice").write_text(extraction_like(text))
-    # Step 5 labels the probe nets, and the loop needs core_y among them
+    (folder / "extracted.spice").write_text(extraction_like(text))
+    # A layout that left core_y unlabelled
     with pytest.MonkeyPatch.context() as patch:
-        patch.setitem(schematic.PROBES, "core_y", "M3's drain and M4's gate")
-        (folder / "extracted.spice").write_text(extraction_like(text))
+        patch.delitem(schematic.PROBES, "core_y")
+        (folder / "unlabelled.spice").write_text(extraction_like(text))
     return folder
 
 

@@ -19,6 +19,7 @@ PROBES = {
     "core_nh": "gate of the upper cascodes of M2 and M4",
     "core_r1": "top of R1, the multiplier's resistor",
     "core_r2": "top of R2, the VGS-referenced resistor",
+    "core_y": "M3's drain and the follower's gate, where the core's local loop is measured",
     "dist_pg": "distribution diode's gate",
     "dist_pc": "distribution's cascode gate",
     "dist_a0": "distribution diode's drain, under its cascode",

@@ -24,6 +24,7 @@ core_nc = 0.169386
 core_nh = 0.234131
 core_r1 = 5.58929e-08
 core_r2 = 3.26972e-06
+core_y = 0.189353
 dist_pg = 2.95249
 dist_pc = 2.76001
 dist_a0 = 1.81138
@@ -53,6 +54,7 @@ core_nc = 0.183157
 core_nh = 0.252322
 core_r1 = 6.79493e-08
 core_r2 = 4.51923e-06
+core_y = 0.203536
 dist_pg = 3.1985
 dist_pc = 2.98804
 dist_a0 = 1.95849
@@ -82,6 +84,7 @@ core_nc = 0.196915
 core_nh = 0.270179
 core_r1 = 8.28805e-08
 core_r2 = 6.21391e-06
+core_y = 0.217414
 dist_pg = 3.44444
 dist_pc = 3.21574
 dist_a0 = 2.10518
@@ -111,6 +114,7 @@ core_nc = 0.210704
 core_nh = 0.287887
 core_r1 = 1.01453e-07
 core_r2 = 8.51644e-06
+core_y = 0.231119
 dist_pg = 3.69023
 dist_pc = 3.44311
 dist_a0 = 2.25142
@@ -140,6 +144,7 @@ core_nc = 0.224599
 core_nh = 0.305709
 core_r1 = 1.24623e-07
 core_r2 = 1.17241e-05
+core_y = 0.24479
 dist_pg = 3.93576
 dist_pc = 3.67013
 dist_a0 = 2.3972
@@ -169,6 +174,7 @@ core_nc = 0.238752
 core_nh = 0.323817
 core_r1 = 1.53609e-07
 core_r2 = 1.62546e-05
+core_y = 0.258479
 dist_pg = 4.18089
 dist_pc = 3.8968
 dist_a0 = 2.54249
@@ -198,6 +204,7 @@ core_nc = 0.253441
 core_nh = 0.342318
 core_r1 = 1.90031e-07
 core_r2 = 2.25613e-05
+core_y = 0.272141
 dist_pg = 4.4255
 dist_pc = 4.1231
 dist_a0 = 2.68729
@@ -227,6 +234,7 @@ core_nc = 0.269207
 core_nh = 0.361431
 core_r1 = 2.36326e-07
 core_r2 = 3.12137e-05
+core_y = 0.285805
 dist_pg = 4.66942
 dist_pc = 4.34901
 dist_a0 = 2.83158
@@ -256,6 +264,7 @@ core_nc = 0.287058
 core_nh = 0.381663
 core_r1 = 2.96805e-07
 core_r2 = 4.31234e-05
+core_y = 0.299662
 dist_pg = 4.91238
 dist_pc = 4.57449
 dist_a0 = 2.9753
@@ -285,6 +294,7 @@ core_nc = 0.308758
 core_nh = 0.403891
 core_r1 = 3.80085e-07
 core_r2 = 5.99898e-05
+core_y = 0.314158
 dist_pg = 5.15391
 dist_pc = 4.79948
 dist_a0 = 3.11833
@@ -314,6 +324,7 @@ core_nc = 0.337193
 core_nh = 0.429508
 core_r1 = 5.05215e-07
 core_r2 = 8.54374e-05
+core_y = 0.330178
 dist_pg = 5.39314
 dist_pc = 5.02387
 dist_a0 = 3.2604
