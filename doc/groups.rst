@@ -497,8 +497,9 @@ cascode pdc reaches no source terminal at either end, so it is named by both,
 ``VBPC:P1-VBP``, and the leak's 24 gates form one device, ``VSS:startup_en``.
 The reader refuses a missing file, a file that is not TOML, an unknown key, a
 ring kind other than ``ptap`` or ``ntap``, a matched set of fewer than two
-devices, a device named twice in one list and a file with no ring and no
-matched set.
+devices, a device named twice in one list and a file with no ring, no matched
+set and no placed group. A block's floorplan file also places its groups and
+names its nets, which the design note "Block assembly" describes.
 
 Placement check
 ---------------

@@ -24,6 +24,14 @@ LAYERS = {
     "met2": (69, 20),
     "met2_label": (69, 5),
     "met2_pin": (69, 16),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "met3_label": (70, 5),
+    "met3_pin": (70, 16),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "met4_label": (71, 5),
+    "met4_pin": (71, 16),
     "hvi": (75, 20),
     "urpm": (79, 20),
     "rpm": (86, 20),
@@ -66,6 +74,10 @@ MV_DIFF_TO_TAP = 370            # diff/tap.17, MV n-diff to p-tap
 MV_WELL_ENCLOSURE = 330         # nwell.5, MV p-diff and n-tap in nwell
 MV_NDIFF_TO_WELL = 340          # diff/tap.10, MV n-diff to nwell
 MV_WELL_SPACE = 2000            # nwell.8
+HVI_SPACE = 700                 # hvi.2a, and hvi.5 from HVI to an n-well; shapes that touch merge
+MV_WELL_DIFF_TO_PTAP = 760      # diff/tap.20 with .17 and .19, MV diffusion in an n-well to p-tap
+PTAP_TO_WELL = 130              # diff/tap.11
+DIFF_TAP_SPACE = 270            # diff/tap.3
 HVI_ENCLOSURE = 185             # hvi.4, diff and tap in hvi
 HVNTM_ENCLOSURE = 185           # hvntm.3
 HVNTM_WIDTH = 700               # hvntm.1
@@ -114,6 +126,22 @@ VIA_ENCLOSURE_END = 85          # via.5a and m2.5, on one of two adjacent sides
 MET2_WIDTH = 140                # m2.1
 MET2_SPACE = 140                # m2.2
 MET2_AREA = 67600               # m2.6, in nm2
+VIA2 = 200                      # via2.1a
+VIA2_SPACE = 200                # via2.2
+VIA2_MET2_ENCLOSURE = 40        # via2.4
+VIA2_MET2_ENCLOSURE_END = 85    # via2.4a in Magic, via2.5 in the KLayout deck, on one of two adjacent sides
+VIA2_MET3_ENCLOSURE = 65        # m3.4
+MET3_WIDTH = 300                # m3.1
+MET3_SPACE = 300                # m3.2, for met3 up to 3 um wide (m3.3cd)
+MET3_AREA = 240000              # m3.6, in nm2
+VIA3 = 200                      # via3.1
+VIA3_SPACE = 200                # via3.2
+VIA3_MET3_ENCLOSURE = 60        # via3.4
+VIA3_MET3_ENCLOSURE_END = 90    # via3.5, on one of two adjacent sides
+VIA3_MET4_ENCLOSURE = 65        # m4.3
+MET4_WIDTH = 300                # m4.1
+MET4_SPACE = 300                # m4.2, for met4 up to 3 um wide (m4.5ab)
+MET4_AREA = 240000              # m4.4a, in nm2
 
 # Group wiring, our own values
 RISER_WIDTH = VIA + 2 * VIA_ENCLOSURE        # a met1 riser that can land a via
@@ -148,10 +176,14 @@ SHEET_RESISTANCE = {     # ohm per square
     "li": 12.8,          # resist allli
     "met1": 0.125,       # resist allm1
     "met2": 0.125,       # resist allm2
+    "met3": 0.047,       # resist allm3
+    "met4": 0.047,       # resist allm4
 }
 CONTACT_RESISTANCE = {   # ohm per cut
     "licon_n": 185.0,    # contact mvndc, licon on MV n-diffusion
     "licon_p": 585.0,    # contact mvpdc, licon on MV p-diffusion
     "mcon": 9.3,         # contact mcon
     "via": 4.5,          # contact m2c
+    "via2": 3.41,        # contact m3c
+    "via3": 3.41,        # contact via3
 }

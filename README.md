@@ -125,6 +125,21 @@ devices' mean source drops differ by more than 1 %. All three exit with 0 for
 a pass, 1 for a rejection and 2 when they cannot run. The design note
 "Matched groups" says what each reads and rejects.
 
+## Block assembly
+
+`levrik/assembly.py` builds a block from group cells. It places the groups of
+the block's floorplan file by name, position and orientation, refuses groups
+that overlap or break the spacing of wells, HVI and implants between them, and
+joins the terminals of each net on met3 rows and met4 columns over the groups,
+each terminal through a via stack. The command writes the block's GDS, its
+netlist as placed groups and a route report with each net's lengths, cuts and
+resistance. The design note "Block assembly" describes the floorplan entries,
+the placement rules, the router and its report.
+
+```
+python -m levrik.assembly tests/cases/assembly/two_groups.toml --gds build/gds --spice build/spice --to build/assembly
+```
+
 ## Bias block sizing
 
 The block's sizing lives in `levrik/bias`. Two generators write committed data
@@ -203,6 +218,7 @@ must report the placement rejected. `ring_dropped` leaves the ring out of
 | `levrik/devices/` | one generator a device, the series stack, and the drawing step that both poly resistors share |
 | `levrik/groups/` | pattern strings, mirrors, differential pairs, resistor arrays, banks of single devices and guard rings |
 | `levrik/route.py` | the matched router of the mirror and pair groups, and its route report |
+| `levrik/assembly.py` | a block's groups placed from its floorplan file, and the block router on met3 and met4 |
 | `levrik/check/` | the placement, ring and route checks and the floorplan reader |
 | `levrik/bias/` | the bias block's device fit, mismatch coefficients, hand analysis, sizing, core study, schematic, command benches, t90 post script and zero-current state |
 | `levrik/run_times.py` | each bench's time in a sign-off run |
