@@ -2,9 +2,9 @@ PYTHON_BASE ?= $(or $(PYTHON_EXE),python3)
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all cells schematic check test study loop signoff signoff-library signoff-bias crossings clean
+.PHONY: all cells schematic layout check test study loop signoff signoff-library signoff-bias crossings clean
 
-all: cells schematic
+all: cells schematic layout
 
 $(VENV)/done: pyproject.toml
 	$(PYTHON_BASE) -m venv --system-site-packages $(VENV)
@@ -25,12 +25,18 @@ schematic: build/spice/levrik_bias.spice
 build/spice/levrik_bias.spice: $(VENV)/done $(wildcard levrik/bias/*.py levrik/bias/*.toml)
 	$(PYTHON) -m levrik.bias.schematic $@
 
-# Placement and ring checks of every group cell that has a floorplan file, and the route check of the
+# The bias block's layout: its groups placed by its floorplan and joined by block routes
+layout: build/gds/levrik_bias.gds
+
+build/gds/levrik_bias.gds: build/gds/.cells floorplan/levrik_bias.toml
+	$(PYTHON) -m levrik.bias.layout
+
+# Placement and ring checks of every group cell and block that has a floorplan file, and the route check of the
 # matched transistor groups among them, whose floorplans name their source nets
 GROUPS := $(basename $(notdir $(wildcard floorplan/*.toml)))
-ROUTED := $(basename $(notdir $(shell grep -l '^sources' $$(grep -l '^\[\[matched\]\]' floorplan/*.toml))))
+ROUTED := $(filter-out levrik_bias,$(basename $(notdir $(shell grep -l '^sources' $$(grep -l '^\[\[matched\]\]' floorplan/*.toml)))))
 
-check: cells
+check: cells layout
 	@status=0; for cell in $(GROUPS); do \
 	    $(PYTHON) -m levrik.check.placement build/gds/$$cell.gds $$cell floorplan/$$cell.toml || status=1; \
 	    $(PYTHON) -m levrik.check.rings build/gds/$$cell.gds $$cell floorplan/$$cell.toml || status=1; \
@@ -64,7 +70,7 @@ signoff: signoff-library signoff-bias
 signoff-library: cells
 	signoff run signoff/library.toml
 
-signoff-bias: schematic
+signoff-bias: schematic layout
 	signoff run signoff/bias.toml
 
 # The crossings run, outside CI: the steady-state benches of the bias block on its schematic, at the corners

@@ -3,9 +3,9 @@
 Core
 ~~~~
 
-==================  ====  ======  ======  =====  =======  =========================  ====================================================
+==================  ====  ======  ======  =====  =======  =========================  =================================================
 Device              Kind  W (um)  L (um)  Units  Fingers  Nets                       Set by
-==================  ====  ======  ======  =====  =======  =========================  ====================================================
+==================  ====  ======  ======  =====  =======  =========================  =================================================
 ``core_m1``         nfet  4       4       1      2        core_ng, core_ng, VSS      multiplier's gate near moderate inversion
 ``core_m2``         nfet  4       4       4      2        core_n1, core_ng, core_r1  K units of M1
 ``core_m2c``        nfet  4       4       4      1        core_n2, core_nc, core_n1  as M2, holds its VDS
@@ -20,15 +20,17 @@ Device              Kind  W (um)  L (um)  Units  Fingers  Nets                  
 ``core_m4``         nfet  16      4       1      4        core_n4, core_y, core_r2   follower headroom
 ``core_m4c``        nfet  16      4       1      4        dist_pg, core_nh, core_n4  as M4, takes the supply's swing
 ``core_mf``         nfet  2.8     4       1      1        core_r2, core_ng, VSS      feed share for the least worst tempco
-``core_nmos_off1``  nfet  2       4       1      1        VSS, VSS, core_r1          isolating finger between units of two nets, held off
-``core_nmos_off2``  nfet  2       4       1      1        core_r1, VSS, VSS          isolating finger between units of two nets, held off
-``core_nmos_off3``  nfet  2       4       1      1        VSS, VSS, core_r1          isolating finger between units of two nets, held off
-``core_nmos_off4``  nfet  2       4       1      1        core_r1, VSS, VSS          isolating finger between units of two nets, held off
-``core_pmos_off1``  pfet  2.5     4       1      1        core_a1, VDD, core_a2      isolating finger between units of two nets, held off
-``core_pmos_off2``  pfet  2.5     4       1      1        core_a2, VDD, core_a3      isolating finger between units of two nets, held off
-``core_pmos_off3``  pfet  2.5     4       1      1        core_a3, VDD, core_a2      isolating finger between units of two nets, held off
-``core_pmos_off4``  pfet  2.5     4       1      1        core_a2, VDD, core_a1      isolating finger between units of two nets, held off
-==================  ====  ======  ======  =====  =======  =========================  ====================================================
+``core_nmos_off1``  nfet  2       4       1      1        VSS, VSS, core_r1          dummy finger held off, which LVS keeps
+``core_nmos_off2``  nfet  2       4       1      1        core_r1, VSS, VSS          dummy finger held off, which LVS keeps
+``core_nmos_off3``  nfet  2       4       1      1        VSS, VSS, core_r1          dummy finger held off, which LVS keeps
+``core_nmos_off4``  nfet  2       4       1      1        core_r1, VSS, VSS          dummy finger held off, which LVS keeps
+``core_pmos_off1``  pfet  2.5     4       1      1        core_a1, VDD, core_a1      dummy finger held off, which LVS keeps
+``core_pmos_off2``  pfet  2.5     4       1      1        core_a1, VDD, core_a2      dummy finger held off, which LVS keeps
+``core_pmos_off3``  pfet  2.5     4       1      1        core_a2, VDD, core_a3      dummy finger held off, which LVS keeps
+``core_pmos_off4``  pfet  2.5     4       1      1        core_a3, VDD, core_a2      dummy finger held off, which LVS keeps
+``core_pmos_off5``  pfet  2.5     4       1      1        core_a2, VDD, core_a1      dummy finger held off, which LVS keeps
+``core_pmos_off6``  pfet  2.5     4       1      1        core_a1, VDD, core_a1      dummy finger held off, which LVS keeps
+==================  ====  ======  ======  =====  =======  =========================  =================================================
 
 Resistor
 ~~~~~~~~
@@ -74,9 +76,9 @@ Device                                   Kind  W (um)  L (um)  Units   Fingers  
 Distribution
 ~~~~~~~~~~~~
 
-=====================  ====  ======  ======  =====  =======  =========================  ====================================================
+=====================  ====  ======  ======  =====  =======  =========================  ========================================
 Device                 Kind  W (um)  L (um)  Units  Fingers  Nets                       Set by
-=====================  ====  ======  ======  =====  =======  =========================  ====================================================
+=====================  ====  ======  ======  =====  =======  =========================  ========================================
 ``dist_pd``            pfet  8.31    16      2      2        dist_a0, dist_pg, VDD      0.35 V overdrive and the mismatch budget
 ``dist_pdc``           pfet  5.64    4       2      2        dist_pg, dist_pc, dist_a0  cascode VDSAT
 ``dist_p1``            pfet  8.31    16      2      2        dist_a1, dist_pg, VDD      as the distribution diode
@@ -85,20 +87,22 @@ Device                 Kind  W (um)  L (um)  Units  Fingers  Nets               
 ``dist_pc2``           pfet  5.64    4       2      2        VBN2, dist_pc, dist_a2     as the diode's cascode
 ``dist_p3``            pfet  8.31    16      2      2        dist_a3, dist_pg, VDD      as the distribution diode
 ``dist_pc3``           pfet  5.64    4       2      2        VBN3, dist_pc, dist_a3     as the diode's cascode
-``distribution_off1``  pfet  2.82    4       1      1        dist_a0, VDD, dist_a1      isolating finger between units of two nets, held off
-``distribution_off2``  pfet  2.82    4       1      1        dist_a1, VDD, dist_a2      isolating finger between units of two nets, held off
-``distribution_off3``  pfet  2.82    4       1      1        dist_a2, VDD, dist_a3      isolating finger between units of two nets, held off
-``distribution_off4``  pfet  2.82    4       1      1        dist_a3, VDD, dist_a2      isolating finger between units of two nets, held off
-``distribution_off5``  pfet  2.82    4       1      1        dist_a2, VDD, dist_a1      isolating finger between units of two nets, held off
-``distribution_off6``  pfet  2.82    4       1      1        dist_a1, VDD, dist_a0      isolating finger between units of two nets, held off
-=====================  ====  ======  ======  =====  =======  =========================  ====================================================
+``distribution_off1``  pfet  2.82    4       1      1        dist_a0, VDD, dist_a0      dummy finger held off, which LVS keeps
+``distribution_off2``  pfet  2.82    4       1      1        dist_a0, VDD, dist_a1      dummy finger held off, which LVS keeps
+``distribution_off3``  pfet  2.82    4       1      1        dist_a1, VDD, dist_a2      dummy finger held off, which LVS keeps
+``distribution_off4``  pfet  2.82    4       1      1        dist_a2, VDD, dist_a3      dummy finger held off, which LVS keeps
+``distribution_off5``  pfet  2.82    4       1      1        dist_a3, VDD, dist_a2      dummy finger held off, which LVS keeps
+``distribution_off6``  pfet  2.82    4       1      1        dist_a2, VDD, dist_a1      dummy finger held off, which LVS keeps
+``distribution_off7``  pfet  2.82    4       1      1        dist_a1, VDD, dist_a0      dummy finger held off, which LVS keeps
+``distribution_off8``  pfet  2.82    4       1      1        dist_a0, VDD, dist_a0      dummy finger held off, which LVS keeps
+=====================  ====  ======  ======  =====  =======  =========================  ========================================
 
 Channel slice 1
 ~~~~~~~~~~~~~~~
 
-=====================  ===========  ======  ======  =====  =======  =========================  ====================================================
+=====================  ===========  ======  ======  =====  =======  =========================  ===================================================
 Device                 Kind         W (um)  L (um)  Units  Fingers  Nets                       Set by
-=====================  ===========  ======  ======  =====  =======  =========================  ====================================================
+=====================  ===========  ======  ======  =====  =======  =========================  ===================================================
 ``slice1_mn``          nfet         11.62   16      2      2        slice1_n1, VBN1, VSS       0.15 V overdrive, 16 um long for the channel spread
 ``slice1_mnc``         nfet         4.99    4       2      2        VBN1, VBNC1, slice1_n1     0.1 V overdrive
 ``slice1_ms``          nfet         11.62   16      2      2        slice1_n2, VBN1, VSS       as the input
@@ -112,16 +116,18 @@ Device                 Kind         W (um)  L (um)  Units  Fingers  Nets        
 ``slice1_pn``          pfet         3.06    16      1      1        VBNC1, VBPC1, VDD          copy of the VBPC diode with no cascode
 ``slice1_nbc``         nfet         9.97    4       1      2        VBNC1, VBNC1, slice1_r     copy of the NMOS cascode
 ``slice1_rb``          res_high_po  0.69    20      15              slice1_r to VSS            margins under VBNC and of the amplifier's cascode
-``slice1_input_off1``  nfet         2.495   4       1      1        slice1_n1, VSS, slice1_n2  isolating finger between units of two nets, held off
-``slice1_input_off2``  nfet         2.495   4       1      1        slice1_n2, VSS, slice1_n1  isolating finger between units of two nets, held off
-=====================  ===========  ======  ======  =====  =======  =========================  ====================================================
+``slice1_input_off1``  nfet         2.495   4       1      1        slice1_n1, VSS, slice1_n1  dummy finger held off, which LVS keeps
+``slice1_input_off2``  nfet         2.495   4       1      1        slice1_n1, VSS, slice1_n2  dummy finger held off, which LVS keeps
+``slice1_input_off3``  nfet         2.495   4       1      1        slice1_n2, VSS, slice1_n1  dummy finger held off, which LVS keeps
+``slice1_input_off4``  nfet         2.495   4       1      1        slice1_n1, VSS, slice1_n1  dummy finger held off, which LVS keeps
+=====================  ===========  ======  ======  =====  =======  =========================  ===================================================
 
 Channel slice 2
 ~~~~~~~~~~~~~~~
 
-=====================  ===========  ======  ======  =====  =======  =========================  ====================================================
+=====================  ===========  ======  ======  =====  =======  =========================  ===================================================
 Device                 Kind         W (um)  L (um)  Units  Fingers  Nets                       Set by
-=====================  ===========  ======  ======  =====  =======  =========================  ====================================================
+=====================  ===========  ======  ======  =====  =======  =========================  ===================================================
 ``slice2_mn``          nfet         11.62   16      2      2        slice2_n1, VBN2, VSS       0.15 V overdrive, 16 um long for the channel spread
 ``slice2_mnc``         nfet         4.99    4       2      2        VBN2, VBNC2, slice2_n1     0.1 V overdrive
 ``slice2_ms``          nfet         11.62   16      2      2        slice2_n2, VBN2, VSS       as the input
@@ -135,16 +141,18 @@ Device                 Kind         W (um)  L (um)  Units  Fingers  Nets        
 ``slice2_pn``          pfet         3.06    16      1      1        VBNC2, VBPC2, VDD          copy of the VBPC diode with no cascode
 ``slice2_nbc``         nfet         9.97    4       1      2        VBNC2, VBNC2, slice2_r     copy of the NMOS cascode
 ``slice2_rb``          res_high_po  0.69    20      15              slice2_r to VSS            margins under VBNC and of the amplifier's cascode
-``slice2_input_off1``  nfet         2.495   4       1      1        slice2_n1, VSS, slice2_n2  isolating finger between units of two nets, held off
-``slice2_input_off2``  nfet         2.495   4       1      1        slice2_n2, VSS, slice2_n1  isolating finger between units of two nets, held off
-=====================  ===========  ======  ======  =====  =======  =========================  ====================================================
+``slice2_input_off1``  nfet         2.495   4       1      1        slice2_n1, VSS, slice2_n1  dummy finger held off, which LVS keeps
+``slice2_input_off2``  nfet         2.495   4       1      1        slice2_n1, VSS, slice2_n2  dummy finger held off, which LVS keeps
+``slice2_input_off3``  nfet         2.495   4       1      1        slice2_n2, VSS, slice2_n1  dummy finger held off, which LVS keeps
+``slice2_input_off4``  nfet         2.495   4       1      1        slice2_n1, VSS, slice2_n1  dummy finger held off, which LVS keeps
+=====================  ===========  ======  ======  =====  =======  =========================  ===================================================
 
 Channel slice 3
 ~~~~~~~~~~~~~~~
 
-=====================  ===========  ======  ======  =====  =======  =========================  ====================================================
+=====================  ===========  ======  ======  =====  =======  =========================  ===================================================
 Device                 Kind         W (um)  L (um)  Units  Fingers  Nets                       Set by
-=====================  ===========  ======  ======  =====  =======  =========================  ====================================================
+=====================  ===========  ======  ======  =====  =======  =========================  ===================================================
 ``slice3_mn``          nfet         11.62   16      2      2        slice3_n1, VBN3, VSS       0.15 V overdrive, 16 um long for the channel spread
 ``slice3_mnc``         nfet         4.99    4       2      2        VBN3, VBNC3, slice3_n1     0.1 V overdrive
 ``slice3_ms``          nfet         11.62   16      2      2        slice3_n2, VBN3, VSS       as the input
@@ -158,6 +166,8 @@ Device                 Kind         W (um)  L (um)  Units  Fingers  Nets        
 ``slice3_pn``          pfet         3.06    16      1      1        VBNC3, VBPC3, VDD          copy of the VBPC diode with no cascode
 ``slice3_nbc``         nfet         9.97    4       1      2        VBNC3, VBNC3, slice3_r     copy of the NMOS cascode
 ``slice3_rb``          res_high_po  0.69    20      15              slice3_r to VSS            margins under VBNC and of the amplifier's cascode
-``slice3_input_off1``  nfet         2.495   4       1      1        slice3_n1, VSS, slice3_n2  isolating finger between units of two nets, held off
-``slice3_input_off2``  nfet         2.495   4       1      1        slice3_n2, VSS, slice3_n1  isolating finger between units of two nets, held off
-=====================  ===========  ======  ======  =====  =======  =========================  ====================================================
+``slice3_input_off1``  nfet         2.495   4       1      1        slice3_n1, VSS, slice3_n1  dummy finger held off, which LVS keeps
+``slice3_input_off2``  nfet         2.495   4       1      1        slice3_n1, VSS, slice3_n2  dummy finger held off, which LVS keeps
+``slice3_input_off3``  nfet         2.495   4       1      1        slice3_n2, VSS, slice3_n1  dummy finger held off, which LVS keeps
+``slice3_input_off4``  nfet         2.495   4       1      1        slice3_n1, VSS, slice3_n1  dummy finger held off, which LVS keeps
+=====================  ===========  ======  ======  =====  =======  =========================  ===================================================

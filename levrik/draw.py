@@ -73,6 +73,7 @@ class Drawn:
     terminals: dict = field(default_factory=dict)
     routes: str = ""
     pins: dict = field(default_factory=dict)   # port: the met1 box that carries its label
+    inner: dict = field(default_factory=dict)  # inner net: (metal, x, y) of a point on it where a block may label it
 
     def write_gds(self, path):
         self.layout.write(str(path))

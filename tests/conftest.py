@@ -10,6 +10,15 @@ PENDING = ROOT / "signoff" / "pending"
 PREFIX = "levrik:test:"
 
 
+def group_floorplans():
+    """Stems of the floorplan files of group cells; a block's floorplan places groups and is left out."""
+    return sorted(path.stem for path in (ROOT / "floorplan").glob("*.toml") if "[[place]]" not in path.read_text())
+
+
+def block_floorplans():
+    return sorted(path.stem for path in (ROOT / "floorplan").glob("*.toml") if "[[place]]" in path.read_text())
+
+
 def pending_tests():
     """{test id: reason} for the tests that signoff/pending lists as known misses."""
     rows = {}

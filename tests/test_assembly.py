@@ -10,7 +10,7 @@ import pytest
 from levrik import assembly, library
 from levrik.assembly import AssemblyError, Net, Place
 from levrik.check import CheckError, floorplan
-from conftest import ROOT
+from conftest import ROOT, block_floorplans, group_floorplans
 
 CASES = ROOT / "tests" / "cases" / "assembly"
 TWO_GROUPS = CASES / "two_groups.toml"
@@ -97,9 +97,16 @@ def test_floorplan_refuses(accepted, refused, message, tmp_path):
 
 
 def test_group_floorplans_read_as_before():
-    for path in sorted((ROOT / "floorplan").glob("*.toml")):
-        plan = floorplan.read(path)
-        assert plan.places == () and plan.nets == () and (plan.rings or plan.matched), path
+    for stem in group_floorplans():
+        plan = floorplan.read(ROOT / "floorplan" / f"{stem}.toml")
+        assert plan.places == () and plan.nets == () and (plan.rings or plan.matched), stem
+
+
+def test_the_block_floorplan_places_every_group():
+    assert block_floorplans() == ["levrik_bias"]
+    plan = floorplan.read(ROOT / "floorplan" / "levrik_bias.toml")
+    assert len(plan.places) == 20 and plan.nets == ()
+    assert {ring.name for ring in plan.rings} == {place.name for place in plan.places}
 
 
 @pytest.mark.parametrize("text, message", [(None, "no floorplan file"), ("cell = [", "is not TOML"),

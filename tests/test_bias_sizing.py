@@ -167,13 +167,13 @@ def test_copy_error_is_the_largest_miss(block):
 # Each group's drawn subcircuit against the block's devices
 def drawn_instances(group):
     """(drain, gate, source, body, W, L) of every transistor finger the cell draws, on the block's nets, with
-    the end dummies (drain and source on one net) left out, as LVS leaves them."""
+    the dummies whose four terminals lie on one net left out, as LVS leaves them."""
     found = []
     for words in (line.split() for line in groups.draw(group).spice.splitlines()):
         if not words or not words[0].startswith("X") or len(words) < 8:
             continue
         drain, gate, source, body = (group.nets[net] for net in words[1:5])
-        if words[0].startswith("XDUMMY") and drain == source:
+        if words[0].startswith("XDUMMY") and len({drain, gate, source, body}) == 1:
             continue
         sizes = dict(word.split("=") for word in words[6:])
         found.append((*sorted((drain, source)), gate, body, float(sizes["w"]), float(sizes["l"])))

@@ -10,7 +10,7 @@ from levrik.groups.bank import bank
 from levrik.groups.mirror import mirror
 from levrik.groups.pair import pair
 from levrik.groups.resistor_array import resistor_array
-from conftest import ROOT
+from conftest import ROOT, group_floorplans
 
 
 def test_configuration_lists_every_cell():
@@ -58,7 +58,7 @@ GROUP_GENERATORS = (mirror, pair, resistor_array, bank)
 def test_every_group_cell_has_a_floorplan():
     groups = {name for name, (generator, _parameters) in library.CELLS.items() if generator in GROUP_GENERATORS}
     groups |= set(library.bias_groups())
-    files = {path.stem for path in (ROOT / "floorplan").glob("*.toml")}
+    files = set(group_floorplans())
     assert groups == files
     for name in groups:
         assert floorplan.read(ROOT / "floorplan" / f"{name}.toml").cell == name

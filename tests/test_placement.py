@@ -15,7 +15,7 @@ from levrik.groups import mos_group
 from levrik.groups.mirror import mirror
 from levrik.groups.pair import pair
 from levrik.groups.resistor_array import resistor_array
-from conftest import ROOT
+from conftest import ROOT, group_floorplans
 
 CASE_FOLDER = ROOT / "tests" / "cases" / "placement"
 CASES = sorted(CASE_FOLDER.glob("*.toml"))
@@ -413,7 +413,7 @@ def test_devices_of_a_placed_group(run_folder):
     assert (table["G:DA"]["x"], table["G:DA"]["y"]) == pytest.approx((own["G:DA"]["x"] + 3, own["G:DA"]["y"] + 2), abs=1e-4)
 
 
-@pytest.mark.parametrize("cell", sorted(path.stem for path in (ROOT / "floorplan").glob("*.toml")))
+@pytest.mark.parametrize("cell", group_floorplans())
 def test_library_group_passes(cell, run_folder):
     library.build([cell], run_folder)
     gds = run_folder / "gds" / f"{cell}.gds"

@@ -11,10 +11,10 @@ from levrik.check import rings
 from levrik.devices import mos
 from levrik.draw import Canvas
 from levrik.groups import guard_ring
-from conftest import ROOT
+from conftest import ROOT, group_floorplans
 
 CASES = sorted((ROOT / "tests" / "cases" / "rings").glob("*.toml"))
-GROUP_CELLS = sorted(path.stem for path in (ROOT / "floorplan").glob("*.toml"))
+GROUP_CELLS = group_floorplans()
 FAULT = re.compile(r"^ring (.+?): (missing|open|untapped|on net)\b")
 
 # GDS layer and datatype, written out here so that the test does not read them from the code under test

@@ -25,14 +25,16 @@ def area(drawn):
     return box.width() * box.height() / 1e6
 
 
-def isolating_fingers(drawn):
-    """(drain, gate, source, W, L) of every off finger whose drain and source lie on two nets, from a cell's
-    subcircuit. An end dummy has both on one net and LVS drops it, but an isolating finger stays a device."""
+def dummy_fingers(drawn):
+    """(drain, gate, source, W, L) of every dummy transistor finger of a cell's subcircuit, on the cell's nets.
+    A resistor array's dummy units have every end on the bulk and no W, and are left out."""
     found = []
     for line in drawn.spice.splitlines():
         words = line.split()
-        if not words or not words[0].startswith("XDUMMY") or words[1] == words[3]:
+        if not words or not words[0].startswith("XDUMMY"):
             continue
-        sizes = dict(word.split("=") for word in words[6:])
+        sizes = dict(word.split("=") for word in words[6:] if "=" in word)
+        if "w" not in sizes:
+            continue
         found.append((words[1], words[2], words[3], float(sizes["w"]), float(sizes["l"])))
     return found

@@ -423,26 +423,33 @@ def slice_net(net, index):
     return net
 
 
-def isolating_devices(groups, drawn, devices):
-    """(groups, devices) with the isolating fingers of each drawn group added to the block, one set a slice, since
-    LVS sees them as devices between the two nets they separate."""
+def dummy_devices(groups, drawn, devices):
+    """(groups, devices) with the dummy fingers of each drawn group that LVS keeps added to the block, one set a
+    slice. LVS drops a dummy only when all four of its terminals lie on one net, so an isolating finger between
+    two nets stays, and so does an end dummy of a cascode row, whose diffusion is an inner net."""
     by_name = {item.name: item for item in devices}
     result, added = [], []
     for group in groups:
-        fingers = drawing.isolating_fingers(drawn[group.cell])
+        fingers = drawing.dummy_fingers(drawn[group.cell])
         first = by_name[group.devices[0]]
         stem = group.cell.removeprefix("bias_")
         names = []
         for index in range(1, group.copies + 1):
-            for number, (drain, gate, source, w, l) in enumerate(fingers, 1):
+            number = 0
+            for drain, gate, source, w, l in fingers:
                 if group.copies > 1:
-                    part, name = f"slice{index}", f"slice{index}_{stem.removeprefix('slice_')}_off{number}"
                     nets = [slice_net(group.nets[net], index) for net in (drain, gate, source, "B")]
                 else:
-                    part, name = first.part, f"{stem}_off{number}"
                     nets = [group.nets[net] for net in (drain, gate, source, "B")]
+                if len(set(nets)) == 1:
+                    continue
+                number += 1
+                if group.copies > 1:
+                    part, name = f"slice{index}", f"slice{index}_{stem.removeprefix('slice_')}_off{number}"
+                else:
+                    part, name = first.part, f"{stem}_off{number}"
                 added.append(Device(name, part, first.kind, w, l, 1, tuple(nets),
-                                    "isolating finger between units of two nets, held off"))
+                                    "dummy finger held off, which LVS keeps"))
                 if index == 1:
                     names.append(name)
         result.append(replace(group, devices=group.devices + tuple(names)))
@@ -591,8 +598,8 @@ def size_from(table, coefficients):
     drawn = {group.cell: drawing.draw(group) for group in block.groups}
     areas = {group.cell: (drawing.area(drawn[group.cell]), group.copies) for group in block.groups}
     block.figures["areas"] = areas
-    block.groups, isolating = isolating_devices(block.groups, drawn, block.devices)
-    block.devices += isolating
+    block.groups, dummies = dummy_devices(block.groups, drawn, block.devices)
+    block.devices += dummies
     check_groups(block.groups, block.devices)
     block.figures["area"] = check_area(areas)
     return block

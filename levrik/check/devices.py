@@ -9,8 +9,8 @@ from .. import tech
 from . import CheckError
 
 GDS_HEADER = b"\x00\x06\x00\x02"
-LABELS = {"li_label": "li", "met1_label": "met1", "met2_label": "met2"}
-CHAIN = ("licon", "li", "mcon", "met1", "via", "met2")
+LABELS = {"li_label": "li", "met1_label": "met1", "met2_label": "met2", "met3_label": "met3", "met4_label": "met4"}
+CHAIN = ("licon", "li", "mcon", "met1", "via", "met2", "via2", "met3", "via3", "met4")
 
 
 @dataclass

@@ -8,7 +8,7 @@ import klayout.db as db
 from .. import tech
 from . import CheckError, command, devices, floorplan
 
-METALS = ("li", "mcon", "met1", "via", "met2")
+METALS = ("li", "mcon", "met1", "via", "met2", "via2", "met3", "via3", "met4")
 SIDES = ("bottom", "right", "top", "left")
 
 

@@ -591,6 +591,8 @@ def draw_group(name, device, w, l, pattern, fingers, dummies, kind, ports, casco
 
     # Gate and bulk labels on met2 at the axis; the router has labelled the sources and drains
     axis = drawing.axis()
+    drawing.inner = {net: ("met2", axis, min(slots, key=lambda slot: slot.centre).centre)
+                     for net, slots in slots_of.items() if net.startswith("MID_")}
     for net in ports:
         if net in drawing.routed:
             terminal = drawing.router.terminals[net]
@@ -636,4 +638,4 @@ def subcircuit(name, model, rows, ports, kind):
 
 def result(name, drawing, spice, parameters):
     return Drawn(name, drawing.canvas.layout, drawing.canvas.cell, list(drawing.ports), spice, parameters,
-                 dict(drawing.terminals), drawing.router.report(name))
+                 dict(drawing.terminals), drawing.router.report(name), inner=dict(drawing.inner))
