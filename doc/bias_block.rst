@@ -7,10 +7,12 @@ Each slice sinks 2 uA and rebuilds the four bias voltages of its channel's
 folded-cascode amplifier. The pins, budgets and floorplan are those of the
 architecture plan (Bias block). ``python -m levrik.bias.schematic``, which
 ``make`` runs, writes the block's schematic into
-``build/spice/levrik_bias.spice`` from the sizing in ``levrik/bias/sizing.py``,
-and ``signoff run signoff/bias.toml`` judges every row that has a bench on
-that schematic. The block's groups are drawn at their sizes and signed off as
-library cells, and the block's own layout comes with step 5 of the plan.
+``build/spice/levrik_bias.spice`` from the sizing in ``levrik/bias/sizing.py``.
+The block's groups are drawn at their sizes and signed off as library cells,
+and ``python -m levrik.bias.layout`` places and joins them into the block's
+layout. ``signoff run signoff/bias.toml`` checks that layout for DRC and LVS
+against the schematic and judges every row that has a bench on its extracted
+netlist.
 
 Circuit
 -------
@@ -310,8 +312,7 @@ block's layout will use to join the cells. A test draws every transistor group
 and holds its fingers, on the block's nets, to the schematic's devices one for
 one, and a net map with two drains swapped fails it. The isolating fingers of
 the groups join two nets through an off device, so LVS keeps them, and the
-sizing adds them to the schematic as devices named ``..._off1`` and so on, 20 in
-all. End dummies have drain and source on one net, and LVS drops them.
+sizing adds them to the schematic (see Layout below).
 
 ``make check`` runs the placement and ring checks on every group cell and the
 route check on the four routed groups. All pass on commit e029531: the matched
@@ -429,13 +430,156 @@ samples of its own on other seeds, which read 0.707 % in a run of its function
 ``mc_runs`` on this sizing, and holds them to the hand's figure within their
 sampling spread and a further 10 % for the hand's device model.
 
+Layout
+------
+
+``python -m levrik.bias.layout``, which ``make`` runs, draws ``levrik_bias``
+into ``build/gds/levrik_bias.gds``. It places the group cells by the block's
+floorplan file, ``floorplan/levrik_bias.toml``, and joins them with the block
+router of ``levrik/assembly.py`` (design note "Block assembly"). The nets come
+from the sizing, since each group names the block's net on each of its cell's
+nets, so the layout and the schematic are written from one description.
+
+.. image:: levrik_bias.png
+
+``python -m levrik.bias.picture`` draws this picture from the GDS.
+
+Floorplan
+~~~~~~~~~
+
+The distribution's one row of 16 um fingers is 297 um long and sets the block's
+width, so the groups stand in rows across it. From the bottom up they are the
+PMOS of the start-up and the cascode bias, the core with its resistor turned
+upright at the right, the three slices, each a row of the same four cells at
+the same x, and the distribution. The architecture plan puts the core at the
+left and the slices to the right of the distribution, but the distribution
+would then set the block's height at 297 um, and the block would not fit the
+area row. Groups keep 0.7 um apart, and 2.0 um where two n-wells face each
+other, which are the spacing rules that ``levrik/assembly.py`` holds.
+
+=================  ======================  =========  =========  ===========
+Placed group       Cell                    x (um)     y (um)     Orientation
+=================  ======================  =========  =========  ===========
+core_pmos_bank     bias_core_pmos_bank     0          0          R0
+startup_leak       bias_startup_leak       39.47      0          R0
+core_nmos          bias_core_nmos          0          13.26      R0
+core_pmos          bias_core_pmos          88.72      13.26      R0
+core_nmos_bank     bias_core_nmos_bank     169.15     13.26      R0
+startup_nmos       bias_startup_nmos       234.11     13.26      R0
+core_resistor      bias_core_resistor      268.12     13.26      R90
+sliceN_input       bias_slice_input        0          y(N)       R0
+sliceN_nmos        bias_slice_nmos         166.19     y(N)       R0
+sliceN_pmos        bias_slice_pmos         195.97     y(N)       R0
+sliceN_resistor    bias_slice_resistor     233.27     y(N)       R90
+distribution       bias_distribution       0          97.625     R0
+=================  ======================  =========  =========  ===========
+
+Positions are the lower left corners of the placed outlines, and y(N) is
+33.575, 54.925 and 76.275 um for slices 1 to 3. The block's box is 296.9 by
+122.085 um, 36,247 um2 against the area row's 40,000, and the groups in it
+come to 29,698 um2.
+
+The floorplan file also names each group's ring with its net and devices, and
+each matched set, by the block's net names. ``make check`` runs the placement
+and ring checks on the block as on every group, and both pass on commit
+d18efb3: every matched set's centroids agree within the 5 nm grid step, and
+each of the 20 rings is closed and reaches the block's VSS or VDD pin through
+metal and vias. The checks follow nets through via2, met3, via3 and met4 for
+that.
+
+Block routes
+~~~~~~~~~~~~
+
+Every net of the block is routed, even one that a single group holds, so that
+its name is a label in the top cell and the checks and benches find it. That
+makes 42 nets with 129 terminals. The router wrote its report into
+``build/routes/levrik_bias.csv``. The routes come to 3,730 um of met3 and
+1,237 um of met4, with 24 via1, 129 via2 and 245 via3 cuts. The greatest
+resistance between two terminals of one net is 86.3 ohm, on VSS between the
+core resistor and slice 3's input group, where the block's 38 uA at most gives
+3.3 mV at the very worst. The plan's met4 straps for VDD and VSS are routed
+here as ordinary nets of 0.4 um wires with a landing on every ring. The three
+slices' routes are not the same, since the router lays each net on its own.
+
+Probe nets lie on the block's routes, and ``dist_a0``, which is inside the
+distribution group, is labelled in the top cell on the group's own track of
+that net. ``tests/test_bias_layout.py`` extracts the block with ``signoff
+extract`` and finds every pin and every probe net under its own name.
+
+The schematic carries every dummy finger that LVS keeps: the isolating fingers
+between two nets, and the end dummies of a cascode row, whose diffusion is an
+inner net. That is 30 devices, named ``..._off1`` and so on. LVS drops an end
+dummy whose four terminals lie on one rail, and the schematic leaves those out.
+
+Sign-off on the layout
+~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff/bias.toml`` names the layout, and signoff checks it for DRC in the
+kit's KLayout deck and Magic's full rules, for LVS with pins and sizes against
+the schematic, extracts it, and runs every bench on the extracted netlist at the
+five corners. The extraction takes capacitance only. With wire resistance Magic
+gives the block 54,166 resistors, 49,371 of them on VSS with a median of
+0.79 Mohm, which is its network of the substrate and the taps. On that netlist
+one operating point took 76 s against 4 s, and one start-up run at tt, 27 C and
+3.0 V took 10 min 17 s against about 9 s, so a whole spec check would take hours
+on two cores. That item stays open on the pending list. At tt, 27 C and 3.3 V
+the sink read 1.987 uA with resistance against 2.004 uA without, and the
+start-up run met its rows at 7.99 us and 0 us.
+
+These are the worst figures of the clean-clone CI run of commit d18efb3, on two
+cores with an empty home folder, which ended SIGNOFF PASS. DRC took 7 s, LVS
+3 s, extraction 3 s and the spec check 449 s. The schematic's figures are those
+of the section below, from commit e029531.
+
+==================  ==================  ==================  ==========  ============================
+Row                 After extraction    Schematic           Limit       Where, after extraction
+==================  ==================  ==================  ==========  ============================
+area                36,247 um2          none                40,000      the block's box
+sink_nominal        2.004 uA            2.004 uA            1.8 to 2.2  tt, 27 C, 3.3 V
+tempco              1.377 %             1.377 %             15          ss, 3.0 V
+tempco_card         1.377 %             1.377 %             15          ss, 3.0 V
+supply              0.925 %             0.925 %             2           sf, -40 C
+idd                 37.62 uA            37.61 uA            50          ss, 125 C, 5.5 V
+startup_fast        11.51 us            9.91 us             20          sf, 125 C, 3.0 V
+startup_slow        0 us                0 us                20          every point
+startup_stuck       4.82 us             3.10 us             20          ss, 125 C, 3.0 V
+no_zero_state       0.9994              0.9994              at least    ss, 125 C
+                                                            0.9
+mismatch            6.466e-5            4.738e-5            2.25e-4     tt, mean of 40 samples
+                    (0.804 %)           (0.688 %)           (1.5 %)
+replica_headroom    133.40 mV           133.44 mV           at least    sf, 125 C, 5.5 V
+                                                            50
+replica_current     5.93 %              5.93 %              10          fs, -40 C, 3.0 V
+hand_current        +4.76 %             +4.76 %             -10 to 10   tt, 27 C, 3.3 V
+hand_gm             +1.85 %             +1.85 %             -10 to 10   tt, 27 C, 3.3 V
+psrr (stretch)      7.53 dB             16.07 dB            at least    sf, 3.3 V, missed
+                                                            40
+noise (stretch)     3.216 nA            3.405 nA            2           fs, 3.3 V, missed
+==================  ==================  ==================  ==========  ============================
+
+The steady-state rows hardly move, since the extraction adds only capacitance.
+The start-up rows read slower after extraction, which adds the capacitance of
+the routes to every net. The schematic gained the 30 dummy fingers between the
+two runs, which changes the random draws of every sample, and the two mismatch
+figures, 0.688 % and 0.804 % as sigma/mean, lie either side of the hand
+analysis' 0.769 %. The mismatch row's goal, its square root against 1.5 %, reads
+0.804 %. PSRR fell by about 8 dB with the extracted capacitance, and we have
+not traced which coupling carries it.
+
+The bench times of that run on two cores were 291 s for dcsweep, 173 s for
+supply, 166 s for startup, 69 s for tempco, 65 s for tempco_card, 39 s for
+startup_stuck, 26 s for hand, 23 s for mc, 19 s for replica and 9 s for the
+rest, and the whole CI took 14 min 10 s.
+
 Sign-off on the schematic
 -------------------------
 
-Until the layout exists, ``signoff run signoff/bias.toml`` judges each row on
-the schematic as the item ROW/schematic. These are the worst figures of the
-clean-clone CI run of commit e029531, on two cores with an empty home folder,
-whose sizing is that of this page. Its spec check took 373 s. Each row holds at
+Before the block had its layout, ``signoff run signoff/bias.toml`` judged each
+row on the schematic as the item ROW/schematic. These are the worst figures of
+the clean-clone CI run of commit e029531, on two cores with an empty home
+folder, whose sizes are those of this page but whose schematic did not yet hold
+the groups' dummy fingers. Its spec check took 373 s. The Layout section sets
+the figures after extraction beside them. Each row holds at
 the five corners and at the temperatures and supplies that the specification
 gives it, and the mismatch row at tt over 40 samples.
 
@@ -795,6 +939,30 @@ both directions through M3's gate-drain and M4's gate-source capacitance, and
 the overlap capacitances of the feed device and the mirror close small loops
 through the multiplier that pass one gate wire and not the other, so two breaks
 need not read the same.
+
+Margins after extraction
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+On the block's extraction with capacitance (``signoff extract
+signoff/bias.toml levrik_bias`` on commit d18efb3, copied to
+``build/levrik_bias_extracted_c.spice``), ``python -m levrik.bias.loop
+--netlist build/levrik_bias_extracted_c.spice --corner tt ss ff --temp -40 27
+125`` gave 62.55 to 63.91 degrees with nothing added, at 10.2 to 13.0 MHz. The
+extraction puts 48.8 fF on ``core_r2`` and 61.0 fF on ``core_y``, summed over
+every capacitor that touches either net, so the capacitance at ``core_y`` more
+than makes up for that at ``core_r2``, as the schematic's table foresaw. The
+least margin is at ss, 125 C. The extraction has no wire resistance (see the
+layout section), so these margins leave out the resistance of the two nets'
+routes.
+
+=======  =========  =========  =========
+Corner   -40 C      27 C       125 C
+=======  =========  =========  =========
+tt       63.81      63.02      62.70
+ss       63.76      62.93      62.55
+ff       63.91      63.15      62.89
+=======  =========  =========  =========
+
 
 Start-up
 --------

@@ -507,7 +507,9 @@ Placement check
 ``python -m levrik.check.placement GDS CELL FLOORPLAN`` extracts the
 transistors and resistor units of the cell with klayout.db. Taps join their
 well or the substrate as in Magic, and devices of placed cells count too, but
-only the top cell's own labels name nets. Fingers on the same gate and the same
+only the top cell's own labels name nets. Nets are followed from li up to met4,
+so that a block's routes and the labels on them name the devices of its
+groups, and the ring check follows the same metals. Fingers on the same gate and the same
 pair of end nets are one device, whether those nets are labelled or not. Two
 devices on one gate net that meet alone at an unlabelled node are one stack,
 and resistor units in series inside the group are one resistor between the

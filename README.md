@@ -13,7 +13,8 @@ rings), the matched router of the mirrors and pairs, and the placement, ring
 and route checks that judge a drawn group from its GDS. The bias block follows
 the order of work in the architecture plan. Its schematic holds every row that
 has a bench, and its groups are drawn at their sizes and signed off as library
-cells, while the block's own layout is not built yet. `signoff/pending` lists
+cells, and `python -m levrik.bias.layout` places and joins them into the
+block's layout, on which signoff judges every row. `signoff/pending` lists
 every part that is not built or not met yet.
 
 ## Set-up and use
@@ -30,8 +31,9 @@ bash .ci/test
 Both install what they need, the Debian packages and a Python environment in
 `build/venv`. While working, `make` draws every library cell into `build/gds`,
 writes its netlist into `build/spice` and a route report for each mirror and
-pair into `build/routes`, and writes the bias block's schematic into
-`build/spice/levrik_bias.spice`. `make check` runs the placement, ring and route
+pair into `build/routes`, writes the bias block's schematic into
+`build/spice/levrik_bias.spice`, and draws the block's layout into
+`build/gds/levrik_bias.gds`. `make check` runs the placement, ring and route
 checks on the group cells, and `make signoff` runs both sign-off
 configurations. `make test` runs the tests, after signoff's extraction of the
 library, since one test compares the route report with Magic's resistance
@@ -157,6 +159,8 @@ as cells of the library, named `bias_*`, so that library sign-off checks each on
 | `python -m levrik.bias.hand` | every device of the block with the rule that set its size, the hand analysis' figures, and the block's groups with the area of each as our generators draw it |
 | `python -m levrik.bias.schematic` | `build/spice/levrik_bias.spice`, the block's schematic from that sizing (`make` runs it) |
 | `python -m levrik.bias.parts` | `doc/bias_parts.rst`, the design notes' device tables from the same sizing |
+| `python -m levrik.bias.layout` | `build/gds/levrik_bias.gds`, the block's layout from its groups and `floorplan/levrik_bias.toml`, and its block route report in `build/routes` (`make` runs it) |
+| `python -m levrik.bias.picture` | `doc/levrik_bias.png`, the design notes' picture of the block, from its GDS |
 | `python -m levrik.bias.stuck` | `tests/cases/bias_stuck/states.toml`, the block's zero-current state at each VDD from 3.0 to 5.5 V, solved with the start-up's enable held at VSS |
 | `make study` | the core study, each candidate core over the five corners, -40 to 125 C and 3.0 and 5.5 V |
 | `python -m levrik.bias.loop` | the unity-gain frequency and phase margin of the core's loop of M3 and M4 on the block's netlist, with capacitance added at `core_y` and `core_r2`, at the corners, temperatures and supplies it is given |
@@ -189,9 +193,11 @@ the excess was 0.0005 to 0.85 %. The largest is on the short, wide
 `res_high_po_w1p41_l10`, where Magic puts 10.8 ohm at each end of a
 2.6 kohm resistor.
 
-The bias block has no layout yet, so signoff judges each of its rows on the
-schematic, as the item ROW/schematic, and the rows themselves stay on the
-pending list until step 5. Its benches are in `benches/`: `sink`, `tempco`,
+Signoff checks the bias block's layout for DRC and for LVS against its
+schematic, extracts it with capacitance, and judges every row on the extracted
+netlist. Its extraction with wire resistance stays open on the pending list,
+since Magic's network of the substrate makes one start-up run take ten
+minutes. Its benches are in `benches/`: `sink`, `tempco`,
 `replica`, `mc`, `psrr`, `noise` and `startup` are plain ngspice decks, and
 `supply`, `hand`, `tempco_card`, `startup_stuck` and `dcsweep` are commands of
 `python -m levrik.bias.benches`. The startup deck's post script,
