@@ -15,7 +15,8 @@ $(VENV)/done: pyproject.toml
 # one build while no source changes.
 cells: build/gds/.cells
 
-build/gds/.cells: $(VENV)/done $(shell find levrik -name '*.py' -o -name '*.toml')
+BLOCK_CODE := levrik/bias/layout.py levrik/bias/picture.py
+build/gds/.cells: $(VENV)/done $(filter-out $(BLOCK_CODE),$(shell find levrik -name '*.py' -o -name '*.toml'))
 	$(PYTHON) -m levrik.library --to build
 	touch $@
 
@@ -28,7 +29,7 @@ build/spice/levrik_bias.spice: $(VENV)/done $(wildcard levrik/bias/*.py levrik/b
 # The bias block's layout: its groups placed by its floorplan and joined by block routes
 layout: build/gds/levrik_bias.gds
 
-build/gds/levrik_bias.gds: build/gds/.cells floorplan/levrik_bias.toml
+build/gds/levrik_bias.gds: build/gds/.cells floorplan/levrik_bias.toml levrik/bias/layout.py
 	$(PYTHON) -m levrik.bias.layout
 
 # Placement and ring checks of every group cell and block that has a floorplan file, and the route check of the

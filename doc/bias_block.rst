@@ -1095,6 +1095,51 @@ test runs at 3.0 V. ``schematic.check`` refuses ``slice_cascode`` but passes
 miss is listed. The same test file runs the block itself at tt, 27 C and
 3.0 V, where it passes every start-up row.
 
+Planted faults
+--------------
+
+Each fault of the specification's table, and one of our own, is a patch in
+``tests/faults`` that signoff's faults check applies to a copy of the project,
+with the build that remakes what the patch touches and the row or command that
+must then fail. Each patch says in its first lines that it is a deliberate
+test bug. These are the figures of ``signoff run signoff/bias.toml --only
+faults`` on the work that became commit 8b1889e's successor, run in
+``/work/main`` on eight cores.
+
+======================  ===================================  =================  ======================================
+Fault                   Patch                                Caught by          Printed
+======================  ===================================  =================  ======================================
+startup_gate_open_fast  the start-up bank draws the          spec startup_fast  50 us at tt, -40 C, 3.0 V, 17 of 80
+                        injector's gate on a net of its own                     values over 20 us
+startup_gate_open_slow  the same patch                       spec startup_slow  50 us at tt, -40 C, 3.0 V, 5 of 30
+                                                                                values over 20 us
+distribution_missized   a copy of a tenth of an output's     spec mismatch      4.298e-3 against 2.25e-4 (6.6 %
+                        width on VBN3, in the schematic and                     as sigma/mean)
+                        as a cell of its own in the layout
+block_swapped_units     the core NMOS group's M1 unit        make check         placement REJECTED levrik_bias, the
+                        swapped with the M2 unit beside it                      multiplier's centroids 12.87 um apart
+block_ring_dropped      slice 2's resistor array placed      make check         ring slice2_resistor: missing, no
+                        without the tap of its ring                             closed ptap loop holds its devices
+ring_strap_cut          the landing of slice 2's NMOS legs'  make check         ring slice2_nmos: on net (none), not
+                        ring on the VSS route left out                          VSS, at 256 of 256 contacts
+======================  ===================================  =================  ======================================
+
+The injector's gate left open does not stop the block at every point. With
+nothing but the cascode pull-downs the extracted block still starts at 27 C and
+3.0 V (29.56 us on the 1 us ramp and 0 on the 1 ms ramp), where the schematic
+copy of the same fault read 50 on both. Both rows fail at -40 C and 3.0 V, so
+both faults are caught, but the test that runs the faulty layout at 27 C
+(``tests/test_bias_layout.py``) fails and is listed on the pending list, and its
+twin at -40 C passes. The ring strap fault is design review G2's case. LVS
+still matches there, since Magic joins the ring's tap to the substrate, and
+only the ring check, which follows metal and vias alone, sees that the ring
+reaches no VSS pin.
+
+The swapped units keep the group's count of isolating fingers, so the group
+keeps its size and place and the block still builds. The mis-sized output is a
+cell of its own that the patch places in the free space of the bottom row, since
+the mirror generator draws every unit of a pattern at one width.
+
 Rows of our own
 ---------------
 

@@ -182,8 +182,10 @@ until it exists.
      - In a block, nets are named only by the top cell's pin labels, and a
        ring's met1 must reach its pin through metal and vias, never through
        tap or well.
-     - Step 5: our own fault ``ring strap cut`` in the block, which removes
-       those vias and must fail the ring check. Listed as pending until built.
+     - Covered. Our own fault ``ring_strap_cut`` in the block leaves out the
+       via stack between slice 2's NMOS ring and the VSS route, and the ring
+       check fails it ("ring slice2_nmos: on net (none), not VSS"), while LVS
+       still matches.
        The ring check of step 2 already fails the ring as on the wrong net in
        the cases ``strap_cut``, ``own_label_strap_cut``,
        ``nested_own_label_strap_cut`` and ``label_on_tap_island`` of
@@ -292,18 +294,16 @@ until it exists.
        benches a layout fault runs read only those names. The opened gate is
        the start-up's NMOS injector or its NMOS enable, so 0 V on it means no
        injection.
-     - In part. The block schematic gives the core's gate and cascode-gate
-       nets, the resistors' tops and the distribution diode fixed names
-       (``schematic.PROBES``), and the benches read only those, the pins and
-       their own sources. ``tests/test_bias_schematic.py`` shows that every
-       device on the start-up's enable is an NMOS to VSS and that the
-       injector pulls the mirror's gate. The start-up benches read only the
-       pins and those nets. ``tests/test_bias_startup.py`` runs the startup
-       bench on a schematic copy with the injector's gate open,
-       ``tests/cases/bias_blocks/injector_open.spice``, and it prints 50 for
-       both ramps at tt, 27 C, 3.0 V. Step 5 labels the nets in the top cell
-       and plants the same opening in the layout. Listed as pending until
-       then.
+     - Covered. The block labels every net in its top cell, the probe nets
+       among them (``dist_a0`` on the distribution group's own track), and
+       ``tests/test_bias_layout.py`` shows every pin and probe net surviving
+       ``signoff extract``. The benches read only those names, the pins and
+       their own sources. The ``startup_gate_open`` fault opens the NMOS
+       injector's gate in the layout, and both start-up rows fail on it at
+       -40 C and 3.0 V. At 27 C and 3.0 V the extracted block still starts on
+       its cascode pull-downs (29.56 us and 0), so the test of that point on
+       the layout fails and is listed on the pending list, and its twin at
+       -40 C reads 50 for both ramps.
    * - B4
      - A step 4 deck would read the core and distribution branch currents and
        M2's gm as ``@m...[id]`` and ``[gm]`` on schematic devices. Extraction
@@ -374,11 +374,13 @@ until it exists.
        the core at 5.5 V, so the gate-open fault reads 8.7 us there.
      - minor
      - The fault stays the injector's gate. Its test runs at 3.0 V and 27 C.
-     - ``tests/cases/bias_blocks/injector_open.spice`` prints 50 for both
-       ramps at tt, 27 C and 3.0 V in ``tests/test_bias_startup.py``. At
-       5.5 V it reads 8.71 us on the 1 us ramp and 0 on the 1 ms ramp, as the
-       review found. The two ``[[fault]]`` entries come with the layout in
-       step 5.
+     - Covered. ``tests/cases/bias_blocks/injector_open.spice`` prints 50
+       for both ramps at tt, 27 C and 3.0 V in ``tests/test_bias_startup.py``,
+       and 8.71 us and 0 at 5.5 V, as the review found. The two ``[[fault]]``
+       entries, ``startup_gate_open_fast`` and ``_slow``, fail their rows on the
+       layout at -40 C and 3.0 V. On the layout the pull-downs also start the
+       block at 27 C and 3.0 V, which the listed miss of
+       ``tests/test_bias_layout.py`` records.
 
 The same reviewer measured two figures that the plan records with the third
 round. ngspice does apply the TC of res_high_po, and 100 um of 0.69 um reads

@@ -1,8 +1,13 @@
+import copy
+import os
+import re
+import shutil
 import subprocess
 from dataclasses import replace
 
 import pytest
 
+from levrik.bias import groups as groups_module
 from levrik.bias import layout, schematic, sizing
 from levrik.check import floorplan
 from conftest import ROOT
@@ -78,3 +83,63 @@ def test_probe_nets_survive_extraction():
             nodes.update(words[1:-1])
     missing = sorted(net for net in list(schematic.PROBES) + list(schematic.PINS) if net not in nodes)
     assert not missing, f"nets that the extraction does not name: {', '.join(missing)}"
+
+
+# The block with its injector's gate left open, as the startup_gate_open fault draws it
+OPEN_FOLDER = ROOT / "build" / "tests" / "injector_open"
+T90 = re.compile(r"^startup \S+ temp=(\S+) vdd=(\S+): t90_fast_us=(\S+), t90_slow_us=(\S+)$", re.M)
+
+
+def with_injector_open(block):
+    groups = []
+    for group in block.groups:
+        if group.cell == "bias_startup_nmos":
+            parameters = copy.deepcopy(group.parameters)
+            for member in parameters["members"]:
+                if member["name"] == "startup_inject":
+                    member["gate"] = "startup_open"
+            group = replace(group, parameters=parameters, nets={**group.nets, "startup_open": "startup_open"})
+        groups.append(group)
+    return replace(block, groups=groups)
+
+
+@pytest.fixture(scope="module")
+def injector_open(block):
+    """The faulty block's layout and a sign-off configuration that names it, under build/tests."""
+    if OPEN_FOLDER.exists():
+        shutil.rmtree(OPEN_FOLDER)
+    gds, spice = OPEN_FOLDER / "gds", OPEN_FOLDER / "spice"
+    gds.mkdir(parents=True)
+    spice.mkdir()
+    faulty = with_injector_open(block)
+    for group in faulty.groups:
+        drawn = groups_module.draw(group)
+        drawn.write_gds(gds / f"{group.cell}.gds")
+        drawn.write_spice(spice / f"{group.cell}.spice")
+    placed, _router = layout.build(faulty, ROOT / layout.FLOORPLAN, gds, spice)
+    placed.write(gds / f"{schematic.CELL}.gds")
+    configuration = OPEN_FOLDER / "bias.toml"
+    text = (ROOT / "signoff" / "bias.toml").read_text()
+    configuration.write_text(text.replace('layout = "build/gds/levrik_bias.gds"',
+                                          'layout = "build/tests/injector_open/gds/levrik_bias.gds"'))
+    return configuration
+
+
+def startup_figures(configuration, temp):
+    result = subprocess.run(["signoff", "sim", str(configuration.relative_to(ROOT)), "startup", "--corner", "tt",
+                             "--at", f"temp={temp}", "--at", "vdd=3.0", "-j", "1",
+                             "--out", str((OPEN_FOLDER / f"run_{temp}").relative_to(ROOT))],
+                            cwd=ROOT, capture_output=True, text=True, timeout=900,
+                            env={**os.environ, "OMP_NUM_THREADS": "1"})
+    found = T90.findall(result.stdout)
+    assert len(found) == 1, result.stdout + result.stderr
+    return float(found[0][2].split("..")[-1]), float(found[0][3].split("..")[-1])
+
+
+def test_injector_open_layout_never_starts_at_27c(injector_open):
+    # Design review C4's point: at 3.0 V and 27 C neither ramp starts the faulty block
+    assert startup_figures(injector_open, 27) == (50, 50)
+
+
+def test_injector_open_layout_never_starts_cold(injector_open):
+    assert startup_figures(injector_open, -40) == (50, 50)
