@@ -1103,8 +1103,7 @@ Each fault of the specification's table, and one of our own, is a patch in
 with the build that remakes what the patch touches and the row or command that
 must then fail. Each patch says in its first lines that it is a deliberate
 test bug. These are the figures of ``signoff run signoff/bias.toml --only
-faults`` on the work that became commit 8b1889e's successor, run in
-``/work/main`` on eight cores.
+faults`` on the files of commit 9e86107, which took 1,021 s on eight cores.
 
 ======================  ===================================  =================  ======================================
 Fault                   Patch                                Caught by          Printed
@@ -1134,6 +1133,14 @@ twin at -40 C passes. The ring strap fault is design review G2's case. LVS
 still matches there, since Magic joins the ring's tap to the substrate, and
 only the ring check, which follows metal and vias alone, sees that the ring
 reaches no VSS pin.
+
+The clean-clone CI run of commit 9e86107, on two cores with an empty home
+folder, ran all six faults in 400 s and ended SIGNOFF PASS for both
+configurations in 21 min 15 s, within the plan's 60 minutes, so no bench's work
+was shortened. Of that time the bias spec check took 455 s, the bias faults
+400 s, pytest 167 s, the library's faults 104 s and its DRC, LVS, extraction and
+resistor bench 66 s together, and the bias block's DRC, LVS and extraction 12 s.
+The rest went to set-up, the build and ``make check``.
 
 The swapped units keep the group's count of isolating fingers, so the group
 keeps its size and place and the block still builds. The mis-sized output is a

@@ -131,8 +131,11 @@ until it exists.
      - Limit the time step only after each ramp, rebuild only what a fault's
        patch touches, step dcsweep at 0.25 V above 3.0 V, print each bench's
        time.
-     - Step 5: ``.ci/run`` timed on two cores once the block is first
-       extracted.
+     - Covered. The clean-clone CI run of commit 9e86107, on two cores with
+       an empty home folder, took 21 min 15 s with the extracted block and
+       its six faults, of which the bias spec check took 455 s and its faults
+       400 s. Each fault's build remakes only what its patch touches, and
+       ``.ci/run`` prints each bench's time.
    * - D1
      - No row looks at the four bias voltages or at the 2 uA value. A slice
        whose VBPC is 0.4 V high at 3.0 V and -40 C starves the amplifier while

@@ -218,6 +218,13 @@ project, each a patch in `tests/faults`. `swapped_units` swaps two units of the
 must report the placement rejected. `ring_dropped` leaves the ring out of
 `nfet_mirror_abba`, and `make check` must report the ring missing.
 
+The bias configuration plants the block's faults the same way. The start-up
+injector's gate left open must fail both start-up rows, a distribution output
+made 10 % wider must fail the mismatch row, and two swapped units of the core
+NMOS group, a slice ring left out and a slice ring cut off its VSS route must
+each make `make check` fail. The design notes (Planted faults) give what each
+printed.
+
 ## Layout of the repository
 
 | Path | Contents |
