@@ -421,28 +421,27 @@ Library banks
 ===================  ===================================================  ====  =================  ==========  ==========
 Cell                 Members (W/L um, fingers or gates)                   Rows  Ring outline (um)  Ring (um2)  Gate (um2)
 ===================  ===================================================  ====  =================  ==========  ==========
-pfet_bank_stack_n24  leak 0.42/20 x 24 in series                          1     42.98 x 11.555     496.6       201.6
 nfet_bank_four       sense 8/4 nf 2, injector 2/4, two pull-downs 1/4     2     16.42 x 15.50      254.5       80.0
 pfet_bank_four       pd 5.59/8 nf 2, pdc 11.29/4 nf 2, pb and pn 3.06/16  2     35.94 x 20.44      734.6       277.7
 ===================  ===================================================  ====  =================  ==========  ==========
 
 The outline is that of the ring's tap. In one row the two banks of four would
 take 361.2 and 1003.0 um2. These cells exercise the generator at sizes near the
-bias block's, and the block's own banks are the library's ``bias_*`` cells. The
-ports and nets are these.
+bias block's, and the block's own banks are the library's ``bias_*`` cells,
+among them ``bias_startup_leak``, the leak of 24 gates as a bank of one stack.
+The ports and nets are these.
 
 ===================  ======================  =======================================================================
 Cell                 Ports                   Member nets, drain/gate/source or top/gate/bottom
 ===================  ======================  =======================================================================
-pfet_bank_stack_n24  VDD VSS startup_en B    leak VDD/VSS/startup_en
 nfet_bank_four       EN NG VSS PG PC DC B    sense EN/NG/VSS, injector PG/EN/VSS, pull-downs PC/EN/VSS and DC/EN/VSS
 pfet_bank_four       P1 VBP VDD VBPC VBNC B  pd P1/VBP/VDD, pdc VBP/VBPC/P1, pb VBPC/VBPC/VDD, pn VBNC/VBPC/VDD
 ===================  ======================  =======================================================================
 
 The library also holds two stacks drawn alone, ``nfet_stack_w1_l2_n5`` (five
 gates of 1 by 2 um in two strips, so the first strip holds two) and
-``pfet_stack_w0p42_l1_n6`` (six gates in the default fold). All five cells
-passed DRC and LVS in the library sign-off run of this change.
+``pfet_stack_w0p42_l1_n6`` (six gates in the default fold). The four cells
+passed DRC and LVS in the library sign-off run that added them.
 
 A bank refuses an empty member list, a member of the other polarity, a member
 name used twice (SPICE ignores case, and so do we), a net named B, a net that

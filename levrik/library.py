@@ -40,8 +40,6 @@ CELLS = {
     "res_high_po_array_abba": (resistor_array, {"w": 0.69, "l": 20, "pattern": "ABBA", "kind": "res_high_po"}),
     "nfet_stack_w1_l2_n5": (stack, {"device": "nfet_g5v0d10v5", "w": 1, "l": 2, "count": 5, "strips": 2}),
     "pfet_stack_w0p42_l1_n6": (stack, {"device": "pfet_g5v0d10v5", "w": 0.42, "l": 1, "count": 6}),
-    "pfet_bank_stack_n24": (bank, {"device": "pfet_g5v0d10v5", "members": [
-        {"name": "leak", "w": 0.42, "l": 20, "count": 24, "top": "VDD", "gate": "VSS", "bottom": "startup_en"}]}),
     "nfet_bank_four": (bank, {"device": "nfet_g5v0d10v5", "members": [
         {"name": "sense", "w": 8, "l": 4, "nf": 2, "drain": "EN", "gate": "NG", "source": "VSS"},
         {"name": "injector", "w": 2, "l": 4, "nf": 1, "drain": "PG", "gate": "EN", "source": "VSS"},

@@ -33,6 +33,10 @@ def group_of(place, groups):
     return group, int(found.group(1))
 
 
+def spelled(cell, index):
+    return cell if index is None else f"{cell} of slice {index}"
+
+
 def block_nets(plan, groups, ports, inner=None):
     """The block's nets with their terminals. Every net is routed and labelled in the top cell, even one with a
     single terminal, so that the checks name every device by the block's nets. ports: {cell: ports of its
@@ -44,19 +48,15 @@ def block_nets(plan, groups, ports, inner=None):
         group, index = group_of(place, groups)
         placed[(group.cell, index)] = placed.get((group.cell, index), 0) + 1
         for port in ports[place.cell]:
-            net = group.nets[port]
-            if index is not None:
-                net = sizing.slice_net(net, index)
-            terminals.setdefault(net, []).append((place.name, port))
+            terminals.setdefault(group.net(port, index), []).append((place.name, port))
         for name in inner.get(place.cell, ()):
-            reached.add(group.nets[name] if index is None else sizing.slice_net(group.nets[name], index))
-    twice = sorted(f"{cell}{'' if index is None else f' of slice {index}'}"
-                   for (cell, index), count in placed.items() if count > 1)
+            reached.add(group.net(name, index))
+    twice = sorted(spelled(cell, index) for (cell, index), count in placed.items() if count > 1)
     if twice:
         raise LayoutError(f"the floorplan places {', '.join(twice)} twice")
     expected = {(group.cell, index) for group in groups.values()
                 for index in ([None] if group.copies == 1 else range(1, group.copies + 1))}
-    missing = sorted(f"{cell}{'' if index is None else f' of slice {index}'}" for cell, index in expected - set(placed))
+    missing = sorted(spelled(cell, index) for cell, index in expected - set(placed))
     if missing:
         raise LayoutError(f"the floorplan places no {', '.join(missing)}")
     named = set(schematic.PINS) | set(schematic.PROBES)
@@ -79,7 +79,7 @@ def label_inner(placed, plan, groups, points, nets):
     for place in plan.places:
         group, index = group_of(place, groups)
         for name, (metal, x, y) in points.get(place.cell, {}).items():
-            net = group.nets[name] if index is None else sizing.slice_net(group.nets[name], index)
+            net = group.net(name, index)
             if net in schematic.PROBES and net not in routed:
                 point = placed.groups[place.name].trans * db.Point(x, y)
                 placed.top.shapes(placed.layout.layer(*tech.LAYERS[f"{metal}_label"])).insert(

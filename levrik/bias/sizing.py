@@ -245,6 +245,10 @@ class Group:
     copies: int = 1
     nets: dict = field(default_factory=dict)
 
+    def net(self, name, index=None):
+        """The block's net on the cell's net name, as slice index's for a slice's cell."""
+        return self.nets[name] if index is None else slice_net(self.nets[name], index)
+
 
 def on_grid(width):
     """A width in um on the layout's 5 nm grid."""
@@ -437,10 +441,7 @@ def dummy_devices(groups, drawn, devices):
         for index in range(1, group.copies + 1):
             number = 0
             for drain, gate, source, w, l in fingers:
-                if group.copies > 1:
-                    nets = [slice_net(group.nets[net], index) for net in (drain, gate, source, "B")]
-                else:
-                    nets = [group.nets[net] for net in (drain, gate, source, "B")]
+                nets = [group.net(net, index if group.copies > 1 else None) for net in (drain, gate, source, "B")]
                 if len(set(nets)) == 1:
                     continue
                 number += 1

@@ -54,6 +54,29 @@ def column_cuts(w_nm):
     return licon_ys, li, mcon_ys, strip
 
 
+def gate_strap(box, left, right, metal_bottom):
+    """A gate strap from left to right: a poly bar with licon, li, npc, mcon and a met1 strip whose bottom is
+    metal_bottom. Returns (met1 box, poly bar's (bottom, top), li span, met1 span)."""
+    half = tech.MET1_ENCLOSURE
+    licon = (metal_bottom + half, metal_bottom + half + CUT)
+    poly = (licon[0] - tech.LICON_POLY_ENCLOSURE_END, licon[1] + tech.LICON_POLY_ENCLOSURE_END)
+    box("poly", left, poly[0], right, poly[1])
+    xs = spread(left + tech.LICON_POLY_ENCLOSURE_END, right - tech.LICON_POLY_ENCLOSURE_END, CUT, tech.LICON_SPACE)
+    for x in xs:
+        box("licon", x, licon[0], x + CUT, licon[1])
+    li_span = widen_to_area(xs[0] - tech.LI_ENCLOSURE_END, xs[-1] + CUT + tech.LI_ENCLOSURE_END, CUT, tech.LI_AREA)
+    box("li", li_span[0], licon[0], li_span[1], licon[1])
+    box("npc", xs[0] - tech.NPC_ENCLOSURE, licon[0] - tech.NPC_ENCLOSURE,
+        xs[-1] + CUT + tech.NPC_ENCLOSURE, licon[1] + tech.NPC_ENCLOSURE)
+    mxs = spread(li_span[0], li_span[1], CUT, tech.MCON_SPACE)
+    for x in mxs:
+        box("mcon", x, licon[0], x + CUT, licon[1])
+    height = CUT + 2 * half
+    gate_span = widen_to_area(mxs[0] - tech.MET1_ENCLOSURE_END, mxs[-1] + CUT + tech.MET1_ENCLOSURE_END, height)
+    gate_box = box("met1", gate_span[0], metal_bottom, gate_span[1], metal_bottom + height)
+    return gate_box, poly, li_span, gate_span
+
+
 def islands(w_nm, l_nm, nf, dummies):
     """Diffusion islands along x: [(left edge, [gate left edges], dummy)], with the active one in the middle."""
     found, x = [], 0
@@ -130,27 +153,12 @@ def draw(polarity, w, l, nf=1, dummies=0, gate="top", tap=True, name=None):
     source_box = box("met1", source_span[0], source_bus[0], source_span[1], source_bus[1])
     drain_box = box("met1", drain_span[0], drain_bus[0], drain_span[1], drain_bus[1])
 
-    # Gate strap: poly, licon, li, mcon and metal1 above the drain bus
+    # Gate strap above the drain bus
     active = next(gates for _left, gates, dummy in placed if not dummy)
-    strap_left, strap_right = active[0], active[-1] + l_nm
-    gate_metal = (drain_bus[1] + tech.MET1_SPACE, drain_bus[1] + tech.MET1_SPACE + CUT + 2 * half)
-    strap_licon = (gate_metal[0] + half, gate_metal[0] + half + CUT)
-    strap_poly = (strap_licon[0] - tech.LICON_POLY_ENCLOSURE_END, strap_licon[1] + tech.LICON_POLY_ENCLOSURE_END)
+    gate_box, strap_poly, li_span, gate_span = gate_strap(box, active[0], active[-1] + l_nm,
+                                                          drain_bus[1] + tech.MET1_SPACE)
     for gate_left in active:
         box("poly", gate_left, -tech.GATE_EXTENSION, gate_left + l_nm, strap_poly[1])
-    box("poly", strap_left, strap_poly[0], strap_right, strap_poly[1])
-    xs = spread(strap_left + tech.LICON_POLY_ENCLOSURE_END, strap_right - tech.LICON_POLY_ENCLOSURE_END, CUT, tech.LICON_SPACE)
-    for x in xs:
-        box("licon", x, strap_licon[0], x + CUT, strap_licon[1])
-    li_span = widen_to_area(xs[0] - tech.LI_ENCLOSURE_END, xs[-1] + CUT + tech.LI_ENCLOSURE_END, CUT, tech.LI_AREA)
-    box("li", li_span[0], strap_licon[0], li_span[1], strap_licon[1])
-    box("npc", xs[0] - tech.NPC_ENCLOSURE, strap_licon[0] - tech.NPC_ENCLOSURE,
-        xs[-1] + CUT + tech.NPC_ENCLOSURE, strap_licon[1] + tech.NPC_ENCLOSURE)
-    mxs = spread(li_span[0], li_span[1], CUT, tech.MCON_SPACE)
-    for x in mxs:
-        box("mcon", x, strap_licon[0], x + CUT, strap_licon[1])
-    gate_span = widen_to_area(mxs[0] - tech.MET1_ENCLOSURE_END, mxs[-1] + CUT + tech.MET1_ENCLOSURE_END, gate_metal[1] - gate_metal[0])
-    gate_box = box("met1", gate_span[0], gate_metal[0], gate_span[1], gate_metal[1])
 
     # Bulk strip: tap, licon, li, mcon, metal1
     left_end = min(diff_left, gate_span[0], li_span[0]) - STRIP_OVERHANG

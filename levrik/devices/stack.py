@@ -5,7 +5,7 @@ import math
 import klayout.db as db
 
 from .. import tech
-from ..draw import TAP_HEIGHT, Canvas, Drawn, RequestError, bulk_strip, microns, spread, to_count
+from ..draw import TAP_HEIGHT, Canvas, Drawn, RequestError, bulk_strip, microns, to_count
 from . import mos
 
 CUT = tech.CONTACT
@@ -116,26 +116,12 @@ def stack(device, w, l, count, strips=None, tap=True, name=None):
     # Gate bars and their strap above the top strip
     top_metal = (strips - 1) * pitch + metal[1]
     gate_bottom = max(top + tech.POLY_LICON_TO_DIFF - HALF, top_metal + tech.MET1_SPACE)
-    strap_licon = (gate_bottom + HALF, gate_bottom + HALF + CUT)
-    strap_poly = (strap_licon[0] - tech.LICON_POLY_ENCLOSURE_END, strap_licon[1] + tech.LICON_POLY_ENCLOSURE_END)
+    strap_left, strap_right = SD, SD + (per_strip - 1) * step + l_nm
+    gate_box, strap_poly, li_span, gate_span = mos.gate_strap(box, strap_left, strap_right, gate_bottom)
     for column in range(per_strip):
         left = SD + column * step
         lowest = (0 if column < first else pitch) - tech.GATE_EXTENSION
         box("poly", left, lowest, left + l_nm, strap_poly[1])
-    strap_left, strap_right = SD, SD + (per_strip - 1) * step + l_nm
-    box("poly", strap_left, strap_poly[0], strap_right, strap_poly[1])
-    xs = spread(strap_left + tech.LICON_POLY_ENCLOSURE_END, strap_right - tech.LICON_POLY_ENCLOSURE_END, CUT, tech.LICON_SPACE)
-    for x in xs:
-        box("licon", x, strap_licon[0], x + CUT, strap_licon[1])
-    li_span = mos.widen_to_area(xs[0] - tech.LI_ENCLOSURE_END, xs[-1] + CUT + tech.LI_ENCLOSURE_END, CUT, tech.LI_AREA)
-    box("li", li_span[0], strap_licon[0], li_span[1], strap_licon[1])
-    box("npc", xs[0] - tech.NPC_ENCLOSURE, strap_licon[0] - tech.NPC_ENCLOSURE,
-        xs[-1] + CUT + tech.NPC_ENCLOSURE, strap_licon[1] + tech.NPC_ENCLOSURE)
-    mxs = spread(li_span[0], li_span[1], CUT, tech.MCON_SPACE)
-    for x in mxs:
-        box("mcon", x, strap_licon[0], x + CUT, strap_licon[1])
-    gate_span = mos.widen_to_area(mxs[0] - tech.MET1_ENCLOSURE_END, mxs[-1] + CUT + tech.MET1_ENCLOSURE_END, CUT + 2 * HALF)
-    gate_box = box("met1", gate_span[0], gate_bottom, gate_span[1], gate_bottom + CUT + 2 * HALF)
 
     # Bulk strip below the first strip
     bulk_box = None
