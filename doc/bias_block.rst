@@ -740,6 +740,14 @@ channel's sink between 1.8 and 2.2 uA there, with the SINK pin at 1.2 V. The
 other rows are ratios, so without it a block that sinks 1.2 uA everywhere would
 pass.
 
+Every row is met with each SINK pin held at a fixed 1.2 V, as every bench holds
+it. In use, the channel should hold its pin at a fixed voltage near that,
+through a cascode for instance, and not on a node that follows VDD. On a PMOS
+diode from VDD the pin sits one VSG under the supply, so the sink's cascode
+``sliceN_msc`` takes most of a 5.5 V supply and adds impact-ionisation current
+to the sink. The sink's change from 3.0 to 5.5 V then fails the supply row at
+the hot, fast corners.
+
 Supply rejection and noise
 --------------------------
 

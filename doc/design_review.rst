@@ -384,6 +384,12 @@ until it exists.
        layout at -40 C and 3.0 V. On the layout the pull-downs also start the
        block at 27 C and 3.0 V, which the listed miss of
        ``tests/test_bias_layout.py`` records.
+   * - S1
+     - A SINK pin on a PMOS diode from VDD fails the supply row at hot, fast
+       corners.
+     - minor
+     - The notes ask for a fixed pin voltage.
+     - The bias block design notes, Sink value.
 
 The same reviewer measured two figures that the plan records with the third
 round. ngspice does apply the TC of res_high_po, and 100 um of 0.69 um reads
